@@ -1,0 +1,12 @@
+* bench references
+* vref comes through the 10 kohm that the reference source is specified with, iref from a 1 gohm source
+vbench vbench 0 1.2
+vrefsource vrefsource 0 0.7
+rvrefsource vrefsource vref 10k
+iiref vbench iref 1u
+riref vbench iref 1g
+
+* start the operating point near regulation, and step gmin finely, where newton otherwise
+* fails at some corners and mismatch samples
+.nodeset v(vout)=0.9
+.option gminsteps=200

@@ -1,0 +1,374 @@
+import cmath
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+
+def write_log(folder, **values):
+    lines = ["Circuit: test", *[f"raw_{name} = {value!r}" for name, value in values.items()], "Note: done"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def write_transient(path, time, *signals):
+    rows = []
+    for index, t in enumerate(time):
+        rows.append(" ".join(f"{t:.9e} {signal[index]:.9e}" for signal in signals))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_ac(path, frequency, *signals):
+    rows = []
+    for index, f in enumerate(frequency):
+        rows.append(" ".join(f"{f:.9e} {signal[index].real:.9e} {signal[index].imag:.9e}" for signal in signals))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_bench(name, folder):
+    return measure.BENCHES[name](folder)
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.folder = Path(self.temporary.name)
+
+    def tearDown(self):
+        self.temporary.cleanup()
+
+
+class DcFigures(Folder):
+    def test_dropout_shift(self):
+        write_log(self.folder, v_light=0.9010, v_heavy=0.8970)
+        self.assertAlmostEqual(run_bench("dropout", self.folder)["vout_shift_mv"], -4.0, places=6)
+
+    def test_dropout_sign_follows_the_heavy_load(self):
+        write_log(self.folder, v_light=0.8970, v_heavy=0.9010)
+        self.assertAlmostEqual(run_bench("dropout", self.folder)["vout_shift_mv"], 4.0, places=6)
+
+    def test_regulation_per_milliampere(self):
+        write_log(self.folder, v_light=0.9010, v_heavy=0.8970)
+        figure = run_bench("loadreg", self.folder)["regulation_mv_per_ma"]
+        self.assertAlmostEqual(figure, 4.0 / 19.9, places=9)
+
+    def test_accuracy_picks_the_larger_error_in_either_order(self):
+        write_log(self.folder, v_light=0.909, v_heavy=0.882)
+        self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], -2.0, places=6)
+        write_log(self.folder, v_light=0.882, v_heavy=0.909)
+        self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], -2.0, places=6)
+        write_log(self.folder, v_light=0.9225, v_heavy=0.891)
+        self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], 2.5, places=6)
+        write_log(self.folder, v_light=0.891, v_heavy=0.9225)
+        self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], 2.5, places=6)
+
+    def test_missing_value_fails(self):
+        write_log(self.folder, v_light=0.9)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("dropout", self.folder)
+
+    def test_garbled_value_fails(self):
+        (self.folder / "run.log").write_text("raw_v_light = 0.9\nraw_v_heavy = 0.8.9\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("dropout", self.folder)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loadreg", self.folder)
+
+
+class LoadStep(Folder):
+    def record(self, dip, peak):
+        time = [index * 1e-8 for index in range(6001)]
+        vout = []
+        for t in time:
+            if t < 20e-6:
+                vout.append(0.900)
+            elif t < 40e-6:
+                vout.append(0.895 - dip * math.exp(-((t - 21e-6) / 0.5e-6) ** 2))
+            else:
+                vout.append(0.900 + peak * math.exp(-((t - 41e-6) / 0.5e-6) ** 2))
+        write_transient(self.folder / "loadstep.txt", time, vout)
+        write_log(self.folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+
+    def test_known_excursions(self):
+        self.record(dip=0.075, peak=0.105)
+        figures = run_bench("loadstep", self.folder)
+        # undershoot from 0.900 down to 0.820, overshoot from 0.895 up to 1.005
+        self.assertAlmostEqual(figures["undershoot_mv"], 80.0, delta=0.05)
+        self.assertAlmostEqual(figures["overshoot_mv"], 110.0, delta=0.05)
+
+    def test_excursions_are_not_swapped(self):
+        self.record(dip=0.030, peak=0.120)
+        figures = run_bench("loadstep", self.folder)
+        self.assertAlmostEqual(figures["undershoot_mv"], 35.0, delta=0.05)
+        self.assertAlmostEqual(figures["overshoot_mv"], 125.0, delta=0.05)
+
+    def test_edges_outside_record_fail(self):
+        self.record(dip=0.05, peak=0.05)
+        write_log(self.folder, rise_start=20e-6, fall_start=90e-6, settle_window=2e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loadstep", self.folder)
+
+    def test_short_row_fails(self):
+        (self.folder / "loadstep.txt").write_text("0 0.9\n1e-9 0.9\n2e-9\n")
+        write_log(self.folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loadstep", self.folder)
+
+
+class LineStep(Folder):
+    def record(self, rise, fall):
+        time = [index * 1e-8 for index in range(6001)]
+        vout = []
+        for t in time:
+            if t < 20e-6:
+                vout.append(0.900)
+            elif t < 40e-6:
+                vout.append(0.901 + rise * math.exp(-((t - 21e-6) / 0.5e-6) ** 2))
+            else:
+                vout.append(0.900 - fall * math.exp(-((t - 41e-6) / 0.5e-6) ** 2))
+        write_transient(self.folder / "linestep.txt", time, vout)
+        write_log(self.folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+
+    def test_rise_overshoots_and_fall_undershoots(self):
+        self.record(rise=0.040, fall=0.025)
+        figures = run_bench("linestep", self.folder)
+        # up from 0.900 to 0.941, down from 0.901 to 0.875
+        self.assertAlmostEqual(figures["line_overshoot_mv"], 41.0, delta=0.05)
+        self.assertAlmostEqual(figures["line_undershoot_mv"], 26.0, delta=0.05)
+
+    def test_figures_are_not_swapped(self):
+        self.record(rise=0.010, fall=0.060)
+        figures = run_bench("linestep", self.folder)
+        self.assertAlmostEqual(figures["line_overshoot_mv"], 11.0, delta=0.05)
+        self.assertAlmostEqual(figures["line_undershoot_mv"], 61.0, delta=0.05)
+
+
+class StartUp(Folder):
+    def record(self, tau, bump=0.0):
+        time = [index * 5e-9 for index in range(6001)]
+        vout = []
+        for t in time:
+            rising = 0.0 if t < 2e-6 else 0.9 * (1 - math.exp(-(t - 2e-6) / tau))
+            vout.append(rising + bump * math.exp(-((t - 4e-6) / 0.2e-6) ** 2))
+        write_transient(self.folder / "startup.txt", time, vout)
+        write_log(self.folder, ramp_start=2e-6, final_start=26e-6)
+
+    def test_exponential_settles_at_log_hundred_tau(self):
+        self.record(tau=1e-6)
+        figures = run_bench("startup", self.folder)
+        self.assertAlmostEqual(figures["settle_us"], math.log(100), delta=0.01)
+        self.assertAlmostEqual(figures["peak_v"], 0.9, delta=1e-4)
+
+    def test_twice_the_time_constant_gives_twice_the_time(self):
+        self.record(tau=2e-6)
+        self.assertAlmostEqual(run_bench("startup", self.folder)["settle_us"], 2 * math.log(100), delta=0.02)
+
+    def test_overshoot_is_the_peak(self):
+        self.record(tau=0.3e-6, bump=0.12)
+        figures = run_bench("startup", self.folder)
+        self.assertGreater(figures["peak_v"], 1.0)
+        self.assertLess(figures["peak_v"], 1.03)
+
+    def test_output_out_of_regulation_fails(self):
+        time = [index * 1e-8 for index in range(3001)]
+        write_transient(self.folder / "startup.txt", time, [0.5 for _ in time])
+        write_log(self.folder, ramp_start=2e-6, final_start=26e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("startup", self.folder)
+
+
+class Quiescent(Folder):
+    def record(self, ripple):
+        time = [index * 1e-7 for index in range(801)]
+        vout = [0.9 + ripple / 2 * math.sin(2 * math.pi * t / 5e-6) for t in time]
+        supply = [-40e-6 for _ in time]
+        reference = [-1e-6 for _ in time]
+        write_transient(self.folder / "quiescent.txt", time, vout, supply, reference)
+        write_log(self.folder, steady_start=60e-6, steady_limit_v=1e-3)
+
+    def test_sums_supply_and_reference(self):
+        self.record(ripple=0.2e-3)
+        figures = run_bench("quiescent", self.folder)
+        self.assertAlmostEqual(figures["iq_ua"], 41.0, places=6)
+
+    def test_unsteady_output_fails(self):
+        self.record(ripple=2e-3)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("quiescent", self.folder)
+
+
+class SupplyRejection(Folder):
+    def test_ratio_at_100_khz(self):
+        frequency = [10 ** (3 + index / 10) for index in range(41)]
+        vout = [complex(0.05 * f / 1e5, 0.0) for f in frequency]
+        vin = [complex(1.0, 0.0) for _ in frequency]
+        write_ac(self.folder / "psr.txt", frequency, vout, vin)
+        self.assertAlmostEqual(run_bench("psr", self.folder)["psr_db"], 26.0206, places=3)
+
+
+def probe_records(frequency, loop_gain, return_impedance, forward_impedance):
+    """What the tian probe reads on a loop of gain loop_gain(f) from an ideal controlled source."""
+    v_return, v_forward, i_series = [], [], []
+    for f in frequency:
+        gain = loop_gain(f) * (return_impedance + forward_impedance) / forward_impedance
+        forward = -1 / (1 + gain + return_impedance / forward_impedance)
+        v_forward.append(forward)
+        v_return.append(1 + forward)
+        node = 1 / (1 / forward_impedance + (1 + gain) / return_impedance)
+        i_series.append(-(1 + gain) * node / return_impedance)
+    return v_return, v_forward, i_series
+
+
+class LoopGain(Folder):
+    def record(self, loop_gain):
+        frequency = [10 ** (1 + index / 40) for index in range(321)]
+        v_return, v_forward, i_series = probe_records(frequency, loop_gain, 3e3, 1e4)
+        write_ac(self.folder / "tian_voltage.txt", frequency, v_return, v_forward)
+        write_ac(self.folder / "tian_current.txt", frequency, i_series)
+        write_log(self.folder, rz_drop_plus=2.7e-3, rz_drop_minus=-2.6e-3, rz_test_a=1e-6)
+
+    def two_pole(self, dc_gain, first_pole, second_pole):
+        return lambda f: dc_gain / ((1 + 1j * f / first_pole) * (1 + 1j * f / second_pole))
+
+    def expected_margin(self, dc_gain, first_pole, second_pole):
+        low, high = first_pole, dc_gain * first_pole * 10
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if abs(self.two_pole(dc_gain, first_pole, second_pole)(middle)) > 1:
+                low = middle
+            else:
+                high = middle
+        return low, 180 - math.degrees(math.atan(low / first_pole) + math.atan(low / second_pole))
+
+    def test_two_pole_margin(self):
+        self.record(self.two_pole(1000, 1e3, 2e6))
+        figures = run_bench("loopgain", self.folder)
+        crossing, margin = self.expected_margin(1000, 1e3, 2e6)
+        self.assertAlmostEqual(figures["pm_deg"], margin, delta=0.3)
+        self.assertAlmostEqual(figures["ugf_mhz"], crossing / 1e6, delta=0.01 * crossing / 1e6)
+        self.assertAlmostEqual(figures["dc_gain_db"], 60.0, delta=0.05)
+        self.assertAlmostEqual(figures["rz_ohm"], 2650.0, delta=1e-6)
+
+    def test_closer_second_pole_lowers_margin(self):
+        self.record(self.two_pole(1000, 1e3, 0.5e6))
+        crossing, margin = self.expected_margin(1000, 1e3, 0.5e6)
+        self.assertAlmostEqual(run_bench("loopgain", self.folder)["pm_deg"], margin, delta=0.3)
+        self.assertLess(margin, 40)
+
+    def test_positive_feedback_has_no_margin(self):
+        gain = self.two_pole(1000, 1e3, 2e6)
+        self.record(lambda f: -gain(f))
+        self.assertLess(run_bench("loopgain", self.folder)["pm_deg"], 0)
+
+    def test_loop_below_unity_fails(self):
+        self.record(self.two_pole(0.5, 1e3, 2e6))
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loopgain", self.folder)
+
+    def test_unequal_sweeps_fail(self):
+        self.record(self.two_pole(1000, 1e3, 2e6))
+        lines = (self.folder / "tian_current.txt").read_text().splitlines()
+        (self.folder / "tian_current.txt").write_text("\n".join(lines[:-1]) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loopgain", self.folder)
+
+
+class ProbeDeck(Folder):
+    """The probe wiring of the loop gain bench on a loop built from ideal elements."""
+
+    def test_ideal_loop(self):
+        deck = (ROOT / "tests" / "cases" / "tian_ideal_loop.sp").read_text()
+        (self.folder / "run.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=self.folder, capture_output=True, text=True, timeout=120)
+        (self.folder / "run.log").write_text(result.stdout)
+        self.assertEqual(result.returncode, 0, result.stderr[-2000:])
+        figures = run_bench("loopgain", self.folder)
+        # the second stage's 1 kohm is loaded by the 16.7 kohm of the divider and the input
+        second_load = 1 / (1 / 1e3 + 1 / (10e3 + 1 / (1 / 10e3 + 1 / 20e3)))
+        dc_gain = 1000 * 10e-3 * second_load * 0.4
+        first_pole, second_pole = 1e3, 1 / (2 * math.pi * second_load * 159.155e-12)
+        crossing, margin = LoopGain().expected_margin(dc_gain, first_pole, second_pole)
+        self.assertAlmostEqual(figures["pm_deg"], margin, delta=1.0)
+        self.assertAlmostEqual(figures["ugf_mhz"], crossing / 1e6, delta=0.03 * crossing / 1e6)
+
+
+class System(Folder):
+    """A synthetic record of the whole-circuit bench: enables, supply current and result pins."""
+
+    def record(self, step_ma=(1.0, 5.0, 20.0, 1.0), ov_during_force=True, uv_during_force=True, pass_pin=True):
+        time = [index * 2e-8 for index in range(3801)]
+        edges = [30e-6, 40e-6, 50e-6, 60e-6, 70e-6]
+        rail = 1.2
+        columns = [[] for _ in range(13)]
+        for t in time:
+            vin = 0.0 if t < 2e-6 else rail
+            step = sum(1 for edge in edges if t >= edge)
+            en1 = vin if 1 <= step <= 4 else 0.0
+            en4 = vin if 2 <= step <= 3 else 0.0
+            en15 = vin if step == 3 else 0.0
+            load = step_ma[step - 1] if 1 <= step <= 4 else 0.0
+            supply = -(0.15e-3 + load * 1e-3) if vin else 0.0
+            forced_high = 72e-6 <= t <= 74e-6
+            forced_low = 75e-6 <= t <= 76e-6
+            ov = vin if forced_high and ov_during_force else 0.0
+            uv = vin if forced_low and uv_during_force else 0.0
+            done = vin if t >= 70.1e-6 else 0.0
+            passed = vin if t >= 70.1e-6 and pass_pin else 0.0
+            values = [vin, supply, en1, en4, en15, uv, ov, done, passed, 0.0, 0.0, 0.0, 0.9 if vin else 0.0]
+            for column, value in zip(columns, values):
+                column.append(value)
+        write_transient(self.folder / "system.txt", time, *columns)
+        write_log(self.folder, result_time=71e-6, high_start=71.5e-6, high_stop=74e-6, low_start=74.5e-6, low_stop=76e-6)
+
+    def test_good_part_passes(self):
+        self.record()
+        figures = run_bench("system", self.folder)
+        self.assertEqual(figures["selftest_pass"], 1)
+        self.assertAlmostEqual(figures["step3_current_ratio"], 1.0, places=6)
+
+    def test_dead_fifteen_milliampere_sink_fails(self):
+        self.record(step_ma=(1.0, 5.0, 5.0, 1.0))
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["step3_current_ratio"], 0.25, places=6)
+        self.assertEqual(figures["selftest_pass"], 0)
+
+    def test_sinks_eleven_percent_high_fail(self):
+        self.record(step_ma=(1.11, 5.55, 22.2, 1.11))
+        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
+
+    def test_stuck_comparators_fail(self):
+        self.record(ov_during_force=False)
+        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
+        self.record(uv_during_force=False)
+        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
+
+    def test_failed_sequence_fails(self):
+        self.record(pass_pin=False)
+        figures = run_bench("system", self.folder)
+        self.assertEqual(figures["test_pass"], 0)
+        self.assertEqual(figures["selftest_pass"], 0)
+
+    def test_missing_record_fails(self):
+        write_log(self.folder, result_time=71e-6, high_start=71.5e-6, high_stop=74e-6, low_start=74.5e-6, low_stop=76e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
+
+class CommandLine(Folder):
+    def test_unknown_bench_is_refused(self):
+        self.assertEqual(measure.main(["nothing"]), 2)
+
+    def test_failure_exits_non_zero(self):
+        self.assertEqual(measure.main(["dropout", str(self.folder)]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix that was taken.
+
+## Error amplifier
+
+**Load regulation of 1.2 mV/mA at the fast corner.** The plain five-transistor amplifier gave a gain of only 25 to 40 between the 0.1 mA and the 20 mA gate voltages, so vout moved 24 mV over the load range at ff, 85 C and 11 mV at tt. The kit's lv NMOS has an Early voltage of 4 to 7 V that hardly grows with length (3 to 10 um), so neither a longer pair nor a higher gm/Id helped. Fix: an NMOS cascode on each side of the pair, biased from a starved diode that sits on the tail node, and a wide PMOS mirror that stays saturated up to vin minus 0.12 V. The amplifier is therefore a cascoded NMOS-input stage with a simple mirror load, not a five-transistor stage. Load regulation is now 0.07 to 0.24 mV/mA.
+
+**Mirror diode at 0.78 V.** A 4 um / 2 um PMOS mirror at 16 uA put the diode node at 0.41 V and pushed the input pair into triode. Fix: a wider mirror in weak inversion.
+
+**Start-up peak of 1.02 V at the fast corner.** While vin ramps, the pass device is fully on and vout follows vin. Once vout passes 0.9 V the gate must catch up with vin, and 32 uA into the 16 pF Miller capacitor could not do it in time. A first soft-start, an RC on vref reset by a PMOS with its gate on vin, held the RC node only down to 0.45 V, so it gave no soft start at all. Fix: the RC node is discharged by an NMOS whose gate comes from a small detector powered from vref, which is present before vin. The loop target then ramps up from zero with a 1 us time constant, and the peak equals the final value at every corner.
+
+## Loop
+
+**Phase margin of 39 degrees at ff, 0.1 mA and 100 pF.** The 245 kOhm source impedance of the divider at fb and the amplifier's input and rppd capacitance form a pole near 2 MHz, close to the unity-gain frequency. Fix: a 2 pF feed-forward capacitor from vout to fb in the divider, and Cc raised from 13 to 16 pF. The worst margin is now 73 degrees.
+
+**Operating point lost at slow, 1 mA and 100 pF.** Newton iterations left regulation and the rppd ladder went to its voltage limit, so the loop-gain run stopped with 'timestep too small'. Fix: a `.nodeset` of vout at 0.9 V in every bench.
+
+**Tian probe read 417 degrees.** The first loop-gain formula combined the two runs with the wrong current sign, which gave a plausible DC gain and a wrong curve above 10 kHz. Fix: the formula T = (Tv Ti - 1) / (Tv + Ti + 2) with the current ratio taken from the current that flows into the return side. It was checked against an L-C break at low frequency and is held by a test on an ideal two-pole loop with a loaded divider.
+
+## Bias and test mode
+
+**Sink currents 15% high in the whole-circuit test.** The 10 uA copies of iref in the test branch followed vin through the NMOS Early voltage (10.2 uA at ss, 1.1 V to 12.7 uA at ff, 1.32 V), and the self-test read every step 15% high at typ. Fix: a cascode on the reference diode and on the test mirror, which holds the copy within 2% over corners and input voltage.
+
+**Replica ratio of 290 to 360 instead of 440.** The replica runs at 0.45 V more VSD than the pass device, and DIBL at L = 0.15 um raises its current. The tracking diode is sized as two fingers of the pass device, like the replica, and the resulting Rz is what the loop-gain bench reports. The replica branch costs about 126 uA at 20 mA.
+
+**Window comparator offset of 1 mV.** The gain-stage PMOS tripped at a different voltage from the mirror node. Fix: the gain-stage PMOS has the load's W/L, which leaves 0.27 mV.
+
+**Window release of 231 ns at the fast corner** with a 4 um / 4 um gain PMOS, from the stage node's capacitance. Fix: 2 um / 2 um, 152 ns.
+
+**Sink currents 12 to 35% high.** Drain-voltage effects between the reference diode and the sink. Fix: source degeneration of about 0.15 V in every leg.
+
+**Sink edges from 2.5 to 4 us.** A long NMOS keeper set the fall and its gate capacitance kicked the sink gate up by 67 mV at turn-off. Fix: an rppd and rhigh fall path with a minimum switch at its far end, and an NMOS gate capacitor as the timing capacitor (a MIM capacitor spread the rise by 19%).
+
+**Sink fall outside 2 to 3 us at two crossings.** With passives against the transistors (ff with wcs passives, ss with bcs passives) the fall edge is 3.8 to 4.0 us and 1.65 us. Not fixed: the fall rate depends on the sink's turn-on voltage. It is listed in signoff/pending.
+
+## Sequencer co-simulation
+
+**vlnggen wrote a hidden library.** It names its output after the first argument ending in .v and exits 0 when the build fails. Fix: the wrapper is passed through a link with a .v name, and the make rule removes the old library and checks that the new one exists.
+
+**Verilator stopped with BADVLTPRAGMA** on a comment that began with the tool's name. Fix: the comment was reworded.
+
+**Co-simulation twice as slow as needed.** XSPICE lowers trtol to 1 for the whole circuit. Fix: `set xtrtol=7` in the decks that hold the sequencer.
