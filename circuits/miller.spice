@@ -18,4 +18,8 @@ xmd rzg rzg vout vout sg13_lv_pmos w=10u l=0.15u ng=2       ; two fingers of the
 * replica current mirror
 xmn1 rep rep gnd gnd sg13_lv_nmos w=4u l=1u
 xmn2 rzg rep gnd gnd sg13_lv_nmos w=4u l=1u
+
+* wire load estimates
+cwcx cx gnd 20f
+cwrzg rzg gnd 10f
 .ends miller

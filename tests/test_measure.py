@@ -83,19 +83,24 @@ class DcFigures(Folder):
             run_bench("loadreg", self.folder)
 
 
+def two_edge_record(folder, name, middle_level, first_bump, second_bump):
+    """vout at 0.900 V, a bump after the edge at 20 us onto middle_level, another after 40 us back to 0.900 V."""
+    time = [index * 1e-8 for index in range(6001)]
+    vout = []
+    for t in time:
+        if t < 20e-6:
+            vout.append(0.900)
+        elif t < 40e-6:
+            vout.append(middle_level + first_bump * math.exp(-((t - 21e-6) / 0.5e-6) ** 2))
+        else:
+            vout.append(0.900 + second_bump * math.exp(-((t - 41e-6) / 0.5e-6) ** 2))
+    write_transient(folder / name, time, vout)
+    write_log(folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+
+
 class LoadStep(Folder):
     def record(self, dip, peak):
-        time = [index * 1e-8 for index in range(6001)]
-        vout = []
-        for t in time:
-            if t < 20e-6:
-                vout.append(0.900)
-            elif t < 40e-6:
-                vout.append(0.895 - dip * math.exp(-((t - 21e-6) / 0.5e-6) ** 2))
-            else:
-                vout.append(0.900 + peak * math.exp(-((t - 41e-6) / 0.5e-6) ** 2))
-        write_transient(self.folder / "loadstep.txt", time, vout)
-        write_log(self.folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+        two_edge_record(self.folder, "loadstep.txt", 0.895, -dip, peak)
 
     def test_known_excursions(self):
         self.record(dip=0.075, peak=0.105)
@@ -125,17 +130,7 @@ class LoadStep(Folder):
 
 class LineStep(Folder):
     def record(self, rise, fall):
-        time = [index * 1e-8 for index in range(6001)]
-        vout = []
-        for t in time:
-            if t < 20e-6:
-                vout.append(0.900)
-            elif t < 40e-6:
-                vout.append(0.901 + rise * math.exp(-((t - 21e-6) / 0.5e-6) ** 2))
-            else:
-                vout.append(0.900 - fall * math.exp(-((t - 41e-6) / 0.5e-6) ** 2))
-        write_transient(self.folder / "linestep.txt", time, vout)
-        write_log(self.folder, rise_start=20e-6, fall_start=40e-6, settle_window=2e-6)
+        two_edge_record(self.folder, "linestep.txt", 0.901, rise, -fall)
 
     def test_rise_overshoots_and_fall_undershoots(self):
         self.record(rise=0.040, fall=0.025)
