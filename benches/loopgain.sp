@@ -21,12 +21,14 @@ let rz_test = 1e-6
 alter irz dc=1e-6
 op
 let drop_plus = v(xdut.xcore.xmiller.cx) - v(vout)
+let vout_op = v(vout)
 alter irz dc=-1e-6
 op
 let drop_minus = v(xdut.xcore.xmiller.cx) - v(vout)
 echo "raw_rz_drop_plus = $&op1.drop_plus"
 echo "raw_rz_drop_minus = $&drop_minus"
 echo "raw_rz_test_a = $&rz_test"
+echo "raw_vout_op = $&op1.vout_op"
 alter irz dc=0
 
 alter vprobe acmag=1

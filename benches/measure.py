@@ -237,23 +237,47 @@ def value_at(frequency, signal, target):
 
 # benches
 
+def dc_levels(folder):
+    """Mean vout in the settled windows at the light and the heavy load."""
+    raw = read_raw(folder / "run.log")
+    light_start, light_stop, heavy_start, heavy_stop, limit = need(
+        raw, "light_start", "light_stop", "heavy_start", "heavy_stop", "steady_limit_v")
+    time, (vout,) = read_transient(folder / "dcload.txt", 1)
+    levels = []
+    for start, stop in ((light_start, light_stop), (heavy_start, heavy_stop)):
+        ripple = peak_to_peak(time, vout, start, stop)
+        if ripple >= limit:
+            raise MeasureError(f"vout moves {ripple * 1e3:.3f} mV from {start:g} to {stop:g} s, not settled")
+        levels.append(average(time, vout, start, stop))
+    return levels
+
+
 def bench_dropout(folder):
-    light, heavy = need(read_raw(folder / "run.log"), "v_light", "v_heavy")
+    light, heavy = dc_levels(folder)
     return {"vout_shift_mv": shift_mv(light, heavy)}
 
 
 def bench_loadreg(folder):
-    light, heavy = need(read_raw(folder / "run.log"), "v_light", "v_heavy")
+    light, heavy = dc_levels(folder)
     return {"regulation_mv_per_ma": regulation_mv_per_ma(light, heavy)}
 
 
 def bench_accuracy(folder):
-    light, heavy = need(read_raw(folder / "run.log"), "v_light", "v_heavy")
-    return {"vout_error_pct": worst([error_pct(light), error_pct(heavy)])}
+    light, heavy = dc_levels(folder)
+    return {"vout_error_pct": worst([error_pct(light), error_pct(heavy)]),
+            "light_v": light, "heavy_v": heavy}
+
+
+def regulating(raw):
+    """The operating point that an ac run starts from must be in regulation."""
+    (vout,) = need(raw, "vout_op")
+    if abs(error_pct(vout)) > 3:
+        raise MeasureError(f"the operating point has vout at {vout:.4f} V, not in regulation")
 
 
 def bench_loopgain(folder):
     raw = read_raw(folder / "run.log")
+    regulating(raw)
     above, below, test_current = need(raw, "rz_drop_plus", "rz_drop_minus", "rz_test_a")
     if test_current <= 0:
         raise MeasureError("rz test current must be positive")
@@ -310,6 +334,7 @@ def bench_quiescent(folder):
 
 
 def bench_psr(folder):
+    regulating(read_raw(folder / "run.log"))
     frequency, (vout, vin) = read_ac(folder / "psr.txt", 2)
     ratio = [out / source for out, source in zip(vout, vin)]
     return {"psr_db": -20 * math.log10(value_at(frequency, ratio, 1e5))}

@@ -9,6 +9,8 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(vin)
+op
+echo "raw_vout_op = $&v(vout)"
 ac dec 20 1k 10meg
 wrdata psr.txt v(vout) v(vin)
 .endc

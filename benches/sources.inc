@@ -6,7 +6,5 @@ rvrefsource vrefsource vref 10k
 iiref vbench iref 1u
 riref vbench iref 1g
 
-* start the operating point near regulation, and step gmin finely, where newton otherwise
-* fails at some corners and mismatch samples
+* start the operating point near regulation, where newton otherwise fails at some corners
 .nodeset v(vout)=0.9
-.option gminsteps=200

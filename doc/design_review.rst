@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI whose results are recorded in the datasheet once it exists.
+The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
 
 .. list-table::
    :header-rows: 1

@@ -45,40 +45,59 @@ class Folder(unittest.TestCase):
 
 
 class DcFigures(Folder):
+    def record(self, light, heavy, ripple=0.0):
+        time = [index * 5e-8 for index in range(1201)]
+        vout = []
+        for t in time:
+            level = light if t < 42e-6 else heavy
+            vout.append(level + ripple / 2 * math.sin(2 * math.pi * t / 1e-6))
+        write_transient(self.folder / "dcload.txt", time, vout)
+        write_log(self.folder, light_start=36e-6, light_stop=40e-6, heavy_start=56e-6, heavy_stop=60e-6,
+                  steady_limit_v=0.5e-3)
+
     def test_dropout_shift(self):
-        write_log(self.folder, v_light=0.9010, v_heavy=0.8970)
+        self.record(0.9010, 0.8970)
         self.assertAlmostEqual(run_bench("dropout", self.folder)["vout_shift_mv"], -4.0, places=6)
 
     def test_dropout_sign_follows_the_heavy_load(self):
-        write_log(self.folder, v_light=0.8970, v_heavy=0.9010)
+        self.record(0.8970, 0.9010)
         self.assertAlmostEqual(run_bench("dropout", self.folder)["vout_shift_mv"], 4.0, places=6)
 
     def test_regulation_per_milliampere(self):
-        write_log(self.folder, v_light=0.9010, v_heavy=0.8970)
+        self.record(0.9010, 0.8970)
         figure = run_bench("loadreg", self.folder)["regulation_mv_per_ma"]
         self.assertAlmostEqual(figure, 4.0 / 19.9, places=9)
 
     def test_accuracy_picks_the_larger_error_in_either_order(self):
-        write_log(self.folder, v_light=0.909, v_heavy=0.882)
+        self.record(0.909, 0.882)
         self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], -2.0, places=6)
-        write_log(self.folder, v_light=0.882, v_heavy=0.909)
+        self.record(0.882, 0.909)
         self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], -2.0, places=6)
-        write_log(self.folder, v_light=0.9225, v_heavy=0.891)
+        self.record(0.9225, 0.891)
         self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], 2.5, places=6)
-        write_log(self.folder, v_light=0.891, v_heavy=0.9225)
+        self.record(0.891, 0.9225)
         self.assertAlmostEqual(run_bench("accuracy", self.folder)["vout_error_pct"], 2.5, places=6)
 
-    def test_missing_value_fails(self):
-        write_log(self.folder, v_light=0.9)
+    def test_unsettled_output_fails(self):
+        self.record(0.9, 0.89, ripple=1e-3)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("dropout", self.folder)
+
+    def test_missing_window_fails(self):
+        self.record(0.9, 0.89)
+        (self.folder / "run.log").write_text("raw_light_start = 36e-6\n")
         with self.assertRaises(measure.MeasureError):
             run_bench("dropout", self.folder)
 
     def test_garbled_value_fails(self):
-        (self.folder / "run.log").write_text("raw_v_light = 0.9\nraw_v_heavy = 0.8.9\n")
+        self.record(0.9, 0.89)
+        (self.folder / "run.log").write_text("raw_light_start = 3.6e-5.1\n")
         with self.assertRaises(measure.MeasureError):
             run_bench("dropout", self.folder)
 
-    def test_missing_log_fails(self):
+    def test_missing_record_fails(self):
+        write_log(self.folder, light_start=36e-6, light_stop=40e-6, heavy_start=56e-6, heavy_stop=60e-6,
+                  steady_limit_v=0.5e-3)
         with self.assertRaises(measure.MeasureError):
             run_bench("loadreg", self.folder)
 
@@ -206,6 +225,7 @@ class SupplyRejection(Folder):
         vout = [complex(0.05 * f / 1e5, 0.0) for f in frequency]
         vin = [complex(1.0, 0.0) for _ in frequency]
         write_ac(self.folder / "psr.txt", frequency, vout, vin)
+        write_log(self.folder, vout_op=0.9)
         self.assertAlmostEqual(run_bench("psr", self.folder)["psr_db"], 26.0206, places=3)
 
 
@@ -228,7 +248,7 @@ class LoopGain(Folder):
         v_return, v_forward, i_series = probe_records(frequency, loop_gain, 3e3, 1e4)
         write_ac(self.folder / "tian_voltage.txt", frequency, v_return, v_forward)
         write_ac(self.folder / "tian_current.txt", frequency, i_series)
-        write_log(self.folder, rz_drop_plus=2.7e-3, rz_drop_minus=-2.6e-3, rz_test_a=1e-6)
+        write_log(self.folder, rz_drop_plus=2.7e-3, rz_drop_minus=-2.6e-3, rz_test_a=1e-6, vout_op=0.9)
 
     def two_pole(self, dc_gain, first_pole, second_pole):
         return lambda f: dc_gain / ((1 + 1j * f / first_pole) * (1 + 1j * f / second_pole))
@@ -265,6 +285,12 @@ class LoopGain(Folder):
 
     def test_loop_below_unity_fails(self):
         self.record(self.two_pole(0.5, 1e3, 2e6))
+        with self.assertRaises(measure.MeasureError):
+            run_bench("loopgain", self.folder)
+
+    def test_operating_point_out_of_regulation_fails(self):
+        self.record(self.two_pole(1000, 1e3, 2e6))
+        write_log(self.folder, rz_drop_plus=2.7e-3, rz_drop_minus=-2.6e-3, rz_test_a=1e-6, vout_op=1.2)
         with self.assertRaises(measure.MeasureError):
             run_bench("loopgain", self.folder)
 

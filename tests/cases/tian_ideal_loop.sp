@@ -23,6 +23,7 @@ set num_threads=1
 echo "raw_rz_drop_plus = 1e-3"
 echo "raw_rz_drop_minus = -1e-3"
 echo "raw_rz_test_a = 1e-6"
+echo "raw_vout_op = 0.9"
 alter vprobe acmag=1
 ac dec 40 10 1g
 wrdata tian_voltage.txt v(fb_div) v(fb_ea)

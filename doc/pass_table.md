@@ -43,7 +43,7 @@ At ss and -20 C the drive hardly depends on length between 0.14 and 0.20 um, whi
 
 Both benches hold vout at 0.9 V, so at the typical corner VSD is 0.3 V for drive and leakage alike. The gate current is what the error amplifier must sink, and it is the pull-up current together with the gate leakage of the pass device.
 
-The replica ratio is taken with rep at 0.45 V and vout at 0.9 V. It lies 20 to 35% below the geometric 440 because the replica runs at 0.45 V more VSD than the pass device, and drain-induced barrier lowering at 0.15 um raises its current. The tracking diode of the miller block must be sized for the measured ratio, not for 440, and the replica branch costs about 2 × 20 mA / 318, or 126 uA, at full load. Over 40 mismatch samples at the slow corner the ratio has a standard deviation of 22.5 at 0.1 mA, 19.3 at 1 mA and 7.4 at 20 mA.
+The replica ratio is taken with rep at 0.45 V and vout at 0.9 V. It lies 20 to 35% below the geometric 440 because the replica runs at 0.45 V more VSD than the pass device, and drain-induced barrier lowering at 0.15 um raises its current. The tracking diode of the miller block is two such fingers as well, so it runs at the replica's current density, and the loop-gain bench reports the Rz that results. The replica branch costs about 2 × 20 mA / 318, or 126 uA, at full load. Over 40 mismatch samples at the slow corner the ratio has a standard deviation of 22.5 at 0.1 mA, 19.3 at 1 mA and 7.4 at 20 mA.
 
 ## Without bias
 
