@@ -1,6 +1,7 @@
 output at 0.1 and 20 mA, each read once the output has settled
 * a transient from power-up, because an operating point of the whole regulator failed for
-* some mismatch samples even after gmin and source stepping
+* some mismatch samples even after gmin and source stepping; it starts from zero (uic),
+* where every device is off and newton found no operating point at the slow corner either
 .include sources.inc
 .include controls.inc
 .include ../circuits/gaynor.spice
@@ -11,7 +12,7 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout)
-tran 10n 60u 0 50n
+tran 10n 60u 0 50n uic
 wrdata dcload.txt v(vout)
 echo "raw_light_start = 36e-6"
 echo "raw_light_stop = 40e-6"

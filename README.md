@@ -28,13 +28,13 @@ All figures below are from the schematic with estimated wire loads (no block is 
 | load-step undershoot, 1 us edges | under 150 mV | 96 mV | fast |
 | load-step overshoot, 1 us edges | under 150 mV | 107 mV | fast |
 | load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA | fast, 1.2 V |
-| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.94% | seed 13 |
+| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.49% | seed 24 |
 | start-up time to 1% | under 20 us | 9.3 us | slow |
 | start-up peak | under 1.0 V | 0.901 V | typ |
 | quiescent current, typ, 1.2 V, no load | under 60 uA | 44 uA | typ |
 | supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 23 dB, missed | slow |
 | quiescent current (stretch) | under 30 uA | 44 uA, missed | typ |
-| self-test of the whole circuit | passes | passes | every corner |
+| self-test of the whole circuit, no external load | passes | passes | every corner |
 | line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 23 mV | fast, 20 mA |
 
 The verdict of that run is SIGNOFF OPEN: the rows of the model, the sequencer's own bench and flow, and the drawn core are not built yet and stand in `signoff/pending`.

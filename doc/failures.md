@@ -16,7 +16,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Operating point lost at slow, 1 mA and 100 pF.** Newton iterations left regulation and the rppd ladder went to its voltage limit, so the loop-gain run stopped with 'timestep too small'. Fix: a `.nodeset` of vout at 0.9 V in every bench, and a check in the loop-gain and supply-rejection figures that the operating point regulates.
 
-**Operating point wrong or lost for mismatch samples.** At the slow corner one of the 40 seeds found no operating point even with gmin and source stepping, and another converged 4 mV below the output that a transient settles to (an error of -0.94% instead of -0.49%). A finer gmin step made every bench fall back to source stepping. Fix: the DC bench of dropout, load regulation and accuracy settles the regulator by a transient from power-up and reads vout once it moves less than 0.5 mV in its window.
+**Operating point wrong or lost for mismatch samples.** At the slow corner one of the 40 seeds found no operating point even with gmin and source stepping, and another converged 4 mV below the output that a transient settles to (an error of -0.94% instead of -0.49%). A finer gmin step made every bench fall back to source stepping. Fix: the DC bench of dropout, load regulation and accuracy settles the regulator by a transient from power-up and reads vout once it moves less than 0.5 mV in its window. The transient starts from zero node voltages, because with vin at 0 every device is off and Newton found no starting point at the slow corner.
 
 **Tian probe read 417 degrees.** The first loop-gain formula combined the two runs with the wrong current sign, which gave a plausible DC gain and a wrong curve above 10 kHz. Fix: the formula T = (Tv Ti - 1) / (Tv + Ti + 2) with the current ratio taken from the current that flows into the return side. It was checked against an L-C break at low frequency and is held by a test on an ideal two-pole loop with a loaded divider.
 
