@@ -16,12 +16,12 @@ The plan was reviewed against the specification before the circuits were built, 
      - 0.1 to 20 mA load step with 1 us edges exceeds 150 mV with an 8 uA amplifier, worst at the fast corner
      - serious
      - 32 uA tail, Cc of 16 pF for a unity-gain frequency of 1.5 to 1.9 MHz
-     - rows load_step_undershoot and load_step_overshoot at every corner (loadstep bench)
+     - rows load_step_undershoot and load_step_overshoot at every corner (loadstep bench); on the schematic, undershoot and overshoot are 80.5 and 92.7 mV at typ, 64.0 and 78.4 mV at slow, 96.1 and 106.7 mV at fast
    * - R2
      - the pass device leaks as much as the minimum load at ff, 85 C, 1.32 V
      - serious
      - 4.4 mm / 0.15 um pass device, 9 uA at VSG 30 mV and VSD 0.42 V; the amplifier output reaches vin minus 0.12 V
-     - ``make pass-corners``; the 0.1 mA cases of loopgain and dropout at the fast corner
+     - ``make pass-corners`` (27.8 mA at the slow end, 9.0 uA at the fast end, schematic); the 0.1 mA cases of loopgain and dropout at the fast corner
    * - R3
      - the amplifier output floor of 0.45 V leaves the pass device short of 20 mA at ss, -20 C, 1.1 V
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - start-up passes 1.0 V at the fast corner because the gate cannot follow the vin ramp
      - serious
      - soft-start of the amplifier's reference, held at gnd by a reset powered from vref while vin is low
-     - rows startup_time and startup_peak at every corner, 0 and 100 pF
+     - rows startup_time and startup_peak at every corner, 0 and 100 pF; on the schematic the peak equals the settled output (0.901 V at most) and settling takes 3.7 to 9.3 us
    * - R7
      - the nulling ratio contradicts the zero placement
      - minor
