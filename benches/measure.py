@@ -333,6 +333,16 @@ def bench_quiescent(folder):
     return {"iq_ua": drawn * 1e6, "steady_ripple_mv": ripple * 1e3}
 
 
+def bench_noload(folder):
+    raw = read_raw(folder / "run.log")
+    (start,) = need(raw, "window_start")
+    time, (vout,) = read_transient(folder / "noload.txt", 1)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the ripple window lies outside the record")
+    return {"ripple_mv": peak_to_peak(time, vout, start, time[-1]) * 1e3,
+            "level_v": average(time, vout, start, time[-1])}
+
+
 def bench_psr(folder):
     regulating(read_raw(folder / "run.log"))
     frequency, (vout, vin) = read_ac(folder / "psr.txt", 2)
@@ -424,6 +434,7 @@ BENCHES = {
     "linestep": bench_linestep,
     "startup": bench_startup,
     "quiescent": bench_quiescent,
+    "noload": bench_noload,
     "psr": bench_psr,
     "system": bench_system,
 }

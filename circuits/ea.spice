@@ -34,8 +34,4 @@ xm4 out d1 vin vin sg13_lv_pmos w=120u l=2u ng=12
 * tail
 xm5 tail nbias gnd gnd sg13_lv_nmos w=64u l=2u ng=32   ; 32 units of the bias diode, 32 uA for slew at the load step
 
-* wire load estimates
-cwd1 d1 gnd 5f
-cwtail tail gnd 5f
-cwvss vss gnd 5f
 .ends ea

@@ -3,11 +3,18 @@
 * analog regulator with the feedback node split for the tian probe
 * fb_div is the divider tap and fb_ea the amplifier input; regulator ties them together
 .subckt regulator_split vin gnd vout vref iref test bleed en1 en4 en15 uv ov fb_div fb_ea
-xcore vin gnd vref iref nbias fb_ea gate rep vout test refb ref1 ref4 ref15 core
-xpass vin gate vout rep pass
+xcore vin gnd vref iref nbias fb_ea gate rep vout test refb ref1 ref4 ref15 cx core
+xpass vin gate drain rep pass
 xdivider vout uv_tap fb_div ov_tap gnd divider
 xwindow vin gnd vref uv_tap ov_tap nbias uv ov window
-xsinks vout gnd vin bleed en1 en4 en15 refb ref1 ref4 ref15 sinks
+xsinks sink_top gnd_sinks vin bleed en1 en4 en15 refb ref1 ref4 ref15 sinks
+
+* output path estimates
+* the pass array and the sinks each reach the vout and gnd pins over about 300 um of
+* topmetal1 20 um wide (15 squares at 18 mohm); the divider's ends sit at the pins, so the loop regulates the load point
+rdrain_line drain vout 0.27
+rsink_line sink_top vout 0.27
+rsink_ground gnd_sinks gnd 0.27
 
 * wire load estimates
 * gate runs 150 um along the pass array, vout 300 um to the sinks and the load, the rest under 100 um

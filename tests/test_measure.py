@@ -219,6 +219,39 @@ class Quiescent(Folder):
             run_bench("quiescent", self.folder)
 
 
+class NoLoad(Folder):
+    def record(self, late_ripple, early_ripple=0.0):
+        time = [index * 5e-8 for index in range(1201)]
+        vout = []
+        for t in time:
+            ripple = early_ripple if t < 50e-6 else late_ripple
+            vout.append(0.902 + ripple / 2 * math.sin(2 * math.pi * t / 1e-6))
+        write_transient(self.folder / "noload.txt", time, vout)
+        write_log(self.folder, window_start=50e-6)
+
+    def test_ripple_and_level(self):
+        self.record(late_ripple=3e-3)
+        figures = run_bench("noload", self.folder)
+        self.assertAlmostEqual(figures["ripple_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["level_v"], 0.902, places=4)
+
+    def test_ringing_before_the_window_is_not_counted(self):
+        self.record(late_ripple=1e-3, early_ripple=50e-3)
+        self.assertAlmostEqual(run_bench("noload", self.folder)["ripple_mv"], 1.0, places=3)
+
+    def test_window_outside_record_fails(self):
+        self.record(late_ripple=1e-3)
+        write_log(self.folder, window_start=70e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("noload", self.folder)
+
+    def test_missing_window_fails(self):
+        self.record(late_ripple=1e-3)
+        write_log(self.folder)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("noload", self.folder)
+
+
 class SupplyRejection(Folder):
     def test_ratio_at_100_khz(self):
         frequency = [10 ** (3 + index / 10) for index in range(41)]
