@@ -6,18 +6,18 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
 
-include mk/rtl.mk mk/pass.mk mk/window_sinks.mk
+include mk/rtl.mk mk/pass.mk mk/window_sinks.mk mk/checks.mk mk/compensation.mk mk/crossings.mk mk/layout.mk
 
 # the whole circuit with its sequencer at the typical corner
 typical: rtl
 	$(SIGNOFF) sim signoff/gaynor.toml system --corner typ
 
-test: rtl unit cosim-smoke signoff
+test: rtl layout unit cosim-smoke signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 		$(SIGNOFF) run $$configuration || status=1; \
 	done; \

@@ -2,6 +2,9 @@
 
 .subckt sequencer vin gnd clk rst_n test_key uv ov test bleed en1 en4 en15 test_done test_pass fail_step2 fail_step1 fail_step0
 
+* open-pin reset
+xrst_pulldown rst_n vin gnd gnd sg13_lv_nmos w=0.15u l=10u $ long, so a pin driven high sinks only 1.9 to 2.6 uA, under 3 mV across the tester's 1 kohm
+
 * input cells
 xin_clk clk_cell clk vin gnd sg13g2_buf_1 $ one unit load on the tester clock
 xin_rst rst_n_cell rst_n vin gnd sg13g2_buf_1 $ one unit load on the pin

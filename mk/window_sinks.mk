@@ -11,10 +11,10 @@ window-response: $(foreach corner,$(CHAR_CORNERS),$(CHAR_DIR)/window_$(corner).t
 # vout 0.8 to 1.0 V is the range the sinks must hold over
 $(CHAR_DIR)/sinks_%.txt: circuits/sinks.spice benches/sinks_time.sp char/sinks.toml
 	@mkdir -p $(@D)
-	$(SIGNOFF) sim char/sinks.toml sinks_time --corner $* --at vload=0.8,0.9,1.0 > $@.part
+	$(SIGNOFF) sim char/sinks.toml sinks_time --corner $* --at vload=0.8,0.9,1.0 --out $(CHAR_DIR)/sinks/$* > $@.part
 	mv $@.part $@
 
 $(CHAR_DIR)/window_%.txt: circuits/window.spice benches/window_response.sp char/window.toml
 	@mkdir -p $(@D)
-	$(SIGNOFF) sim char/window.toml window_response --corner $* > $@.part
+	$(SIGNOFF) sim char/window.toml window_response --corner $* --out $(CHAR_DIR)/window/$* > $@.part
 	mv $@.part $@
