@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
+The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. The first landing on transistors was then reviewed from its netlists, benches and sign-off run, with short benches on copies of the circuit (findings F1 to F9). Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed against the specification before the circuits were built, 
    * - R1
      - 0.1 to 20 mA load step with 1 us edges exceeds 150 mV with an 8 uA amplifier, worst at the fast corner
      - serious
-     - 32 uA tail, Cc of 16 pF for a unity-gain frequency of 1.5 to 1.9 MHz
-     - rows load_step_undershoot and load_step_overshoot at every corner (loadstep bench); on the schematic, undershoot and overshoot are 80.5 and 92.7 mV at typ, 64.0 and 78.4 mV at slow, 96.1 and 106.7 mV at fast
+     - 32 uA tail; Cc of 5.5 pF after F2
+     - rows load_step_undershoot and load_step_overshoot at every corner, 0 and 100 pF (loadstep bench, extracted core)
    * - R2
      - the pass device leaks as much as the minimum load at ff, 85 C, 1.32 V
      - serious
@@ -31,12 +31,12 @@ The plan was reviewed against the specification before the circuits were built, 
      - four late samples cannot tell a well damped part from one whose nulling PMOS is open
      - serious
      - sink edges of 2.3 to 2.8 us, samples from count 4 to 95 of every step, comparator response under 153 ns
-     - row selftest at every corner; the planted fault with the nulling PMOS stuck off is not built yet (signoff/pending)
+     - row selftest at every corner; the planted fault with the nulling PMOS stuck off (F4)
    * - R5
      - the self-test starts and ends at no load, where the margin is 11 to 14 degrees
      - serious
      - benches keep the 0.1 mA load, the last step ends at 1 mA, a 0.1 mA bleed runs from the key match to the result, quiescent current is read only once vout is steady
-     - rows selftest and quiescent; loop gain at no load is not run yet
+     - rows selftest and quiescent; loop gain at no load in ``make loop-margins`` (F1)
    * - R6
      - start-up passes 1.0 V at the fast corner because the gate cannot follow the vin ramp
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed against the specification before the circuits were built, 
    * - R7
      - the nulling ratio contradicts the zero placement
      - minor
-     - N = 17.6; Rz is measured in every loop-gain run
-     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg
+     - Mz of three 5 um fingers beside MD's two, with a 4.5 uA floor current (F1, F2); Rz is measured in every loop-gain run
+     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg; Rz is 6.1 to 7.1 kOhm at 0.1 mA and 1.0 to 1.1 kOhm at 20 mA on the extracted core (``make loop-margins``)
    * - R8
      - the 15 mA sink starves a shared mirror node at turn-on
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - an rppd pull-up takes a quarter of the area
      - minor
      - long PMOS pull-up with its gate on vout
-     - the no-iref run is not built yet
+     - ``make no-iref``: without iref the output ends near 0.89 V at typ and fast on leakage, and falls to 0 V at slow; recorded in the characterisation notes
    * - R11
      - budget arithmetic
      - minor
@@ -87,3 +87,48 @@ The plan was reviewed against the specification before the circuits were built, 
      - minor
      - while idle the sequencer compares the last eight bits on every clock
      - row selftest (key sent after three idle clocks); the retry case of the sequencer bench is not built yet
+   * - F1
+     - with only the divider as load and 0 pF the loop oscillates, 111 mV peak to peak at typ and 272 mV at slow, because the replica current vanishes and Rz rises to megohms
+     - serious
+     - a floor current of four bias units (4.5 uA) into MD bounds Rz at 6.6 to 7.7 kOhm and triples the pass current at no load; a fixed resistor in place of Mz gave no positive margin at slow for any value from 10 to 120 kOhm, so bounding Rz alone was not enough
+     - the project's row no_load_ripple at every corner, 0 and 100 pF (noload bench, extracted core); no-load margins in ``make loop-margins``
+   * - F2
+     - Cc of 16 pF is about three times the need, so a fixed 67 Ohm in place of Mz still holds 62 degrees and supply rejection at 100 kHz is 23 dB
+     - serious
+     - Cc of 5.5 pF, the least in steps of 0.5 pF that holds 55 degrees in every case (5 pF gave 54.1 and 54.3 degrees); Mz of three fingers puts the zero near the output pole at 0.1 mA and 100 pF
+     - row phase_margin and the stretch row psr_stretch at every corner; ``make fixed-rz`` (44.8 degrees at worst against 57.3 adaptive, schematic) and ``make no-feedforward``
+   * - F3
+     - the load step was judged at 100 pF only; at fast the 0 pF overshoot was 126.5 mV
+     - moderate
+     - the loadstep bench takes cload
+     - rows load_step_undershoot and load_step_overshoot at 0 and 100 pF, every corner
+   * - F4
+     - the self-test passes a part whose nulling PMOS is stuck off
+     - moderate
+     - none in the self-test, which cannot see it; the phase-margin row does. With Mz's gate tied to its source in the netlist and the layout, the system bench at typ still gives selftest_pass = 1 with every step's supply current within 2% of its sinks
+     - planted fault tests/faults/mz_stuck_off.patch, which fails spec:phase_margin (9.8 degrees at typ, 0.1 mA, 100 pF)
+   * - F5
+     - with rst_n high or open at power-up the sequencer starts in a random state and can leave sinks on
+     - serious
+     - an on-chip pull-down on rst_n (sg13_lv_nmos, 0.15 by 10 um, gate on vin), which draws 1.9 to 2.6 uA only while the tester drives the pin high
+     - the project's rows open_reset_enables and open_reset_done at every corner (reset_open bench); the Icarus reset test is not built yet (signoff/pending)
+   * - F6
+     - the 20 mA path has no resistance and the divider senses at the pass drain
+     - moderate
+     - 0.27 Ohm estimates (15 squares of TopMetal1) from the pass drain and from the sinks to the vout pin, and from the sinks to gnd; the divider's ends sit at the pins
+     - rows dropout, load_regulation and output_accuracy, read at the vout pin
+   * - F7
+     - the on-chip pass bit cannot fail a dead window comparator
+     - moderate
+     - the tester reads each step's supply current and forces vout outside the window once, as the system bench does
+     - row selftest (system bench); the datasheet's test procedure is not written yet (signoff/pending)
+   * - F8
+     - no run checks the window's trip points, so a moved tap passes every row
+     - minor
+     - a bench of the window with the divider over 40 mismatch seeds at the slow corner
+     - the project's rows window_uv_trip and window_ov_trip (7 to 9% below and above 0.9 V); a tap moved to unit 120 reads -12.6%
+   * - F9
+     - the compliance of the iref pin is not stated
+     - minor
+     - v(iref) is printed by the psr bench at every corner, and the README's port table gives the compliance
+     - psr bench; 0.74 V at slow, 0.60 V at typ, 0.44 V at fast, so a source powered from vin keeps 0.36 V at 1.1 V

@@ -19,25 +19,34 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads (no block is drawn yet), from the run `signoff run signoff/gaynor.toml`, worst case over the typ, slow and fast corners unless a corner is named. The output accuracy is from the 40 fixed mismatch seeds of that run.
+The figures below are from `signoff run signoff/gaynor.toml` on the sources of this revision. Every bench simulates the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
 
 | Row | Specification | Worst | Where |
 | --- | --- | --- | --- |
 | output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -5.1 mV | fast |
-| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 76 deg | fast, 0.1 mA, 100 pF |
-| load-step undershoot, 1 us edges | under 150 mV | 96 mV | fast |
-| load-step overshoot, 1 us edges | under 150 mV | 107 mV | fast |
+| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 56.7 deg | typ, 0.1 mA, 100 pF |
+| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 94.2 mV | fast, 100 pF |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 109.3 mV | fast, 0 pF |
 | load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA | fast, 1.2 V |
-| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.49% | seed 24 |
+| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | seed 20 |
 | start-up time to 1% | under 20 us | 9.3 us | slow |
 | start-up peak | under 1.0 V | 0.901 V | typ |
-| quiescent current, typ, 1.2 V, no load | under 60 uA | 44 uA | typ |
-| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 23 dB, missed | slow |
-| quiescent current (stretch) | under 30 uA | 44 uA, missed | typ |
+| quiescent current, typ, 1.2 V, no load | under 60 uA | 48.6 uA | typ |
+| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 27.8 dB, missed | slow |
+| quiescent current (stretch) | under 30 uA | 48.6 uA, missed | typ |
 | self-test of the whole circuit, no external load | passes | passes | every corner |
-| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 23 mV | fast, 20 mA |
+| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 10.7 mV | fast, 20 mA |
+| no-load ripple, divider only, 0 and 100 pF (project row) | at most 2 mV | under 0.0001 mV | every corner |
+| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 60.6 deg | seed 10 |
+| window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | slow |
+| enables with rst_n open (project row) | under 10% of vin | 0.003% | slow |
+| Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast |
 
-The verdict of that run is SIGNOFF OPEN: the rows of the model, the sequencer's own bench and flow, and the drawn core are not built yet and stand in `signoff/pending`.
+The verdict of the run on `signoff/gaynor.toml` is SIGNOFF OPEN: the model, the sequencer's bench, reset test and flow are not built yet and stand in `signoff/pending`. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
+
+![Drawn core](doc/core_layout.png)
+
+The layout picture is written by `make layout-png` (layout/snapshot.py) from build/gds/core.gds. The amplifier and bias are on the left with the 5 pF soft-start capacitor beside them, and the miller network with its two Cc plates is on the right.
 
 ## Ports
 
@@ -47,9 +56,9 @@ The verdict of that run is SIGNOFF OPEN: the rows of the model, the sequencer's 
 | gnd | supply | 0 V | ground and substrate |
 | vout | output | 0.9 V, 0.1 to 20 mA | regulated output |
 | vref | input | 0.7 V | reference from the bench, through 10 kOhm |
-| iref | input | 1 uA into the pin | bias reference current |
+| iref | input | 1 uA into the pin, which sits at 0.44 V (fast) to 0.74 V (slow) | bias reference current; a source powered from vin keeps 0.36 V of compliance at 1.1 V. Without iref the output is undefined (characterisation notes) |
 | clk | input | 10 MHz, vin levels | tester clock |
-| rst_n | input | vin levels | low holds the sequencer in reset and every sink off |
+| rst_n | input | vin levels | low holds the sequencer in reset and every sink off; an on-chip pull-down holds an open pin low, and draws 1.9 to 2.6 uA while the pin is driven high |
 | test_key | input | vin levels | serial key 8'hA5, MSB first, launched on the falling clock edge |
 | test_done, test_pass | output | vin levels | end of the test and its result |
 | fail_step[2:0] | output | vin levels | first failing step, 0 when none failed, 7 when vout never settled |
@@ -60,14 +69,27 @@ While idle the sequencer compares the last eight bits of test_key with 8'hA5 on 
 
 ## Tools
 
-`signoff` is required: it is the project's sign-off, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The other tools are ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3, make and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is required: it is the project's sign-off, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The other tools are ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3 with the klayout module (from PyPI), make and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Commands
 
     make typical    # the whole circuit with its sequencer at the typical corner
-    make test       # unit tests, the co-simulation smoke test, and signoff run on each configuration
+    make test       # unit tests, the drawn core, the co-simulation smoke test, and signoff run on each configuration
 
-`.ci/run` installs what the tests use and calls `make test`. Characterisation runs outside CI: `make pass-corners` (pass drive at ss, -20 C and leakage at ff, 85 C), `make sink-currents` (each sink's current against time for each enable), `make window-response`, `make cosim-smoke` and `make line-fast-edges` (the line step with 100 ns edges).
+`.ci/run` installs what the tests use and calls `make test`. `make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` redraws the committed picture. Characterisation runs outside CI, and each writes build/char/:
+
+| Target | Run |
+| --- | --- |
+| `make pass-corners` | pass drive at ss, -20 C and leakage at ff, 85 C |
+| `make sink-currents` | each sink's current against time for each enable |
+| `make window-response` | window comparator delays at 20 mV overdrive |
+| `make cosim-smoke` | the sequencer in d_cosim with stand-in comparator outputs |
+| `make line-fast-edges` | the line step with 100 ns edges |
+| `make loop-margins` | loop gain at no load, 0.1, 1 and 20 mA, 0 and 100 pF, extracted core and schematic |
+| `make fixed-rz` | the same with Mz replaced by a fixed resistor, on a patched copy |
+| `make no-feedforward` | the same without the feed-forward capacitor, on a patched copy |
+| `make no-iref` | power-up with the iref pin open |
+| `make crossings` | the main benches at ff, 85 C, 1.1 V; ss, -20 C, 1.32 V; and each process with the other passive corner |
 
 ## Files
 
@@ -75,9 +97,10 @@ While idle the sequencer compares the last eight bits of test_key with 8'hA5 on 
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block; gaynor.spice wires them; divider.spice is generated by divider.py |
 | benches/ | ngspice decks, and measure.py, which turns what they write into figures |
+| layout/ | core.py, the klayout.db script of the drawn core, and snapshot.py, which draws its picture |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | the copied lock, gaynor.toml and the pending list |
-| char/ | configurations of the characterisation runs |
-| mk/ | make rules of the sequencer build and the characterisation runs |
-| doc/ | design review table, design failures, pass device table |
-| tests/ | tests of measure.py; tests/cases holds their decks and the co-simulation smoke test |
+| signoff/ | the copied lock, gaynor.toml, core.toml and the pending list |
+| char/ | configurations and patched variants of the characterisation runs |
+| mk/ | make rules of the sequencer build, the layout and the characterisation runs |
+| doc/ | design review table, design failures, characterisation notes, pass device table, layout picture |
+| tests/ | tests of measure.py; tests/cases holds their decks and the co-simulation smoke test; tests/faults holds the planted faults |

@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets on the schematic, and each writes its figures to build/char/. The figures below are from the runs of `make pass-corners sink-currents window-response line-fast-edges` on the sources of this revision.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device, sink and window comparator figures are from `make pass-corners sink-currents window-response` on the schematic of the previous revision, whose pass device, sinks and window comparator are unchanged. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of this revision. Where the core takes part, each says whether it is the extracted layout or the schematic.
 
 ## Pass device
 
@@ -42,15 +42,92 @@ Every sink is within 3.5% of its value, and every edge is within 2 to 3 us. The 
 | ov releases (ns) | 143 | 136 | 152 |
 | supply current, both idle (uA) | 4.46 | 4.16 | 4.75 |
 
+## Window trip points
+
+The project's rows window_uv_trip and window_ov_trip run the window comparator with the divider, vref through 10 kOhm and the comparators' input cells as load, while vout ramps at 1 mV/us (benches/window_trip.sp). Over 40 mismatch seeds at the slow corner in `signoff run signoff/gaynor.toml`, uv asserts at -8.06 to -7.83% and ov at +8.15 to +8.52% of 0.9 V, against the ladder's -7.89% and +8.25%. A one-unit slip of the uv tap, or of the ov tap toward gnd, stays inside the 7 to 9% band. The ov tap moved one unit toward vout, or any tap moved two units, leaves it.
+
+## Open rst_n and the iref pin
+
+The project's rows open_reset_enables and open_reset_done power the whole circuit up with rst_n connected to nothing, while the tester clocks and sends the key (benches/reset_open.sp). The on-chip pull-down holds the pin at 5.1 mV or less and every internal enable below 0.003% of vin at the three corners. Verilator starts its flip-flops at zero, so this run shows that the key is refused, not that a random power-up state is cleared. That part belongs to the Icarus reset test, which is not built yet.
+
+The psr bench prints v(iref) at every corner. With 1 uA the pin sits at 0.74 V at slow (ss, -20 C, 1.1 V), 0.60 V at typ and 0.44 V at fast, so a source powered from vin keeps 0.36 V of compliance.
+
 ## Line step with fast edges
 
-The row holds the line step with 1 us edges. `make line-fast-edges` runs the same bench with 100 ns edges at the typical and fast corners (build/char/linestep_fast_edges.txt). The loop cannot follow such an edge, so the output moves well outside the window comparator's 72 mV.
+The row holds the line step with 1 us edges. `make line-fast-edges` runs the same bench with 100 ns edges at the typical and fast corners, with the extracted core (build/char/linestep_fast_edges.txt). The loop cannot follow such an edge, so the output moves beyond the window comparator's 72 mV in most cases.
 
 | Load | Overshoot, typ | Undershoot, typ | Overshoot, fast | Undershoot, fast |
 | --- | --- | --- | --- | --- |
-| 0.1 mA | 135 mV | 79 mV | 134 mV | 91 mV |
-| 20 mA | 149 mV | 151 mV | 151 mV | 152 mV |
+| 0.1 mA | 86 mV | 71 mV | 89 mV | 76 mV |
+| 20 mA | 89 mV | 92 mV | 94 mV | 96 mV |
 
-## Not run yet
+## Loop gain
 
-Loop gain at no load, the behaviour without iref, and the crossings of the other blocks (slow and cold, fast and hot at 1.1 V, passives against transistors) are not run yet. Each stands in signoff/pending.
+`make loop-margins` runs the Tian probe bench at the three corners with no load added to the specification's 0.1, 1 and 20 mA, at 0 and 100 pF, once with the extracted core (build/char/loop_margins.txt) and once with its schematic (loop_margins_schematic.txt). `make fixed-rz` replaces Mz by a fixed 1.06 kOhm, its typical value at 20 mA, and `make no-feedforward` removes the 2 pF capacitor from vout to fb. Both apply a patch (char/) to a copy of the sources and run the schematic, so they compare with the schematic column. Rz is the drop across Mz for a test current into cx.
+
+| Corner | Load | Cload | Rz (kOhm) | Unity gain (MHz) | Adaptive, extracted | Adaptive, schematic | Fixed 1.06 kOhm | No feed-forward |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | none | 0 pF | 7.10 | 3.5 | 39.4 | 39.6 | 11.6 | 8.4 |
+| typ | 0.1 mA | 0 pF | 6.52 | 5.7 | 107.1 | 107.8 | 82.8 | 56.4 |
+| typ | 1 mA | 0 pF | 4.29 | 4.5 | 104.9 | 105.6 | 88.2 | 54.4 |
+| typ | 20 mA | 0 pF | 1.05 | 3.6 | 88.1 | 88.6 | 88.6 | 44.2 |
+| typ | none | 100 pF | 7.10 | 0.9 | 9.3 | 9.5 | 3.3 | -6.2 |
+| typ | 0.1 mA | 100 pF | 6.52 | 3.4 | 56.7 | 57.3 | 44.8 | 19.2 |
+| typ | 1 mA | 100 pF | 4.29 | 4.5 | 95.6 | 96.2 | 80.6 | 48.1 |
+| typ | 20 mA | 100 pF | 1.05 | 3.6 | 87.3 | 87.8 | 87.8 | 43.6 |
+| slow | none | 0 pF | 7.67 | 3.8 | 42.6 | 42.9 | 9.2 | 10.0 |
+| slow | 0.1 mA | 0 pF | 7.07 | 7.9 | 108.7 | 109.3 | 85.5 | 57.2 |
+| slow | 1 mA | 0 pF | 4.58 | 5.0 | 110.8 | 111.6 | 90.2 | 54.3 |
+| slow | 20 mA | 0 pF | 1.08 | 3.5 | 90.2 | 90.7 | 90.6 | 43.7 |
+| slow | none | 100 pF | 7.67 | 1.0 | 9.6 | 9.8 | 1.7 | -9.7 |
+| slow | 0.1 mA | 100 pF | 7.07 | 4.2 | 61.9 | 62.6 | 50.3 | 22.8 |
+| slow | 1 mA | 100 pF | 4.58 | 5.1 | 102.0 | 102.6 | 83.7 | 49.2 |
+| slow | 20 mA | 100 pF | 1.08 | 3.5 | 89.5 | 90.0 | 89.9 | 43.2 |
+| fast | none | 0 pF | 6.58 | 2.4 | 92.8 | 93.3 | 78.4 | 61.3 |
+| fast | 0.1 mA | 0 pF | 6.10 | 4.0 | 101.3 | 102.1 | 82.0 | 56.5 |
+| fast | 1 mA | 0 pF | 4.07 | 3.9 | 99.1 | 99.8 | 86.2 | 53.6 |
+| fast | 20 mA | 0 pF | 1.03 | 3.4 | 86.0 | 86.5 | 86.7 | 44.7 |
+| fast | none | 100 pF | 6.58 | 1.1 | 63.3 | 63.7 | 59.1 | 47.3 |
+| fast | 0.1 mA | 100 pF | 6.10 | 2.9 | 58.2 | 58.7 | 47.9 | 23.8 |
+| fast | 1 mA | 100 pF | 4.07 | 3.9 | 89.7 | 90.3 | 77.8 | 46.4 |
+| fast | 20 mA | 100 pF | 1.03 | 3.4 | 85.1 | 85.7 | 85.8 | 44.0 |
+
+Margins are in degrees. Over the specification's cases the adaptive network holds 56.7 degrees at worst on the extracted core (typ, 0.1 mA, 100 pF), where the fixed resistor gives 44.8 degrees, below the specification's 45. The two agree at 20 mA, where Rz equals the fixed value. Rz falls from 6.1 to 7.1 kOhm at 0.1 mA to 1.0 to 1.1 kOhm at 20 mA. Below about 1 mA the 4.5 uA floor current dominates MD's current, so Rz stops rising and stays at 6.6 to 7.7 kOhm at no load.
+
+With Cc at 5.5 pF the unity-gain frequency sits near the pole of the divider's source impedance at fb, so the loop now rests on the feed-forward capacitor. Without it the worst margin is 19 degrees. The capacitor is a MIM of the divider and its ratio to the ladder's capacitance does not vary with process.
+
+Extraction of the core costs 0.5 to 0.7 degrees, mostly through 102 fF of wiring on gate and 47 fF on cx.
+
+## No load
+
+With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The margin is 39 to 93 degrees at 0 pF and 9 to 63 degrees at 100 pF. The low figure at 100 pF comes from the output pole, which at 6.5 uA lies near 0.3 MHz, below the unity-gain frequency of 0.9 to 1.1 MHz. The loop is stable but poorly damped there, and the project's row no_load_ripple holds the settled output to 2 mV peak to peak (signoff run). The no-load output sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load.
+
+The supply-rejection stretch row misses at the slow corner (signoff run), although it rose from 23 dB with the 16 pF capacitor.
+
+## Without iref
+
+`make no-iref` powers the regulator up with the iref pin open, vref present through 10 kOhm, 9 kOhm (0.1 mA) and 100 pF on vout, and reads the last 0.2 ms of a 4 ms run, with the extracted core (build/char/no_iref_CORNER.txt). nbias stays within 15 mV of gnd, so every bias current is a leakage.
+
+| Figure | typ | slow | fast |
+| --- | --- | --- | --- |
+| vout | 0.891 V | 0 V | 0.888 V |
+| supply current, load included | 102.4 uA | 1.5 nA | 125.3 uA |
+| ground current of the IP | 3.4 uA | 0.5 nA | 26.6 uA |
+| vin minus pass gate | 280 mV | 0.6 mV | 148 mV |
+
+At typ and fast the output still ends near 0.89 V, held by a balance of leakages that no bench loads or steps. At the slow corner vout stays near 0.66 V for about 0.5 ms and then falls to 0 V, with the pass gate at vin. The output is therefore undefined until iref is present, and the system must supply iref before it relies on vout.
+
+## Crossings
+
+`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF), load step, start-up, no load and the self-test at four crossings, with the extracted core (build/char/crossings_*.txt). Every row that these benches carry is met at each crossing.
+
+| Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot | Overshoot | Start-up, settle and peak | No-load ripple and level | Self-test |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, 85 C, 1.1 V, bcs | -5.1 mV | 59.7 deg | 86.5 deg | 94.6 mV | 110.3 mV | 3.8 us, 0.899 V | under 1 nV, 0.908 V | passes |
+| ss, -20 C, 1.32 V, wcs | -2.2 mV | 60.6 deg | 90.2 deg | 60.5 mV | 75.6 mV | 9.3 us, 0.900 V | under 1 nV, 0.901 V | passes |
+| ff, 85 C, 1.32 V, wcs | -5.0 mV | 65.1 deg | 88.5 deg | 91.8 mV | 109.4 mV | 7.3 us, 0.896 V | under 1 nV, 0.907 V | passes |
+| ss, -20 C, 1.1 V, bcs | -2.2 mV | 56.8 deg | 87.8 deg | 63.3 mV | 78.0 mV | 4.8 us, 0.900 V | under 1 nV, 0.901 V | passes |
+
+Dropout is read at 1.1 V at every crossing, as its row asks. The undershoot and overshoot are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 8.3% of its sinks at every crossing, the most at ff with wcs passives in the last step.
+
+The sinks alone were run at the two passive crossings in the previous revision. Their fall edges are 3.8 to 4.0 us (ff, wcs) and 1.65 us (ss, bcs), outside the 2 to 3 us that the plan gives them. That stands in signoff/pending, and the self-test passes at both crossings.

@@ -18,6 +18,16 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Operating point wrong or lost for mismatch samples.** At the slow corner one of the 40 seeds found no operating point even with gmin and source stepping, and another converged 4 mV below the output that a transient settles to (an error of -0.94% instead of -0.49%). A finer gmin step made every bench fall back to source stepping. Fix: the DC bench of dropout, load regulation and accuracy settles the regulator by a transient from power-up and reads vout once it moves less than 0.5 mV in its window. The transient starts from zero node voltages, because with vin at 0 every device is off and Newton found no starting point at the slow corner.
 
+**Oscillation with no load.** With only the divider on vout and no output capacitance, vout swung 111 mV peak to peak at typ and 270 mV at slow without end. The replica current fell to a few nA, so MD and Mz turned off, Rz rose to hundreds of kOhm and Cc left the loop. Bounding Rz alone was not enough: with a fixed resistor of 10 to 120 kOhm in place of Mz the margin at no load and 0 pF stayed negative at slow for Cc of 6, 10 and 16 pF, because the pass device carried only the divider's 2 uA and its output pole lay below the unity-gain frequency. Fix: a floor current of four bias units (4.5 uA) into MD from nbias. It bounds Rz at 7 to 8 kOhm and, because MD sits on vout, also triples the pass current at no load. The no-load margin is now 39 degrees or more at 0 pF and 9 degrees or more at 100 pF, and the ripple is in nanovolts. The floor costs 4.5 uA of quiescent current.
+
+**Miller capacitor three times the need.** At 16 pF a fixed 67 Ohm in place of Mz still held 62 degrees, so the adaptive network carried no margin, and supply rejection at 100 kHz was 23 dB. Fix: Cc sized from the loop. With the floor current in place, the worst margin over the six specification cases at the three corners was 54.3 degrees at 5 pF (Mz 12 um) and 57.4 degrees at 5.5 pF (Mz 12 um), so Cc is 5.5 pF. Mz was then set to three fingers of 5 um, which puts the zero near the output pole at 0.1 mA and 100 pF. A fixed resistor equal to Rz at 20 mA loses about 10 degrees there (characterisation notes).
+
+**Floor current 30% below the sweep.** The floor current was swept as one 8 um finger and drawn as four 2 um units, which give 4.5 uA instead of about 6 uA because of the narrow-width threshold shift. Rz at 0.1 mA rose from 7.4 to 9.9 kOhm and the worst margin fell to 53 degrees. Fix: Mz went from two to three fingers.
+
+**Loop-gain operating point lost or wrong at slow.** At slow, 1 mA and 20 mA, Newton found no operating point, or one with vout 6 mV low and the soft-start node 4 mV below vref, which a transient does not reach. The ideal load current dragged vout far below gnd while the search passed through states where the regulator is off. A nodeset on the pass gate helped one case and broke two others. Fix: the loop-gain and supply-rejection benches draw the load through a source that fades below 0.1 V (i = iload tanh(vout / 0.1 V)). At 0.9 V it adds a conductance under 1e-8 S, and every case now converges to the transient's output within 0.1 mV.
+
+**Loop-gain bench crashed on the extracted core.** The Rz test current was fed into the node between Cc and Mz by its schematic name, which the flat extracted netlist does not have, and ngspice stopped with a segmentation fault. Fix: that node (cx) is a port of the core and of the miller cell, labelled in the layout.
+
 **Tian probe read 417 degrees.** The first loop-gain formula combined the two runs with the wrong current sign, which gave a plausible DC gain and a wrong curve above 10 kHz. Fix: the formula T = (Tv Ti - 1) / (Tv + Ti + 2) with the current ratio taken from the current that flows into the return side. It was checked against an L-C break at low frequency and is held by a test on an ideal two-pole loop with a loaded divider.
 
 ## Bias and test mode
