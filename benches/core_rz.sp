@@ -5,7 +5,7 @@ nulling resistor of the core against the replica current
 vin vin 0 {vdd}
 vrefsource vrefsource 0 0.7
 rvrefsource vrefsource vref 10k
-ifb vin iref 1u
+iiref vin iref 1u
 vfb fb 0 0.7
 vout vout 0 0.9
 vgate gate 0 dc {vdd - 0.45} ac 1
