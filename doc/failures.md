@@ -53,3 +53,13 @@ Each entry gives the symptom, its cause and the fix that was taken.
 **Verilator stopped with BADVLTPRAGMA** on a comment that began with the tool's name. Fix: the comment was reworded.
 
 **Co-simulation twice as slow as needed.** XSPICE lowers trtol to 1 for the whole circuit. Fix: `set xtrtol=7` in the decks that hold the sequencer.
+
+## Real-number model
+
+**Divider capacitances came out negative.** A lumped fit of fb/vout at 3 MHz cannot describe the distributed rppd ladder, and it gave -2.4 pF and -0.9 pF. Fix: a second divider instance with fb held measures Cff as the coupling into fb and the ladder's own capacitance at fb, and the amplifier's input capacitance is read through a 0 V source in series with fb.
+
+**Tail current read 40% low.** The amplifier's output current against fb was not saturated within plus or minus 80 mV, so half the current swing gave 18 uA. Fix: a sweep of plus or minus 190 mV at fb, and the limit of the tanh law fitted through each end of it (35 uA at typ).
+
+**Model 70 times slower than needed in Icarus.** Each time step scheduled two delayed window-flag events 150 ns ahead, so thousands were pending. Fix: the flags are scheduled only when a comparison changes, and the step is 0.05 ns, which gives the same undershoot at 100 pF as 0.01 ns.
+
+**Window flags unknown at power-up.** Since the flags are set only on a change, ov stays x until vout first leaves the window upwards, and the sequencer's bench fails every good part with fail_step 7. Not fixed yet: listed in signoff/pending (model_window_start).
