@@ -60,6 +60,6 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Tail current read 40% low.** The amplifier's output current against fb was not saturated within plus or minus 80 mV, so half the current swing gave 18 uA. Fix: a sweep of plus or minus 190 mV at fb, and the limit of the tanh law fitted through each end of it (35 uA at typ).
 
-**Model 70 times slower than needed in Icarus.** Each time step scheduled two delayed window-flag events 150 ns ahead, so thousands were pending. Fix: the flags are scheduled only when a comparison changes, and the step is 0.05 ns, which gives the same undershoot at 100 pF as 0.01 ns.
+**Model too slow in Icarus.** Each time step scheduled two delayed window-flag events 150 ns ahead, so thousands were pending, and 25 us took 95 s at a 0.01 ns step. Fix: the flags are scheduled only when a comparison changes (36 s), and the step is 0.05 ns (6.4 s), which gave the same undershoot at 100 pF within 0.1 mV.
 
 **Window flags unknown at power-up.** Since the flags are set only on a change, ov stays x until vout first leaves the window upwards, and the sequencer's bench fails every good part with fail_step 7. Not fixed yet: listed in signoff/pending (model_window_start).
