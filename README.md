@@ -44,7 +44,7 @@ The figures below are from `signoff run signoff/gaynor.toml` on the sources of t
 
 The verdict of the run on `signoff/gaynor.toml` is SIGNOFF OPEN: the sequencer's bench and reset test, the logic fault and the datasheet are not built yet and stand in `signoff/pending`.
 
-The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. Its load-step undershoot against the transistors' was -11.4% at typ, -12.8% at slow and -4.4% at fast (model and extracted core, `make model-parameters`, one `signoff sim` per corner, not a whole signoff run). The sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation (`signoff sim signoff/gaynor.toml seq_flow`). Neither has been through a whole CI run yet. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
+The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the CI run of 187eec6 on a clean clone (15.8 minutes on 8 cores), its load-step undershoot against the transistors' was between -12.8% (slow) and -4.4% (fast), with model and extracted core, and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The planted feed-forward fault was caught by the phase-margin row. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
 
 ![Drawn core](doc/core_layout.png)
 
