@@ -6,7 +6,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: typical
 
-include mk/rtl.mk mk/pass.mk mk/window_sinks.mk mk/checks.mk mk/compensation.mk mk/crossings.mk mk/layout.mk mk/flow.mk mk/model.mk
+include mk/rtl.mk mk/pass.mk mk/window_sinks.mk mk/checks.mk mk/compensation.mk mk/crossings.mk mk/layout.mk mk/flow.mk mk/model.mk mk/seq_bench.mk
 
 # the whole circuit with its sequencer at the typical corner
 typical: rtl

@@ -56,7 +56,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the test can start before vout settles, and a key bit can race the clock
      - minor
      - settle wait with its timeout code 7; test_key and rst_n launched on the falling edge
-     - row selftest; the late-settling case of the sequencer bench is not built yet
+     - row selftest; rows sequencer_bench (cases no_settle, giving fail_step 7, and late_excursion) and sequencer_reset
    * - R10
      - an rppd pull-up takes a quarter of the area
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the start of the key is undefined, so a key sent after idle clocks may be refused
      - minor
      - while idle the sequencer compares the last eight bits on every clock
-     - row selftest (key sent after three idle clocks); the retry case of the sequencer bench is not built yet
+     - row selftest (key sent after three idle clocks); row sequencer_bench (key after 16 idle clocks, a corrupted key followed by the key, a wrong key)
    * - F1
      - with only the divider as load and 0 pF the loop oscillates, 111 mV peak to peak at typ and 272 mV at slow, because the replica current vanishes and Rz rises to megohms
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - with rst_n high or open at power-up the sequencer starts in a random state and can leave sinks on
      - serious
      - an on-chip pull-down on rst_n (sg13_lv_nmos, 0.15 by 10 um, gate on vin), which draws 1.9 to 2.6 uA only while the tester drives the pin high
-     - the project's rows open_reset_enables and open_reset_done at every corner (reset_open bench); the Icarus reset test is not built yet (signoff/pending)
+     - the project's rows open_reset_enables and open_reset_done at every corner (reset_open bench); row sequencer_reset (Icarus, flip-flops unknown at power-up, rst_n held low and left open)
    * - F6
      - the 20 mA path has no resistance and the divider senses at the pass drain
      - moderate
@@ -121,7 +121,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the on-chip pass bit cannot fail a dead window comparator
      - moderate
      - the tester reads each step's supply current and forces vout outside the window once, as the system bench does
-     - row selftest (system bench); the datasheet's test procedure is not written yet (signoff/pending)
+     - row selftest (system bench); the production test procedure in the datasheet
    * - F8
      - no run checks the window's trip points, so a moved tap passes every row
      - minor

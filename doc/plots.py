@@ -85,7 +85,7 @@ def load_step():
 def start_up():
     fig, axes = figure()
     for corner in CORNERS:
-        time, vout = columns(ROOT / f"build/signoff/gaynor/spec/startup/{corner}_cload_1e-10/startup.txt")
+        time, vout = columns(ROOT / f"build/startup/{corner}/spec/startup/{corner}_cload_1e-10/startup.txt")
         axes.plot([t * 1e6 for t in time], vout, color=COLOURS[corner], label=corner)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vout (V), 100 pF")

@@ -1,6 +1,6 @@
 MODEL_CORNERS := typ slow fast
 
-.PHONY: model-parameters model-records plots
+.PHONY: model-parameters model-records start-up plots
 
 # the model bench at each corner; its run folders keep the extracted parameters
 model-parameters:
@@ -13,6 +13,13 @@ model-parameters:
 model-records:
 	$(PYTHON) model/records.py
 
-# datasheet curves from the records, the model bench at typ and the last signoff run's start-up
+# the start-up bench at each corner, for the datasheet's curve
+start-up:
+	@for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/gaynor.toml startup --corner $$corner --out build/startup/$$corner \
+			> build/startup.$$corner.txt 2>&1 & \
+	done; wait; cat build/startup.*.txt
+
+# datasheet curves from the records, the model bench at typ and the start-up runs
 plots:
 	$(PYTHON) doc/plots.py

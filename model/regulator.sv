@@ -72,6 +72,7 @@ module regulator_model #(
     real vin_last;
     real isink_bleed, isink1, isink4, isink15;
     real cinv [3][3];
+    logic under = 1'b0, over = 1'b0;   // the window's taps against vref
 
     // pass device: saturated ekv law, gm in closed form, and the on-resistance at the floor
     function real pass_saturated(input real vsg);
@@ -165,6 +166,8 @@ module regulator_model #(
         isink1 = 0.0;
         isink4 = 0.0;
         isink15 = 0.0;
+        vout = vo;
+        vgate = vg;
 
         forever begin
             real ipass_now, ic, rz, load;
@@ -194,19 +197,29 @@ module regulator_model #(
             vo = vo + DT * (cinv[1][0] * current[0] + cinv[1][1] * current[1] + cinv[1][2] * current[2]);
             vfb = vfb + DT * (cinv[2][0] * current[0] + cinv[2][1] * current[1] + cinv[2][2] * current[2]);
             vc = vc + DT * ic / C_C;
+            // the amplifier swings from gnd to vin; the pass device's drain-body
+            // diode holds vout near vin, and the model stops it at vin
             if (vg > vin) vg = vin;
+            if (vg < 0.0) vg = 0.0;
+            if (vo > vin) vo = vin;
             if (vo < 0.0) vo = 0.0;
 
             vout = vo;
             vgate = vg;
             ivin = ipass_now + I_CORE + I_WINDOW;
+            under = BETA_UV * vo < VREF;
+            over = BETA_OV * vo > VREF;
         end
     end
 
-    // window comparator on the ladder's taps
-    logic under, over;
-    assign under = BETA_UV * vout < VREF;
-    assign over = BETA_OV * vout > VREF;
+    // window comparator on the ladder's taps: the taps are read once a time step
+    // from the operating point on, and each flag follows its tap after the
+    // comparator's delay; both flags start low, as the comparator does at its
+    // operating point
+    initial begin
+        uv = 1'b0;
+        ov = 1'b0;
+    end
     always @(under) uv <= #(T_WINDOW_NS) under;
     always @(over) ov <= #(T_WINDOW_NS) over;
 

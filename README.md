@@ -42,32 +42,17 @@ The figures below are from `signoff run signoff/gaynor.toml` on the sources of t
 | enables with rst_n open (project row) | under 10% of vin | 0.003% | slow |
 | Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast |
 
-The verdict of the run on `signoff/gaynor.toml` is SIGNOFF OPEN: the sequencer's bench and reset test, the logic fault and the datasheet are not built yet and stand in `signoff/pending`.
+The sequencer's bench around the model (11 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot from 69.9 to 128.1 mV. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The sinks' fall edge at two crossings of passives and transistors lies outside its design range and stands in `signoff/pending`, and the two stretch rows are printed as missed.
 
-The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the CI run of 187eec6 on a clean clone (15.8 minutes on 8 cores), its load-step undershoot against the transistors' was between -12.8% (slow) and -4.4% (fast), with model and extracted core, and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The planted feed-forward fault was caught by the phase-margin row. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
+The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the CI run of 187eec6 on a clean clone (15.8 minutes on 8 cores), its load-step undershoot against the transistors' was between -12.8% (slow) and -4.4% (fast), with model and extracted core, and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
 
 ![Drawn core](doc/core_layout.png)
 
 The layout picture is written by `make layout-png` (layout/snapshot.py) from build/gds/core.gds. The amplifier and bias are on the left with the 5 pF soft-start capacitor beside them, and the miller network with its two Cc plates is on the right.
 
-## Ports
+## Datasheet
 
-| Port | Direction | Level | Function |
-| --- | --- | --- | --- |
-| vin | supply | 1.1 to 1.32 V | input rail, also the supply of the window comparator and the sequencer |
-| gnd | supply | 0 V | ground and substrate |
-| vout | output | 0.9 V, 0.1 to 20 mA | regulated output |
-| vref | input | 0.7 V | reference from the bench, through 10 kOhm |
-| iref | input | 1 uA into the pin, which sits at 0.44 V (fast) to 0.74 V (slow) | bias reference current; a source powered from vin keeps 0.36 V of compliance at 1.1 V. Without iref the output is undefined (characterisation notes) |
-| clk | input | 10 MHz, vin levels | tester clock |
-| rst_n | input | vin levels | low holds the sequencer in reset and every sink off; an on-chip pull-down holds an open pin low, and draws 1.9 to 2.6 uA while the pin is driven high |
-| test_key | input | vin levels | serial key 8'hA5, MSB first, launched on the falling clock edge |
-| test_done, test_pass | output | vin levels | end of the test and its result |
-| fail_step[2:0] | output | vin levels | first failing step, 0 when none failed, 7 when vout never settled |
-
-## Test mode
-
-While idle the sequencer compares the last eight bits of test_key with 8'hA5 on every clock, so idle clocks before the key and a resent key are accepted. On a match it turns on the test references and a 0.1 mA bleed sink, waits until uv and ov read low for 32 clocks in a row (fail_step 7 after 512 clocks), then runs four steps of 96 clocks with the sinks at 1, 1 + 4, 1 + 4 + 15 and 1 mA. uv and ov are sampled from count 4 to 95 of every step. The result holds until rst_n falls.
+The ports, their levels, the test mode and its timing, the tester's procedure, the area and the source of every figure are in the datasheet (doc/datasheet.md).
 
 ## Tools
 
@@ -95,13 +80,16 @@ While idle the sequencer compares the last eight bits of test_key with 8'hA5 on 
 | `make model-parameters` | the model bench at typ, slow and fast, leaving each corner's parameters in build/model/ |
 | `make model-records` | phase margin against load, supply rejection and other load-step edges on the model, written to doc/model_records.md |
 | `make seq-flow` | the sequencer through the kit's OpenROAD flow, about 90 s |
+| `make seq-bench` | the sequencer's bench around the model and its reset test, about 90 s on two cores |
+| `make start-up` | the start-up bench at typ, slow and fast, for the datasheet's curve |
+| `make plots` | the datasheet's curves from the model records, the model bench at typ and the start-up runs |
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block; gaynor.spice wires them; divider.spice is generated by divider.py |
-| benches/ | ngspice decks, measure.py, which turns what they write into figures, and the command scripts of the model and the flow |
+| benches/ | ngspice decks, measure.py, which turns what they write into figures, and the command scripts of the model, the flow and the sequencer's bench, whose testbenches around the model are sequencer_tb.sv and sequencer_reset_tb.sv |
 | layout/ | core.py, the klayout.db script of the drawn core, and snapshot.py, which draws its picture |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model, its parameter extraction and the records run on it |
@@ -109,5 +97,5 @@ While idle the sequencer compares the last eight bits of test_key with 8'hA5 on 
 | signoff/ | the copied lock, gaynor.toml, core.toml and the pending list |
 | char/ | configurations and patched variants of the characterisation runs |
 | mk/ | make rules of the sequencer build, the layout and the characterisation runs |
-| doc/ | design review table, design failures, characterisation notes, pass device table, layout picture |
+| doc/ | datasheet and its curves (plots.py), design review table, design failures, characterisation notes, model records, pass device table |
 | tests/ | tests of measure.py; tests/cases holds their decks and the co-simulation smoke test; tests/faults holds the planted faults |

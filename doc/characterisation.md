@@ -48,7 +48,7 @@ The project's rows window_uv_trip and window_ov_trip run the window comparator w
 
 ## Open rst_n and the iref pin
 
-The project's rows open_reset_enables and open_reset_done power the whole circuit up with rst_n connected to nothing, while the tester clocks and sends the key (benches/reset_open.sp). The on-chip pull-down holds the pin at 5.1 mV or less and every internal enable below 0.003% of vin at the three corners. Verilator starts its flip-flops at zero, so this run shows that the key is refused, not that a random power-up state is cleared. That part belongs to the Icarus reset test, which is not built yet.
+The project's rows open_reset_enables and open_reset_done power the whole circuit up with rst_n connected to nothing, while the tester clocks and sends the key (benches/reset_open.sp). The on-chip pull-down holds the pin at 5.1 mV or less and every internal enable below 0.003% of vin at the three corners. Verilator starts its flip-flops at zero, so this run shows that the key is refused, not that a random power-up state is cleared. The Icarus reset test of the row sequencer_reset starts from unknown flip-flops and covers that part.
 
 The psr bench prints v(iref) at every corner. With 1 uA the pin sits at 0.74 V at slow (ss, -20 C, 1.1 V), 0.60 V at typ and 0.44 V at fast, so a source powered from vin keeps 0.36 V of compliance.
 

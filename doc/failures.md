@@ -62,4 +62,4 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Model too slow in Icarus.** Each time step scheduled two delayed window-flag events 150 ns ahead, so thousands were pending, and 25 us took 95 s at a 0.01 ns step. Fix: the flags are scheduled only when a comparison changes (36 s), and the step is 0.05 ns (6.4 s), which gave the same undershoot at 100 pF within 0.1 mV.
 
-**Window flags unknown at power-up.** Since the flags are set only on a change, ov stays x until vout first leaves the window upwards, and the sequencer's bench fails every good part with fail_step 7. Not fixed yet: listed in signoff/pending (model_window_start).
+**Window flags unknown at power-up.** Since the flags are set only on a change, ov stays x until vout first leaves the window upwards, and the sequencer's bench fails every good part with fail_step 7. Fix: both flags start low, the taps are compared once a time step from the operating point on, and vout is held between gnd and vin, where a 30 mA push had taken it to 261 V. The bench then gives no failure.

@@ -1,0 +1,160 @@
+# Gaynor datasheet
+
+Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers up to 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C, and needs no external capacitor. A PMOS pass device is driven by a cascoded NMOS-input error amplifier. The loop is stabilised by Miller compensation through a PMOS in triode, whose gate tracks the pass device so that the nulling resistance follows the pass device's 1/gm from 0.1 to 20 mA. A production test mode, entered by a serial key, steps internal sinks of 1, 4 and 15 mA and checks vout with a window comparator at -8% and +8%, through an on-chip sequencer.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+| --- | --- | --- | --- | --- |
+| input vin | 1.1 | 1.2 | 1.32 | V |
+| load current | 0.1 | | 20 | mA |
+| load capacitance on vout | 0 | | 100 | pF |
+| temperature | -20 | 27 | 85 | C |
+| reference vref | | 0.7 | | V |
+| bias current into iref | | 1 | | uA |
+| tester clock | | 10 | | MHz |
+
+The regulator must see at least 0.1 mA of load while it regulates (see no-load behaviour below). The corners used throughout are typ (tt, 1.2 V, 27 C), slow (ss, 1.1 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+
+## Ports
+
+| Port | Direction | Level | Function |
+| --- | --- | --- | --- |
+| vin | supply | 1.1 to 1.32 V | input rail, also the supply of the window comparator and the sequencer |
+| gnd | supply | 0 V | ground and substrate |
+| vout | output | 0.9 V, 0.1 to 20 mA | regulated output |
+| vref | input | 0.7 V | reference, specified through 10 kOhm; it draws 3.4 uA into the soft-start resistor while vin is absent |
+| iref | input | 1 uA into the pin | bias reference; the pin sits at 0.44 V (fast) to 0.74 V (slow), so a source powered from vin keeps 0.36 V of compliance at 1.1 V |
+| clk | input | vin levels | tester clock, 10 MHz |
+| rst_n | input | vin levels | low holds the sequencer in reset and every sink off; an on-chip pull-down holds an open pin low and draws 1.9 to 2.6 uA while the pin is driven high |
+| test_key | input | vin levels | serial key 8'hA5, most significant bit first |
+| test_done | output | vin levels | high when the test has finished |
+| test_pass | output | vin levels | high when every sample of every step was inside the window |
+| fail_step[2:0] | output | vin levels | first failing step (1 to 4), 0 when none failed, 7 when vout never settled |
+
+The tester launches test_key and rst_n on the falling edge of clk. test_key is sampled on the rising edge, and rst_n resets the sequencer asynchronously. The digital outputs are driven from vin by the kit's standard cells.
+
+## Performance
+
+Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in CI, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
+
+| Parameter | Condition | Limit | Result | Source | Run |
+| --- | --- | --- | --- | --- | --- |
+| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -5.1 mV (fast) | extracted | signoff, dropout |
+| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 56.7 deg (typ, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
+| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 94.2 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 109.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
+| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
+| output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | extracted | signoff, accuracy |
+| start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.3 us (slow) | extracted | signoff, startup |
+| start-up peak | the same | under 1.0 V | 0.901 V (typ) | extracted | signoff, startup |
+| quiescent current | typ, 1.2 V, no load | under 60 uA | 48.6 uA | extracted | signoff, quiescent |
+| quiescent current (stretch) | the same | under 30 uA | 48.6 uA, missed | extracted | signoff, quiescent |
+| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 27.8 dB (slow), missed | extracted | signoff, psr |
+| line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 10.7 mV (fast, 20 mA) | extracted | signoff, linestep |
+| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 60.6 deg | extracted | signoff, loopgain |
+| window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | schematic | signoff, window_trip |
+| self-test of the whole circuit | no external load | passes | passes, every step within 6% of its sinks | extracted | signoff, system |
+| Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 6.9 (fast) | extracted | `signoff run signoff/core.toml` |
+| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.4% (typ), -12.8% (slow), -4.4% (fast) | model and extracted | signoff, model |
+| sequencer's bench around the model | 11 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
+| sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.69 ns, hold 0.127 ns | routed layout | signoff, seq_flow |
+| sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
+
+The phase margin with a fixed 1.06 kOhm resistor in place of the tracking PMOS is 44.8 deg at typ, 0.1 mA and 100 pF on the schematic (`make fixed-rz`), below the specification's 45 deg. That case is the reason for the adaptive network.
+
+## Curves
+
+![Phase margin against load](phase_margin.png)
+
+Phase margin against load at 100 pF, with the adaptive nulling PMOS and with a fixed 1.06 kOhm resistor, from the model at each corner (`make model-records`, tabulated in the model records). The model's margin at 0.1 mA and 100 pF is 59.8 deg at typ, against 56.7 deg from the Tian probe on the extracted core.
+
+![Load step](load_step.png)
+
+The 0.1 to 20 mA step and back with 1 us edges into 100 pF at typ, from the model bench (`signoff sim signoff/gaynor.toml model --corner typ`): the transistors with the extracted core, and the model. Undershoot is 78.9 mV on the transistors and 69.9 mV on the model.
+
+![Start-up](start_up.png)
+
+Start-up from a 1 us vin ramp into 100 pF, with the extracted core, from the start-up bench at each corner (`make start-up`). At slow the output rings between 0.3 and 0.55 V for about 1 us while the soft-start reference rises and the load is small, then settles without overshoot.
+
+![Supply rejection](supply_rejection.png)
+
+Supply rejection at 20 mA and 100 pF from the model (`make model-records`). The model gives 31.4 to 31.7 dB at 100 kHz, while the transistors give 27.8 dB at slow. The cause of the 4 dB difference has not been found, so the model's curve does not stand in for the psr row.
+
+![Drawn core](core_layout.png)
+
+The drawn core from build/gds/core.gds (`make layout-png`): the amplifier and bias on the left with the 5 pF soft-start capacitor, and the Miller network with its two Cc plates on the right.
+
+## Normal operation
+
+vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout). The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (5.5 pF) from the pass gate to vout places the dominant pole at the gate. The PMOS Mz in series with Cc has its gate held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries a replica current of the pass device (1/290 to 1/360 of it) plus a 4.5 uA floor. Rz is 6.1 to 7.1 kOhm at 0.1 mA and 1.0 to 1.1 kOhm at 20 mA (extracted, `make loop-margins`), so the left-half-plane zero follows the output pole across the load range. A 2 pF MIM capacitor from vout to fb cancels the pole of the divider's source impedance and adds 15 to 25 deg.
+
+## Error amplifier
+
+The amplifier is an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, with cascodes on the input pair. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail carries about 35 uA (typ, from the model bench's extraction), which the load step at the fast corner needs. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+
+## Power-up
+
+vin ramps in 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 3.7 to 9.3 us, the longest at slow, and the peak equals the settled output (0.901 V at most, extracted).
+
+At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
+
+## No load
+
+With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The loop is stable there, but with 9 to 63 deg at 100 pF (extracted, `make loop-margins`) it is poorly damped. The settled output moves by less than 2 mV peak to peak (signoff, noload) and sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load. The specification's load range starts at 0.1 mA, and the test mode adds a 0.1 mA bleed sink for the same reason.
+
+## Without iref
+
+Without iref every bias current is a leakage, and vout is undefined (extracted, `make no-iref`, 4 ms with 0.1 mA and 100 pF). At typ and fast it ends near 0.89 V, and at slow it falls to 0 V after about 0.5 ms with the pass gate at vin. The long PMOS pull-up holds the gate at vin, so vout never rises towards vin. The system must supply iref before it relies on vout.
+
+## Test mode
+
+The test runs from the tester's clock with no other instrument on the part than a supply ammeter and, once, a force on vout.
+
+| Phase | Clocks at 10 MHz | Outputs |
+| --- | --- | --- |
+| idle | any | every sink off; the last eight bits of test_key are compared with 8'hA5 on every clock |
+| key | 8 | every sink off; on the match the test references and the 0.1 mA bleed sink turn on |
+| settle | 32 to 512 | waits for uv and ov to read low for 32 clocks in a row; after 512 clocks the result is fail_step = 7 |
+| step 1 | 96 | 1 mA sink on |
+| step 2 | 96 | 1 and 4 mA sinks on |
+| step 3 | 96 | 1, 4 and 15 mA sinks on |
+| step 4 | 96 | 1 mA sink on |
+| result | until rst_n falls | sinks and bleed off, test_done high, test_pass and fail_step valid |
+
+A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps in 2.3 to 2.8 us. uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, and a wrong key leaves the part idle (signoff, seq_bench).
+
+## Production test procedure
+
+The pass bit alone cannot see a dead sink or a comparator stuck low, because both give test_pass = 1. The tester therefore adds two checks.
+
+1. Hold rst_n low, then high, and send 8'hA5 after any number of idle clocks.
+2. Read the supply current between clocks 16 and 31 after the key, in the settle phase with the bleed on, as the baseline.
+3. Step 1 starts where the supply current rises by 1 mA, and each step lasts 96 clocks. Read the supply current in the last 1.5 us of each step. Less the baseline, it must be 1, 5, 20 and 1 mA within 10%.
+4. At test_done, require test_pass = 1 and fail_step = 0.
+5. Force vout outside the window once on each side and repeat the test: with vout pulled above +8% (1.05 V through 100 Ohm) the part must report fail_step = 7, and with vout pulled below -8% (2 Ohm to gnd) it must again report fail_step = 7. A part that passes while forced has a dead comparator.
+
+The system bench runs steps 1 to 4 on transistors at every corner, reads the supply current as in step 3 (every step within 6% of its sinks), and forces vout after the result, where it reads uv and ov inside the part. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+
+## Area
+
+The drawn core measures 209 um by 90 um (18,906 um2). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gate with a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.1, the ratio of the drawn core's area to the same sum for its own devices (8,993 um2). The sequencer's figure is the die of the OpenROAD flow.
+
+| Block | Device area (um2) | Area (um2) | Source |
+| --- | --- | --- | --- |
+| core: amplifier, Miller network, bias | 8,993 | 18,906 | drawn |
+| pass device and replica | 4,990 | 10,500 | estimate |
+| divider with the 2 pF feed-forward capacitor | 3,903 | 8,200 | estimate |
+| window comparator | 395 | 800 | estimate |
+| sinks with their references | 7,519 | 15,800 | estimate |
+| sequencer | | 15,568 (7,762 core) | routed layout, seq_flow |
+| total | | about 69,800 | |
+
+The total is about 0.07 mm2, against the plan's 0.06 mm2.
+
+## Known limits
+
+- The stretch rows are missed: supply rejection at 100 kHz is 27.8 dB at slow against 30 dB, and the quiescent current is 48.6 uA against 30 uA.
+- With passives against the transistors, the sinks' fall edge is 3.8 to 4.0 us (ff with wcs passives) and 1.65 us (ss with bcs passives), outside their 2 to 3 us design range. The self-test still passes at both crossings (`make crossings`). This stands in signoff/pending.
+- A line step with 100 ns edges moves vout by 71 to 96 mV, beyond the window (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
+- Noise is not characterised.
