@@ -30,7 +30,7 @@ The plan was reviewed against the specification before the circuits were built, 
    * - R4
      - four late samples cannot tell a well damped part from one whose nulling PMOS is open
      - serious
-     - sink edges of 2.3 to 2.8 us, samples from count 4 to 95 of every step, comparator response under 153 ns
+     - sink edges of 2.1 to 2.9 us, the fall set by a current from each sink's reference, samples from count 4 to 95 of every step, comparator response under 153 ns
      - row selftest at every corner; the planted fault with the nulling PMOS stuck off (F4)
    * - R5
      - the self-test starts and ends at no load, where the margin is 11 to 14 degrees

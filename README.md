@@ -42,7 +42,7 @@ The figures below are from `signoff run signoff/gaynor.toml` on the sources of t
 | enables with rst_n open (project row) | under 10% of vin | 0.003% | slow |
 | Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast |
 
-The sequencer's bench around the model (11 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot from 69.9 to 128.1 mV. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The sinks' fall edge at two crossings of passives and transistors lies outside its design range and stands in `signoff/pending`, and the two stretch rows are printed as missed.
+The sequencer's bench around the model (11 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot from 69.9 to 128.1 mV. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
 
 The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the CI run of 187eec6 on a clean clone (15.8 minutes on 8 cores), its load-step undershoot against the transistors' was between -12.8% (slow) and -4.4% (fast), with model and extracted core, and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
 

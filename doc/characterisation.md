@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device, sink and window comparator figures are from `make pass-corners sink-currents window-response` on the schematic of the previous revision, whose pass device, sinks and window comparator are unchanged. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of this revision. Where the core takes part, each says whether it is the extracted layout or the schematic.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device and window comparator figures are from `make pass-corners window-response` on the schematic of an earlier revision, whose pass device and window comparator are unchanged. The sink figures are from `make sink-currents sink-leakage` on the schematic of this revision. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of the revision before the sinks' fall path changed. The sinks are disabled in all of those benches except the self-test, whose crossing record was run again on this revision. Where the core takes part, each says whether it is the extracted layout or the schematic.
 
 ## Pass device
 
@@ -16,19 +16,21 @@ These runs lie outside the signoff rows. They are make targets, and each writes 
 
 ## Sinks
 
-`make sink-currents` holds vout at 0.8, 0.9 and 1.0 V with a bench source, feeds each reference pin 10 uA, and switches the enables in the test's order (build/char/sinks_CORNER.txt). Currents are the ranges over the three output voltages, and edges are 10 to 90%.
+`make sink-currents` holds vout at 0.8, 0.9 and 1.0 V with a bench source, feeds each reference pin 10 uA, and switches the enables in the test's order (build/char/sinks_CORNER.txt). It runs at the three sign-off corners and at the four crossings of the crossings section. Currents are the ranges over the three output voltages, and edges are 10 to 90% of each sink's own swing.
 
-| Figure | typ | slow | fast |
-| --- | --- | --- | --- |
-| bleed (mA) | 0.101 to 0.103 | 0.099 to 0.101 | 0.102 to 0.105 |
-| 1 mA sink (mA) | 0.995 to 1.019 | 0.983 to 1.006 | 1.004 to 1.030 |
-| 4 mA sink (mA) | 3.980 to 4.076 | 3.931 to 4.021 | 4.020 to 4.122 |
-| 15 mA sink (mA) | 14.94 to 15.31 | 14.74 to 15.08 | 15.14 to 15.53 |
-| rise, 1, 4 and 15 mA (us) | 2.46 to 2.53 | 2.55 to 2.77 | 2.28 to 2.43 |
-| fall, 1, 4 and 15 mA (us) | 2.51 to 2.56 | 2.50 to 2.63 | 2.53 to 2.76 |
-| headroom of the reference pins (mV) | 524 | 337 | 734 |
+| Corner | bleed (mA) | 1 mA sink | 4 mA sink | 15 mA sink | Rise (us) | Fall (us) | Reference headroom (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | 0.101 to 0.103 | 0.995 to 1.019 | 3.980 to 4.076 | 14.94 to 15.30 | 2.46 to 2.53 | 2.44 to 2.48 | 524 |
+| slow | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.55 to 2.77 | 2.71 to 2.86 | 343 |
+| fast | 0.102 to 0.105 | 1.003 to 1.029 | 4.017 to 4.118 | 15.13 to 15.52 | 2.28 to 2.43 | 2.14 to 2.33 | 735 |
+| ff, 85 C, 1.1 V, bcs | 0.102 to 0.105 | 1.003 to 1.029 | 4.016 to 4.118 | 15.13 to 15.52 | 2.30 to 2.46 | 2.20 to 2.40 | 521 |
+| ss, -20 C, 1.32 V, wcs | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.53 to 2.74 | 2.55 to 2.69 | 555 |
+| ff, 85 C, 1.32 V, wcs | 0.101 to 0.104 | 0.989 to 1.012 | 3.962 to 4.055 | 14.96 to 15.32 | 2.71 to 2.79 | 2.51 to 2.63 | 703 |
+| ss, -20 C, 1.1 V, bcs | 0.100 to 0.102 | 0.991 to 1.016 | 3.962 to 4.061 | 14.86 to 15.23 | 2.30 to 2.38 | 2.38 to 2.41 | 376 |
 
-Every sink is within 3.5% of its value, and every edge is within 2 to 3 us. The largest move of one sink while another switches reads 0, because this bench holds vout, vin and gnd with ideal sources; coupling through the supplies is seen only in the whole-circuit test, where the supply current of every step was within 6% of its sinks at all three corners. The crossings with passives against the transistors were run once on this bench, in plain ngspice on the deck that signoff writes: the fall edge is 3.8 to 4.0 us at ff with wcs passives and 1.65 us at ss with bcs passives, outside 2 to 3 us, and this is listed in signoff/pending.
+Every sink is within 3.5% of its value, and every edge is within 2 to 3 us. The fall is set by a discharge current that each sink's own reference generates, so it no longer follows the sink's threshold. The largest move of one sink while another switches reads 0, because this bench holds vout, vin and gnd with ideal sources. Coupling through the supplies is seen only in the whole-circuit test, where the supply current of every step was within 6% of its sinks at all three corners.
+
+`make sink-leakage` leaves every sink disabled at the hot corners (build/char/sink_leakage_CORNER.txt). At ff and 85 C the disabled sinks draw 21.6 to 23.2 uA from vout at 0.9 to 1.0 V, with the test references on or off. With the references on, each gate rests below 0.9 mV and the fall generators and park switches add 8 uA to the vin current (48.2 uA in all at fast). With them off, every gate is below 10 uV.
 
 ## Window comparator
 
@@ -130,4 +132,4 @@ At typ and fast the output still ends near 0.89 V, held by a balance of leakages
 
 Dropout is read at 1.1 V at every crossing, as its row asks. The undershoot and overshoot are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 8.3% of its sinks at every crossing, the most at ff with wcs passives in the last step.
 
-The sinks alone were run at the two passive crossings in the previous revision. Their fall edges are 3.8 to 4.0 us (ff, wcs) and 1.65 us (ss, bcs), outside the 2 to 3 us that the plan gives them. That stands in signoff/pending, and the self-test passes at both crossings.
+The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.

@@ -54,6 +54,7 @@ Each figure gives its source. "Extracted" means the drawn core (error amplifier,
 | line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 10.7 mV (fast, 20 mA) | extracted | signoff, linestep |
 | phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 60.6 deg | extracted | signoff, loopgain |
 | window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | schematic | signoff, window_trip |
+| test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
 | self-test of the whole circuit | no external load | passes | passes, every step within 6% of its sinks | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 6.9 (fast) | extracted | `signoff run signoff/core.toml` |
 | model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.4% (typ), -12.8% (slow), -4.4% (fast) | model and extracted | signoff, model |
@@ -122,7 +123,7 @@ The test runs from the tester's clock with no other instrument on the part than 
 | step 4 | 96 | 1 mA sink on |
 | result | until rst_n falls | sinks and bleed off, test_done high, test_pass and fail_step valid |
 
-A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps in 2.3 to 2.8 us. uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, and a wrong key leaves the part idle (signoff, seq_bench).
+A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, and a wrong key leaves the part idle (signoff, seq_bench).
 
 ## Production test procedure
 
@@ -138,23 +139,22 @@ The system bench runs steps 1 to 4 on transistors at every corner, reads the sup
 
 ## Area
 
-The drawn core measures 209 um by 90 um (18,906 um2). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gate with a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.1, the ratio of the drawn core's area to the same sum for its own devices (8,993 um2). The sequencer's figure is the die of the OpenROAD flow.
+The drawn core measures 209 um by 90 um (18,906 um2). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gates at a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.16, the ratio of the drawn core's area to the same sum for its own devices (8,765 um2). The sequencer's figure is the die of the OpenROAD flow.
 
 | Block | Device area (um2) | Area (um2) | Source |
 | --- | --- | --- | --- |
-| core: amplifier, Miller network, bias | 8,993 | 18,906 | drawn |
-| pass device and replica | 4,990 | 10,500 | estimate |
-| divider with the 2 pF feed-forward capacitor | 3,903 | 8,200 | estimate |
-| window comparator | 395 | 800 | estimate |
-| sinks with their references | 7,519 | 15,800 | estimate |
+| core: amplifier, Miller network, bias | 8,765 | 18,906 | drawn |
+| pass device and replica | 2,785 | 6,000 | estimate |
+| divider with the 2 pF feed-forward capacitor | 3,903 | 8,400 | estimate |
+| window comparator | 708 | 1,500 | estimate |
+| sinks with their references and fall generators | 6,620 | 14,300 | estimate |
 | sequencer | | 15,568 (7,762 core) | routed layout, seq_flow |
-| total | | about 69,800 | |
+| total | | about 64,700 | |
 
-The total is about 0.07 mm2, against the plan's 0.06 mm2.
+The total is about 0.065 mm2, against the plan's 0.06 mm2.
 
 ## Known limits
 
 - The stretch rows are missed: supply rejection at 100 kHz is 27.8 dB at slow against 30 dB, and the quiescent current is 48.6 uA against 30 uA.
-- With passives against the transistors, the sinks' fall edge is 3.8 to 4.0 us (ff with wcs passives) and 1.65 us (ss with bcs passives), outside their 2 to 3 us design range. The self-test still passes at both crossings (`make crossings`). This stands in signoff/pending.
 - A line step with 100 ns edges moves vout by 71 to 96 mV, beyond the window (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
 - Noise is not characterised.
