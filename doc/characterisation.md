@@ -130,6 +130,6 @@ At typ and fast the output still ends near 0.89 V, held by a balance of leakages
 | ff, 85 C, 1.32 V, wcs | -5.0 mV | 65.1 deg | 88.5 deg | 91.8 mV | 109.4 mV | 7.3 us, 0.896 V | under 1 nV, 0.907 V | passes |
 | ss, -20 C, 1.1 V, bcs | -2.2 mV | 56.8 deg | 87.8 deg | 63.3 mV | 78.0 mV | 4.8 us, 0.900 V | under 1 nV, 0.901 V | passes |
 
-Dropout is read at 1.1 V at every crossing, as its row asks. The undershoot and overshoot are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 8.3% of its sinks at every crossing, the most at ff with wcs passives in the last step.
+Dropout is read at 1.1 V at every crossing, as its row asks. The undershoot and overshoot are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 3.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V in the third step. Before the sinks' fall path changed it was 8.3%, at ff with wcs passives in the last step, where the 15 mA sink was still falling.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.
