@@ -96,7 +96,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - Cc of 16 pF is about three times the need, so a fixed 67 Ohm in place of Mz still holds 62 degrees and supply rejection at 100 kHz is 23 dB
      - serious
      - Cc of 5.5 pF, the least in steps of 0.5 pF that holds 55 degrees in every case (5 pF gave 54.1 and 54.3 degrees); Mz of three fingers puts the zero near the output pole at 0.1 mA and 100 pF
-     - row phase_margin and the stretch row psr_stretch at every corner; ``make fixed-rz`` (44.8 degrees at worst against 57.3 adaptive, schematic) and ``make no-feedforward``
+     - row phase_margin and the stretch row psr_stretch at every corner; ``make fixed-rz`` (44.7 degrees at worst against 57.2 adaptive, schematic) and ``make no-feedforward``
    * - F3
      - the load step was judged at 100 pF only; at fast the 0 pF overshoot was 126.5 mV
      - moderate

@@ -19,14 +19,14 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 
 ## Results
 
-The figures below are from `signoff run signoff/gaynor.toml` on the sources of this revision. Every bench simulates the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
+The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 79a4880 on a clean clone, which took 18.5 minutes on 8 cores. The later revisions change documents only. Every bench simulates the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
 
 | Row | Specification | Worst | Where |
 | --- | --- | --- | --- |
 | output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -5.1 mV | fast |
-| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 56.7 deg | typ, 0.1 mA, 100 pF |
-| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 94.2 mV | fast, 100 pF |
-| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 109.3 mV | fast, 0 pF |
+| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 55.8 deg | fast, 0.1 mA, 100 pF |
+| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 95.6 mV | fast, 100 pF |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 115.7 mV | fast, 0 pF |
 | load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA | fast, 1.2 V |
 | output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | seed 20 |
 | start-up time to 1% | under 20 us | 9.3 us | slow |
@@ -42,9 +42,9 @@ The figures below are from `signoff run signoff/gaynor.toml` on the sources of t
 | enables with rst_n open (project row) | under 10% of vin | 0.003% | slow |
 | Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast |
 
-The sequencer's bench around the model (11 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot from 69.9 to 128.1 mV. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
+The sequencer's bench around the model (11 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot at typ from 69.9 to 128.1 mV (model bench on the patched copy). The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
 
-The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the CI run of 187eec6 on a clean clone (15.8 minutes on 8 cores), its load-step undershoot against the transistors' was between -12.8% (slow) and -4.4% (fast), with model and extracted core, and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2).
+The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the same CI run its load-step undershoot differed from the transistors' by -11.3% (typ), -12.5% (slow) and -5.8% (fast), and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2), and the whole IP about 0.065 mm2 with the other blocks estimated (datasheet).
 
 ![Drawn core](doc/core_layout.png)
 

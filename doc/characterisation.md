@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device and window comparator figures are from `make pass-corners window-response` on the schematic of an earlier revision, whose pass device and window comparator are unchanged. The sink figures are from `make sink-currents sink-leakage` on the schematic of this revision. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of the revision before the sinks' fall path changed. The sinks are disabled in all of those benches except the self-test, whose crossing record was run again on this revision. Where the core takes part, each says whether it is the extracted layout or the schematic.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device and window comparator figures are from `make pass-corners window-response` on the schematic of an earlier revision, whose pass device and window comparator are unchanged. The sink figures are from `make sink-currents sink-leakage` on the schematic of this revision. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of the revision before the sinks' fall path changed, except the loop-gain runs (`make loop-margins fixed-rz no-feedforward`), which were run again on this revision. The sinks are disabled in all of those benches except the self-test, whose crossing record was also run again. Where the core takes part, each says whether it is the extracted layout or the schematic.
 
 ## Pass device
 
@@ -69,32 +69,32 @@ The row holds the line step with 1 us edges. `make line-fast-edges` runs the sam
 
 | Corner | Load | Cload | Rz (kOhm) | Unity gain (MHz) | Adaptive, extracted | Adaptive, schematic | Fixed 1.06 kOhm | No feed-forward |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | none | 0 pF | 7.10 | 3.5 | 39.4 | 39.6 | 11.6 | 8.4 |
-| typ | 0.1 mA | 0 pF | 6.52 | 5.7 | 107.1 | 107.8 | 82.8 | 56.4 |
+| typ | none | 0 pF | 7.10 | 3.5 | 37.9 | 38.0 | 10.2 | 6.8 |
+| typ | 0.1 mA | 0 pF | 6.52 | 5.7 | 106.9 | 107.7 | 82.7 | 56.3 |
 | typ | 1 mA | 0 pF | 4.29 | 4.5 | 104.9 | 105.6 | 88.2 | 54.4 |
 | typ | 20 mA | 0 pF | 1.05 | 3.6 | 88.1 | 88.6 | 88.6 | 44.2 |
-| typ | none | 100 pF | 7.10 | 0.9 | 9.3 | 9.5 | 3.3 | -6.2 |
-| typ | 0.1 mA | 100 pF | 6.52 | 3.4 | 56.7 | 57.3 | 44.8 | 19.2 |
-| typ | 1 mA | 100 pF | 4.29 | 4.5 | 95.6 | 96.2 | 80.6 | 48.1 |
+| typ | none | 100 pF | 7.10 | 0.9 | 9.1 | 9.3 | 3.1 | -6.5 |
+| typ | 0.1 mA | 100 pF | 6.52 | 3.4 | 56.7 | 57.2 | 44.7 | 19.1 |
+| typ | 1 mA | 100 pF | 4.29 | 4.5 | 95.6 | 96.2 | 80.5 | 48.0 |
 | typ | 20 mA | 100 pF | 1.05 | 3.6 | 87.3 | 87.8 | 87.8 | 43.6 |
-| slow | none | 0 pF | 7.67 | 3.8 | 42.6 | 42.9 | 9.2 | 10.0 |
-| slow | 0.1 mA | 0 pF | 7.07 | 7.9 | 108.7 | 109.3 | 85.5 | 57.2 |
+| slow | none | 0 pF | 7.67 | 3.8 | 42.1 | 42.4 | 9.1 | 9.5 |
+| slow | 0.1 mA | 0 pF | 7.07 | 7.9 | 108.5 | 109.1 | 85.4 | 57.1 |
 | slow | 1 mA | 0 pF | 4.58 | 5.0 | 110.8 | 111.6 | 90.2 | 54.3 |
 | slow | 20 mA | 0 pF | 1.08 | 3.5 | 90.2 | 90.7 | 90.6 | 43.7 |
 | slow | none | 100 pF | 7.67 | 1.0 | 9.6 | 9.8 | 1.7 | -9.7 |
-| slow | 0.1 mA | 100 pF | 7.07 | 4.2 | 61.9 | 62.6 | 50.3 | 22.8 |
+| slow | 0.1 mA | 100 pF | 7.07 | 4.2 | 61.9 | 62.6 | 50.3 | 22.7 |
 | slow | 1 mA | 100 pF | 4.58 | 5.1 | 102.0 | 102.6 | 83.7 | 49.2 |
 | slow | 20 mA | 100 pF | 1.08 | 3.5 | 89.5 | 90.0 | 89.9 | 43.2 |
-| fast | none | 0 pF | 6.58 | 2.4 | 92.8 | 93.3 | 78.4 | 61.3 |
-| fast | 0.1 mA | 0 pF | 6.10 | 4.0 | 101.3 | 102.1 | 82.0 | 56.5 |
-| fast | 1 mA | 0 pF | 4.07 | 3.9 | 99.1 | 99.8 | 86.2 | 53.6 |
+| fast | none | 0 pF | 6.59 | 2.9 | 86.2 | 86.8 | 69.4 | 50.9 |
+| fast | 0.1 mA | 0 pF | 6.11 | 4.3 | 101.6 | 102.3 | 81.3 | 55.4 |
+| fast | 1 mA | 0 pF | 4.07 | 3.9 | 99.2 | 99.9 | 86.1 | 53.5 |
 | fast | 20 mA | 0 pF | 1.03 | 3.4 | 86.0 | 86.5 | 86.7 | 44.7 |
-| fast | none | 100 pF | 6.58 | 1.1 | 63.3 | 63.7 | 59.1 | 47.3 |
-| fast | 0.1 mA | 100 pF | 6.10 | 2.9 | 58.2 | 58.7 | 47.9 | 23.8 |
-| fast | 1 mA | 100 pF | 4.07 | 3.9 | 89.7 | 90.3 | 77.8 | 46.4 |
+| fast | none | 100 pF | 6.59 | 1.0 | 57.8 | 58.2 | 54.1 | 42.1 |
+| fast | 0.1 mA | 100 pF | 6.11 | 2.9 | 55.8 | 56.4 | 45.6 | 21.0 |
+| fast | 1 mA | 100 pF | 4.07 | 3.9 | 89.6 | 90.2 | 77.7 | 46.2 |
 | fast | 20 mA | 100 pF | 1.03 | 3.4 | 85.1 | 85.7 | 85.8 | 44.0 |
 
-Margins are in degrees. Over the specification's cases the adaptive network holds 56.7 degrees at worst on the extracted core (typ, 0.1 mA, 100 pF), where the fixed resistor gives 44.8 degrees, below the specification's 45. The two agree at 20 mA, where Rz equals the fixed value. Rz falls from 6.1 to 7.1 kOhm at 0.1 mA to 1.0 to 1.1 kOhm at 20 mA. Below about 1 mA the 4.5 uA floor current dominates MD's current, so Rz stops rising and stays at 6.6 to 7.7 kOhm at no load.
+Margins are in degrees. Over the specification's cases the adaptive network holds 55.8 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF). At typ, 0.1 mA and 100 pF it holds 56.7 degrees, where the fixed resistor gives 44.7 degrees, below the specification's 45. The two agree at 20 mA, where Rz equals the fixed value. Rz falls from 6.1 to 7.1 kOhm at 0.1 mA to 1.0 to 1.1 kOhm at 20 mA. Below about 1 mA the 4.5 uA floor current dominates MD's current, so Rz stops rising and stays at 6.6 to 7.7 kOhm at no load.
 
 With Cc at 5.5 pF the unity-gain frequency sits near the pole of the divider's source impedance at fb, so the loop now rests on the feed-forward capacitor. Without it the worst margin is 19 degrees. The capacitor is a MIM of the divider and its ratio to the ladder's capacitance does not vary with process.
 
@@ -102,7 +102,7 @@ Extraction of the core costs 0.5 to 0.7 degrees, mostly through 102 fF of wiring
 
 ## No load
 
-With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The margin is 39 to 93 degrees at 0 pF and 9 to 63 degrees at 100 pF. The low figure at 100 pF comes from the output pole, which at 6.5 uA lies near 0.3 MHz, below the unity-gain frequency of 0.9 to 1.1 MHz. The loop is stable but poorly damped there, and the project's row no_load_ripple holds the settled output to 2 mV peak to peak (signoff run). The no-load output sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load.
+With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The margin is 38 to 86 degrees at 0 pF and 9 to 58 degrees at 100 pF. The low figure at 100 pF comes from the output pole, which at 6.5 uA lies near 0.3 MHz, below the unity-gain frequency of 0.9 to 1.1 MHz. The loop is stable but poorly damped there, and the project's row no_load_ripple holds the settled output to 2 mV peak to peak (signoff run). The no-load output sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load.
 
 The supply-rejection stretch row misses at the slow corner (signoff run), although it rose from 23 dB with the 16 pF capacitor.
 

@@ -36,14 +36,14 @@ The tester launches test_key and rst_n on the falling edge of clk. test_key is s
 
 ## Performance
 
-Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in CI, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
+Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of 79a4880 on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
 
 | Parameter | Condition | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- | --- |
 | output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -5.1 mV (fast) | extracted | signoff, dropout |
-| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 56.7 deg (typ, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
-| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 94.2 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot | the same step back | under 150 mV | 109.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
+| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 55.8 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
+| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 95.6 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 115.7 mV (fast, 0 pF) | extracted | signoff, loadstep |
 | load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
 | output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | extracted | signoff, accuracy |
 | start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.3 us (slow) | extracted | signoff, startup |
@@ -55,24 +55,24 @@ Each figure gives its source. "Extracted" means the drawn core (error amplifier,
 | phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 60.6 deg | extracted | signoff, loopgain |
 | window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | schematic | signoff, window_trip |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
-| self-test of the whole circuit | no external load | passes | passes, every step within 6% of its sinks | extracted | signoff, system |
+| self-test of the whole circuit | no external load | passes | passes, every step within 4.5% of its sinks | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 6.9 (fast) | extracted | `signoff run signoff/core.toml` |
-| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.4% (typ), -12.8% (slow), -4.4% (fast) | model and extracted | signoff, model |
+| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.3% (typ), -12.5% (slow), -5.8% (fast) | model and extracted | signoff, model |
 | sequencer's bench around the model | 11 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
 | sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.69 ns, hold 0.127 ns | routed layout | signoff, seq_flow |
 | sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
 
-The phase margin with a fixed 1.06 kOhm resistor in place of the tracking PMOS is 44.8 deg at typ, 0.1 mA and 100 pF on the schematic (`make fixed-rz`), below the specification's 45 deg. That case is the reason for the adaptive network.
+The phase margin with a fixed 1.06 kOhm resistor in place of the tracking PMOS is 44.7 deg at typ, 0.1 mA and 100 pF on the schematic (`make fixed-rz`), below the specification's 45 deg. That case is the reason for the adaptive network.
 
 ## Curves
 
 ![Phase margin against load](phase_margin.png)
 
-Phase margin against load at 100 pF, with the adaptive nulling PMOS and with a fixed 1.06 kOhm resistor, from the model at each corner (`make model-records`, tabulated in the model records). The model's margin at 0.1 mA and 100 pF is 59.8 deg at typ, against 56.7 deg from the Tian probe on the extracted core.
+Phase margin against load at 100 pF, with the adaptive nulling PMOS and with a fixed 1.06 kOhm resistor, from the model at each corner (`make model-records`, tabulated in the model records). The model's margin at 0.1 mA and 100 pF is 59.8 deg at typ, against 56.7 deg from the Tian probe on the extracted core. At fast the model gives 55.1 deg and the transistors 55.8 deg.
 
 ![Load step](load_step.png)
 
-The 0.1 to 20 mA step and back with 1 us edges into 100 pF at typ, from the model bench (`signoff sim signoff/gaynor.toml model --corner typ`): the transistors with the extracted core, and the model. Undershoot is 78.9 mV on the transistors and 69.9 mV on the model.
+The 0.1 to 20 mA step and back with 1 us edges into 100 pF at typ, from the model bench (`signoff sim signoff/gaynor.toml model --corner typ`): the transistors with the extracted core, and the model. Undershoot is 78.8 mV on the transistors and 69.9 mV on the model.
 
 ![Start-up](start_up.png)
 
@@ -102,7 +102,7 @@ At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down 
 
 ## No load
 
-With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The loop is stable there, but with 9 to 63 deg at 100 pF (extracted, `make loop-margins`) it is poorly damped. The settled output moves by less than 2 mV peak to peak (signoff, noload) and sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load. The specification's load range starts at 0.1 mA, and the test mode adds a 0.1 mA bleed sink for the same reason.
+With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The loop is stable there, but with 9 to 58 deg at 100 pF (extracted, `make loop-margins`) it is poorly damped. The settled output moves by less than 2 mV peak to peak (signoff, noload) and sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load. The specification's load range starts at 0.1 mA, and the test mode adds a 0.1 mA bleed sink for the same reason.
 
 ## Without iref
 
@@ -135,7 +135,7 @@ The pass bit alone cannot see a dead sink or a comparator stuck low, because bot
 4. At test_done, require test_pass = 1 and fail_step = 0.
 5. Force vout outside the window once on each side and repeat the test: with vout pulled above +8% (1.05 V through 100 Ohm) the part must report fail_step = 7, and with vout pulled below -8% (2 Ohm to gnd) it must again report fail_step = 7. A part that passes while forced has a dead comparator.
 
-The system bench runs steps 1 to 4 on transistors at every corner, reads the supply current as in step 3 (every step within 6% of its sinks), and forces vout after the result, where it reads uv and ov inside the part. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+The system bench runs steps 1 to 4 on transistors at every corner, reads the supply current as in step 3 (every step within 4.5% of its sinks), and forces vout after the result, where it reads uv and ov inside the part. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
 
 ## Area
 

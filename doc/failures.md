@@ -44,7 +44,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Sink edges from 2.5 to 4 us.** A long NMOS keeper set the fall and its gate capacitance kicked the sink gate up by 67 mV at turn-off. Fix: an rppd and rhigh fall path with a minimum switch at its far end, and an NMOS gate capacitor as the timing capacitor (a MIM capacitor spread the rise by 19%).
 
-**Sink fall outside 2 to 3 us at two crossings.** With passives against the transistors the fall edge was 3.8 to 4.0 us at ff with wcs passives and 1.65 us at ss with bcs passives. The gate decayed through a resistor towards gnd, so the time from 90% to 10% of the current depended on the threshold (a low one stretches it) and on the rppd corner, and at those two crossings both moved the same way. A constant discharge current copied from the reference removed both, but the gate's swing between 10 and 90% still differs by 1.3 times between the crossings, and its tail dropped out of saturation below the gate's 10% level at ff, so the falls spread from 1.12 to 1.73 us. Fix: the discharge current comes from a generator at a ninth of the reference finger's current density over its own rppd, so the drop on that resistor follows the sink's own 10 to 90% gate swing, and an unresistored NMOS tail saturates down to 0.15 V. A park switch holds each gate at gnd while the references are off. Every edge is now within 2 to 3 us at the sign-off corners and the four crossings.
+**Sink fall outside 2 to 3 us at two crossings.** With passives against the transistors the fall edge was 3.8 to 4.0 us at ff with wcs passives and 1.65 us at ss with bcs passives. The gate decayed through a resistor towards gnd, so the time from 90% to 10% of the current depended on the threshold (a low one stretches it) and on the rppd corner, and at those two crossings both moved the same way. A constant discharge current copied from the reference removed both, but the gate's swing between 10 and 90% still differs by 1.3 times between the crossings, and its tail dropped out of saturation below the gate's 10% level at ff, so the falls spread from 1.12 to 1.73 us. Fix: the discharge current comes from a generator at a ninth of the reference finger's current density over its own rppd, so the drop on that resistor follows the sink's own 10 to 90% gate swing, and an unresistored NMOS tail saturates down to 0.15 V. A park switch holds each gate at gnd while the references are off. Every edge is now within 2 to 3 us at the sign-off corners and the four crossings. The disabled sinks' gates now rest at gnd rather than 2.8 mV above it at fast (85 C), so they leak less and load vout with less conductance. The loop's gain at 0.1 mA rose by 1 dB there, and the margin at fast, 0.1 mA and 100 pF fell from 58.2 to 55.8 degrees (loopgain bench, extracted core). The 0 pF overshoot at fast rose from 109.2 to 115.7 mV. Both still meet the specification's rows.
 
 ## Sequencer co-simulation
 
