@@ -110,7 +110,7 @@ Without iref every bias current is a leakage, and vout is undefined (extracted, 
 
 ## Test mode
 
-The test runs from the tester's clock with no other instrument on the part than a supply ammeter and, once, a force on vout.
+The test runs from the tester's clock. Apart from the digital pins, the tester needs only a supply ammeter and a force on vout.
 
 | Phase | Clocks at 10 MHz | Outputs |
 | --- | --- | --- |
@@ -133,9 +133,9 @@ The pass bit alone cannot see a dead sink or a comparator stuck low, because bot
 2. Read the supply current between clocks 16 and 31 after the key, in the settle phase with the bleed on, as the baseline.
 3. Step 1 starts where the supply current rises by 1 mA, and each step lasts 96 clocks. Read the supply current in the last 1.5 us of each step. Less the baseline, it must be 1, 5, 20 and 1 mA within 10%.
 4. At test_done, require test_pass = 1 and fail_step = 0.
-5. Force vout outside the window once on each side and repeat the test: with vout pulled above +8% (1.05 V through 100 Ohm) the part must report fail_step = 7, and with vout pulled below -8% (2 Ohm to gnd) it must again report fail_step = 7. A part that passes while forced has a dead comparator.
+5. Force vout outside the window once on each side and repeat the test. With vout pulled above +8% (1.05 V through 100 Ohm) the part must report fail_step = 7, and with vout pulled below -8% (2 Ohm to gnd) it must again report fail_step = 7. A part that passes while forced has a dead comparator.
 
-The system bench runs steps 1 to 4 on transistors at every corner, reads the supply current as in step 3 (every step within 4.5% of its sinks), and forces vout after the result, where it reads uv and ov inside the part. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+The system bench runs steps 1 to 4 on transistors at every corner and reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 4.5% of its sinks). It applies each force of step 5 for 3 us after the result and reads uv and ov inside the part. A whole test repeated under a force has not been simulated on transistors. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
 
 ## Area
 
