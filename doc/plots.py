@@ -10,6 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError, read_transient  # noqa: E402
+
 DOC = ROOT / "doc"
 CORNERS = ["typ", "slow", "fast"]
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -22,8 +26,11 @@ def need(path):
 
 
 def columns(path):
-    rows = [line.split() for line in need(path).read_text().splitlines() if line.strip()]
-    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    try:
+        time, (signal,) = read_transient(path, 1)
+    except MeasureError as error:
+        sys.exit(f"plots: {error}; run the target that makes it first")
+    return time, signal
 
 
 def figure():
