@@ -44,12 +44,9 @@ wrdata pass_far.txt i(vout)
 
 CORE_BENCH = """.include {header}
 .include {netlist}
+.include {root}/benches/sources.inc
 vin vin 0 {vdd}
 vwindow vin_window 0 {vdd}
-vbench vbench 0 {vdd}
-vrefsource vrefsource 0 {vref}
-rvrefsource vrefsource vref 10k
-iiref vbench iref 1u
 vout vout 0 dc {vout} ac 0
 vdivider vout vout_divider 0
 vgate gate 0 dc {vgate} ac 0
@@ -65,6 +62,22 @@ xdivider vout_divider uv_tap fb ov_tap 0 divider
 xwindow vin_window 0 vref uv_tap ov_tap nbias uv ov window
 cuv uv 0 5f
 cov ov 0 5f
+"""
+
+# the miller branch and the gate admittance at one replica current
+MILLER_POINT = """
+alter irep dc = {irep_LOAD}
+ac lin 1 {f_miller} {f_miller}
+let branch = i(vout)
+let admittance = -i(vgate)
+let branch_LOAD_re = real(branch)
+echo "raw_branch_LOAD_re = $&branch_LOAD_re"
+let branch_LOAD_im = imag(branch)
+echo "raw_branch_LOAD_im = $&branch_LOAD_im"
+let gate_LOAD_re = real(admittance)
+echo "raw_gate_LOAD_re = $&gate_LOAD_re"
+let gate_LOAD_im = imag(admittance)
+echo "raw_gate_LOAD_im = $&gate_LOAD_im"
 """
 
 CORE_DC_DECK = """core, divider and window for the model, dc
@@ -103,33 +116,8 @@ echo "raw_uv_tap = $&v(uv_tap)"
 echo "raw_ov_tap = $&v(ov_tap)"
 echo "raw_vout = $&v(vout)"
 
-alter irep dc = {irep_light}
 alter vgate ac = 1
-ac lin 1 {f_miller} {f_miller}
-let branch = i(vout)
-let admittance = -i(vgate)
-let branch_light_re = real(branch)
-echo "raw_branch_light_re = $&branch_light_re"
-let branch_light_im = imag(branch)
-echo "raw_branch_light_im = $&branch_light_im"
-let gate_light_re = real(admittance)
-echo "raw_gate_light_re = $&gate_light_re"
-let gate_light_im = imag(admittance)
-echo "raw_gate_light_im = $&gate_light_im"
-
-alter irep dc = {irep_heavy}
-ac lin 1 {f_miller} {f_miller}
-let branch = i(vout)
-let admittance = -i(vgate)
-let branch_heavy_re = real(branch)
-echo "raw_branch_heavy_re = $&branch_heavy_re"
-let branch_heavy_im = imag(branch)
-echo "raw_branch_heavy_im = $&branch_heavy_im"
-let gate_heavy_re = real(admittance)
-echo "raw_gate_heavy_re = $&gate_heavy_re"
-let gate_heavy_im = imag(admittance)
-echo "raw_gate_heavy_im = $&gate_heavy_im"
-
+""" + "".join(MILLER_POINT.replace("LOAD", load) for load in ("light", "heavy")) + """
 alter vgate ac = 0
 alter vout ac = 1
 ac lin 1 {f_divider} {f_divider}
@@ -249,7 +237,7 @@ def sweep(path, count):
 
 def extract_parameters(work, header, netlist, vdd, temperature):
     u_t = extract.thermal_voltage(temperature)
-    common = {"header": header, "netlist": netlist, "vdd": vdd, "vref": VREF, "vout": NOMINAL_V}
+    common = {"header": header, "netlist": netlist, "vdd": vdd, "vref": VREF, "vout": NOMINAL_V, "root": ROOT}
     parameters = {"VREF": VREF, "U_T": u_t}
 
     # pass device in saturation at the nominal output, and 50 mV lower for its output conductance

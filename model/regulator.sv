@@ -9,7 +9,7 @@ module regulator_model #(
     parameter real DT_NS = 0.05,
 
     // divider, from the divider's dc and ac runs
-    parameter real R_TOP = 9.921e+04,
+    parameter real R_TOP = 9.922e+04,
     parameter real R_BOTTOM = 3.472e+05,
     parameter real C_FF = 1.994e-12,
     parameter real C_FB = 3.23e-13,
@@ -17,10 +17,10 @@ module regulator_model #(
     parameter real BETA_OV = 0.7185,
 
     // error amplifier, from the core's dc sweeps
-    parameter real GM_EA = 0.0002555,
-    parameter real R_EA = 5.812e+05,
-    parameter real I_TAIL = 3.485e-05,
-    parameter real V_OFFSET = 0.0001021,
+    parameter real GM_EA = 0.0002556,
+    parameter real R_EA = 5.809e+05,
+    parameter real I_TAIL = 3.487e-05,
+    parameter real V_OFFSET = 0.0001023,
     parameter real V_MIRROR = 0.3663,
     parameter real V_FLOOR = 0.237,
     parameter real C_EA = 2.497e-13,
@@ -39,13 +39,13 @@ module regulator_model #(
 
     // miller network, from the core's ac runs
     parameter real C_C = 5.515e-12,
-    parameter real R_Z0 = 81.94,
-    parameter real N_Z = 244.8,
-    parameter real I_FLOOR = 4.517e-06,
+    parameter real R_Z0 = 81.91,
+    parameter real N_Z = 244.9,
+    parameter real I_FLOOR = 4.519e-06,
 
     // quiescent currents, from the core and window supply currents
-    parameter real I_CORE = 3.607e-05,
-    parameter real I_WINDOW = 4.457e-06,
+    parameter real I_CORE = 3.609e-05,
+    parameter real I_WINDOW = 4.46e-06,
 
     // test circuits, from make sink-currents (2 to 3 us edges) and make window-response (slowest edge)
     parameter real T_SINK = 2.5e-6,
