@@ -16,7 +16,7 @@ fail() {
 }
 
 # the model bench runs in two halves side by side, about 90 s each
-first_cases=good,corrupted_key,reset_in_step,no_settle,excursion_1
+first_cases=good,corrupted_key,reset_in_step,no_settle,late_settle,excursion_1
 second_cases=wrong_key,excursion_2,excursion_3,excursion_4,late_excursion,supply_droop
 
 # compile

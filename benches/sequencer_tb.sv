@@ -32,6 +32,7 @@ module sequencer_tb;
     localparam real PULSE_NS = 1000.0;
     localparam real PROBE_NS = 300.0;
     localparam int PULSE_COUNT = 40;
+    localparam int LATE_SETTLE_CLOCKS = 100;
 
     // The synchroniser delays uv and ov by two clocks, so a flag that first reaches it between
     // the clocks of counts 92 and 93 is seen by the sequencer at count 95 and at no earlier count.
@@ -41,6 +42,7 @@ module sequencer_tb;
         QUIET,
         PUSH_IN_STEP,
         PUSH_THROUGH_SETTLE,
+        PUSH_IN_SETTLE,
         PUSH_LATE,
         DROOP_IN_STEP
     } disturbance_t;
@@ -303,6 +305,14 @@ module sequencer_tb;
                 push_off();
             end
 
+            PUSH_IN_SETTLE: begin
+                wait_outputs(SETTLE, 2, found);
+                if (!found) return;
+                push_on();
+                repeat (LATE_SETTLE_CLOCKS) @(negedge clk);
+                push_off();
+            end
+
             PUSH_LATE: begin
                 logic [1:0] flags_before, flags_after;
                 wait_outputs(SINKS_1, SETTLE_TIMEOUT + 2, found);
@@ -382,8 +392,12 @@ module sequencer_tb;
 
     // the runs are checked in order up to the first one that differs
     task automatic check_steps_ran();
+        check_steps_after_settle(SETTLE_CLOCKS);
+    endtask
+
+    task automatic check_steps_after_settle(int settle_least);
         bit ok = 1;
-        check_segment(0, "settle", SETTLE, SETTLE_CLOCKS, SETTLE_TIMEOUT, ok);
+        check_segment(0, "settle", SETTLE, settle_least, SETTLE_TIMEOUT, ok);
         check_segment(1, "step 1", SINKS_1, STEP_CLOCKS, STEP_CLOCKS, ok);
         check_segment(2, "step 2", SINKS_5, STEP_CLOCKS, STEP_CLOCKS, ok);
         check_segment(3, "step 3", SINKS_20, STEP_CLOCKS, STEP_CLOCKS, ok);
@@ -521,6 +535,16 @@ module sequencer_tb;
         end_case();
     endtask
 
+    // the output leaves the window early in settle and comes back; the test waits, then runs
+    task automatic late_settle();
+        start_case("late_settle");
+        send_key(4);
+        run_test(PUSH_IN_SETTLE, 0);
+        check_steps_after_settle(LATE_SETTLE_CLOCKS + SETTLE_CLOCKS);
+        check_result(1, 0);
+        end_case();
+    endtask
+
     task automatic excursion(int step);
         start_case($sformatf("excursion_%0d", step));
         send_key(4);
@@ -556,6 +580,7 @@ module sequencer_tb;
         if (selected("wrong_key")) wrong_key();
         if (selected("reset_in_step")) reset_in_step();
         if (selected("no_settle")) no_settle();
+        if (selected("late_settle")) late_settle();
         for (int step = 1; step <= 4; step++)
             if (selected($sformatf("excursion_%0d", step))) excursion(step);
         if (selected("late_excursion")) late_excursion();
