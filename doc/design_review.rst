@@ -21,7 +21,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the pass device leaks as much as the minimum load at ff, 85 C, 1.32 V
      - serious
      - 4.4 mm / 0.15 um pass device, 9 uA at VSG 30 mV and VSD 0.42 V; the amplifier output reaches vin minus 0.12 V
-     - ``make pass-corners`` (27.8 mA at the slow end, 9.0 uA at the fast end, schematic); the 0.1 mA cases of loopgain and dropout at the fast corner
+     - ``make pass-corners`` (27.8 mA at the slow end, 9.0 uA at the fast end, schematic), recorded in the datasheet; the 0.1 mA cases of loopgain and dropout at the fast corner
    * - R3
      - the amplifier output floor of 0.45 V leaves the pass device short of 20 mA at ss, -20 C, 1.1 V
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the test can start before vout settles, and a key bit can race the clock
      - minor
      - settle wait with its timeout code 7; test_key and rst_n launched on the falling edge
-     - row selftest; rows sequencer_bench (cases no_settle, giving fail_step 7, and late_excursion) and sequencer_reset
+     - row selftest; rows sequencer_bench (cases late_settle, where vout leaves the window for the first 100 clocks of settle and the test then passes, no_settle, giving fail_step 7, and late_excursion) and sequencer_reset
    * - R10
      - an rppd pull-up takes a quarter of the area
      - minor

@@ -54,11 +54,13 @@ Each figure gives its source. "Extracted" means the drawn core (error amplifier,
 | line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 10.7 mV (fast, 20 mA) | extracted | signoff, linestep |
 | phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 60.6 deg | extracted | signoff, loopgain |
 | window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | schematic | signoff, window_trip |
+| pass device drive | VSG 0.65 V, VSD 0.2 V, ss, -20 C | at least 25 mA (plan) | 27.8 mA | schematic | `make pass-corners` |
+| pass device leakage | VSG 30 mV, VSD 0.42 V, ff, 85 C | under 50 uA (plan) | 9.0 uA | schematic | `make pass-corners` |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
 | self-test of the whole circuit | no external load | passes | passes, every step within 4.5% of its sinks | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 6.9 (fast) | extracted | `signoff run signoff/core.toml` |
 | model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.3% (typ), -12.5% (slow), -5.8% (fast) | model and extracted | signoff, model |
-| sequencer's bench around the model | 11 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
+| sequencer's bench around the model | 12 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
 | sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.69 ns, hold 0.127 ns | routed layout | signoff, seq_flow |
 | sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
 
@@ -92,7 +94,7 @@ vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.77
 
 ## Error amplifier
 
-The amplifier is an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, with cascodes on the input pair. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail carries about 35 uA (typ, from the model bench's extraction), which the load step at the fast corner needs. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail carries about 35 uA (typ, from the model bench's extraction), which the load step at the fast corner needs. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
 
 ## Power-up
 
@@ -123,7 +125,7 @@ The test runs from the tester's clock. Apart from the digital pins, the tester n
 | step 4 | 96 | 1 mA sink on |
 | result | until rst_n falls | sinks and bleed off, test_done high, test_pass and fail_step valid |
 
-A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, and a wrong key leaves the part idle (signoff, seq_bench).
+A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, a wrong key leaves the part idle, and an output that leaves the window early in settle is waited for (signoff, seq_bench).
 
 ## Production test procedure
 
@@ -157,4 +159,5 @@ The total is about 0.065 mm2, against the plan's 0.06 mm2.
 
 - The stretch rows are missed: supply rejection at 100 kHz is 27.8 dB at slow against 30 dB, and the quiescent current is 48.6 uA against 30 uA.
 - A line step with 100 ns edges moves vout by 71 to 96 mV, beyond the window (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
+- The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C, which moves the transistors' margin at fast, 0.1 mA and 100 pF by about 2 deg.
 - Noise is not characterised.
