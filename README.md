@@ -19,7 +19,7 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 
 ## Results
 
-The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 79a4880 on a clean clone, which took 13.5 minutes on 8 cores. The later revisions change documents only. The Source column says what each figure was simulated on. "Extracted" means the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
+The figures below are from `signoff run signoff/gaynor.toml` in the CI run of dd83a8f on a clean clone, which took 13.6 minutes on 8 cores. The later revisions change documents only. The Source column says what each figure was simulated on. "Extracted" means the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
 
 | Row | Specification | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
