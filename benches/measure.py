@@ -335,12 +335,25 @@ def bench_quiescent(folder):
 
 def bench_noload(folder):
     raw = read_raw(folder / "run.log")
-    (start,) = need(raw, "window_start")
+    ripple_start, rise, fall, settle, ring_start, ring_stop = need(
+        raw, "ripple_start", "rise_start", "fall_start", "settle_window", "ring_start", "ring_stop")
     time, (vout,) = read_transient(folder / "noload.txt", 1)
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("the ripple window lies outside the record")
-    return {"ripple_mv": peak_to_peak(time, vout, start, time[-1]) * 1e3,
-            "level_v": average(time, vout, start, time[-1])}
+
+    # settled output before the pulse
+    ripple = peak_to_peak(time, vout, ripple_start, rise) * 1e3
+    level = average(time, vout, ripple_start, rise)
+
+    # ringing after each edge, ending before the next edge and the end of the record
+    if not (0 <= ring_start < ring_stop <= fall - rise and fall + ring_stop <= time[-1]):
+        raise MeasureError(f"ringing window {ring_start:g} to {ring_stop:g} s after each edge does not fit the record")
+    ringing_rise = peak_to_peak(time, vout, rise + ring_start, rise + ring_stop) * 1e3
+    ringing_fall = peak_to_peak(time, vout, fall + ring_start, fall + ring_stop) * 1e3
+
+    under, over = step_excursions(time, vout, rise, fall, settle)
+    return {"ripple_mv": ripple, "level_v": level,
+            "step_excursion_mv": max(under, over), "ringing_mv": max(ringing_rise, ringing_fall),
+            "undershoot_mv": under, "overshoot_mv": over,
+            "ringing_rise_mv": ringing_rise, "ringing_fall_mv": ringing_fall}
 
 
 def bench_psr(folder):

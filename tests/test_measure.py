@@ -219,37 +219,156 @@ class Quiescent(Folder):
             run_bench("quiescent", self.folder)
 
 
+def damped_sine(amplitude, tau, frequency, delay):
+    """amplitude e^(-s/tau) sin(2 pi frequency s) from delay on, zero before it."""
+    omega = 2 * math.pi * frequency
+    return lambda t: amplitude * math.exp(-(t - delay) / tau) * math.sin(omega * (t - delay)) if t >= delay else 0.0
+
+
+def damped_peaks(amplitude, tau, frequency, start, stop):
+    """Signed extremes of that sine between start and stop after its onset, from its derivative."""
+    omega = 2 * math.pi * frequency
+    first = math.atan(omega * tau) / omega
+    scale = omega * tau / math.sqrt(1 + (omega * tau) ** 2)
+    peaks = []
+    for index in range(100):
+        moment = first + index * math.pi / omega
+        if start <= moment <= stop:
+            peaks.append((-1) ** index * amplitude * math.exp(-moment / tau) * scale)
+    return peaks
+
+
 class NoLoad(Folder):
-    def record(self, late_ripple, early_ripple=0.0):
-        time = [index * 5e-8 for index in range(1201)]
+    # vout settles at 0.902 V, sits 1 mV lower while 0.1 mA flows from 40 to 50 us, and rings
+    # at 1 MHz after each edge, so each ring window starts on a zero crossing
+    LEVEL = 0.902
+    LOADED = 0.901
+    RING_HZ = 1e6
+
+    def record(self, rise_mv, fall_mv, ripple_mv=0.0, start_up_mv=0.0, rise_tau=1e-6, fall_tau=1e-6):
+        self.taus = {"rise": rise_tau, "fall": fall_tau}
+        dip = damped_sine(-rise_mv * 1e-3, rise_tau, self.RING_HZ, 40e-6)
+        bump = damped_sine(fall_mv * 1e-3, fall_tau, self.RING_HZ, 50e-6)
+        time = [index * 1e-8 for index in range(6001)]
         vout = []
-        for t in time:
-            ripple = early_ripple if t < 50e-6 else late_ripple
-            vout.append(0.902 + ripple / 2 * math.sin(2 * math.pi * t / 1e-6))
+        for index, t in enumerate(time):
+            if index <= 4000:
+                level = self.LEVEL + ripple_mv * 1e-3 / 2 * math.sin(2 * math.pi * t / 1e-6)
+                level += start_up_mv * 1e-3 * math.exp(-((t - 10e-6) / 1e-6) ** 2)
+            elif index <= 5000:
+                level = self.LOADED + dip(t)
+            else:
+                level = self.LEVEL + bump(t)
+            vout.append(level)
         write_transient(self.folder / "noload.txt", time, vout)
-        write_log(self.folder, window_start=50e-6)
+        self.log()
 
-    def test_ripple_and_level(self):
-        self.record(late_ripple=3e-3)
+    def log(self, **changes):
+        values = dict(ripple_start=30e-6, rise_start=40e-6, fall_start=50e-6, settle_window=2e-6,
+                      ring_start=2e-6, ring_stop=5e-6)
+        values.update(changes)
+        write_log(self.folder, **{name: value for name, value in values.items() if value is not None})
+
+    def expected(self, rise_mv, fall_mv):
+        rise_peaks = damped_peaks(rise_mv, self.taus["rise"], self.RING_HZ, 0, 10e-6)
+        fall_peaks = damped_peaks(fall_mv, self.taus["fall"], self.RING_HZ, 0, 10e-6)
+        rise_ring = damped_peaks(rise_mv, self.taus["rise"], self.RING_HZ, 2e-6, 5e-6)
+        fall_ring = damped_peaks(fall_mv, self.taus["fall"], self.RING_HZ, 2e-6, 5e-6)
+        return {"undershoot_mv": 1.0 + rise_peaks[0], "overshoot_mv": 1.0 + fall_peaks[0],
+                "ringing_rise_mv": max(rise_ring) - min(rise_ring),
+                "ringing_fall_mv": max(fall_ring) - min(fall_ring)}
+
+    def check(self, figures, expected):
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=0.01 * abs(value) + 1e-4, msg=name)
+
+    def test_known_answers(self):
+        self.record(rise_mv=80, fall_mv=50, ripple_mv=0.4)
         figures = run_bench("noload", self.folder)
-        self.assertAlmostEqual(figures["ripple_mv"], 3.0, places=3)
-        self.assertAlmostEqual(figures["level_v"], 0.902, places=4)
+        expected = self.expected(80, 50)
+        self.check(figures, expected)
+        # at 1 us and 1 MHz the first lobe is 0.789 of the amplitude, the ringing 0.171
+        self.assertAlmostEqual(expected["undershoot_mv"], 1.0 + 80 * 0.789, delta=0.1)
+        self.assertAlmostEqual(expected["ringing_fall_mv"], 50 * 0.1715, delta=0.02)
+        self.assertAlmostEqual(figures["ripple_mv"], 0.4, delta=0.002)
+        self.assertAlmostEqual(figures["level_v"], self.LEVEL, delta=1e-6)
 
-    def test_ringing_before_the_window_is_not_counted(self):
-        self.record(late_ripple=1e-3, early_ripple=50e-3)
-        self.assertAlmostEqual(run_bench("noload", self.folder)["ripple_mv"], 1.0, places=3)
+    def test_undershoot_is_measured_from_the_level_before_the_rise(self):
+        self.record(rise_mv=0, fall_mv=0)
+        figures = run_bench("noload", self.folder)
+        self.assertAlmostEqual(figures["undershoot_mv"], 1.0, delta=1e-3)
+        self.assertAlmostEqual(figures["overshoot_mv"], 1.0, delta=1e-3)
 
-    def test_window_outside_record_fails(self):
-        self.record(late_ripple=1e-3)
-        write_log(self.folder, window_start=70e-6)
+    def test_worst_excursion_in_either_order(self):
+        self.record(rise_mv=120, fall_mv=60)
+        figures = run_bench("noload", self.folder)
+        expected = self.expected(120, 60)
+        self.check(figures, expected)
+        self.assertAlmostEqual(figures["step_excursion_mv"], expected["undershoot_mv"], delta=0.5)
+
+        self.record(rise_mv=60, fall_mv=120)
+        figures = run_bench("noload", self.folder)
+        expected = self.expected(60, 120)
+        self.check(figures, expected)
+        self.assertAlmostEqual(figures["step_excursion_mv"], expected["overshoot_mv"], delta=0.5)
+
+    def test_worst_ringing_in_either_order(self):
+        # the larger excursion comes with the smaller ringing, so the two worsts differ in edge
+        self.record(rise_mv=100, fall_mv=40, rise_tau=0.5e-6, fall_tau=2e-6)
+        figures = run_bench("noload", self.folder)
+        expected = self.expected(100, 40)
+        self.check(figures, expected)
+        self.assertGreater(expected["ringing_fall_mv"], 2 * expected["ringing_rise_mv"])
+        self.assertAlmostEqual(figures["ringing_mv"], expected["ringing_fall_mv"], delta=0.05)
+        self.assertAlmostEqual(figures["step_excursion_mv"], expected["undershoot_mv"], delta=0.5)
+
+        self.record(rise_mv=40, fall_mv=100, rise_tau=1e-6, fall_tau=0.5e-6)
+        figures = run_bench("noload", self.folder)
+        expected = self.expected(40, 100)
+        self.check(figures, expected)
+        self.assertGreater(expected["ringing_rise_mv"], 2 * expected["ringing_fall_mv"])
+        self.assertAlmostEqual(figures["ringing_mv"], expected["ringing_rise_mv"], delta=0.05)
+        self.assertAlmostEqual(figures["step_excursion_mv"], expected["overshoot_mv"], delta=0.5)
+
+    def test_power_up_is_not_counted_as_ripple(self):
+        self.record(rise_mv=10, fall_mv=10, ripple_mv=0.2, start_up_mv=50)
+        self.assertAlmostEqual(run_bench("noload", self.folder)["ripple_mv"], 0.2, delta=0.002)
+
+    def failure(self):
         with self.assertRaises(measure.MeasureError):
             run_bench("noload", self.folder)
+        self.assertEqual(measure.main(["noload", str(self.folder)]), 1)
 
-    def test_missing_window_fails(self):
-        self.record(late_ripple=1e-3)
-        write_log(self.folder)
-        with self.assertRaises(measure.MeasureError):
-            run_bench("noload", self.folder)
+    def test_missing_record_fails(self):
+        self.record(rise_mv=10, fall_mv=10)
+        (self.folder / "noload.txt").unlink()
+        self.failure()
+
+    def test_missing_raw_value_fails(self):
+        for name in ("ripple_start", "rise_start", "fall_start", "settle_window", "ring_start", "ring_stop"):
+            with self.subTest(name=name):
+                self.record(rise_mv=10, fall_mv=10)
+                self.log(**{name: None})
+                self.failure()
+
+    def test_garbled_lines_fail(self):
+        self.record(rise_mv=10, fall_mv=10)
+        (self.folder / "run.log").write_text("raw_ripple_start = 3e-5e\nraw_rise_start = 4e-5\n")
+        self.failure()
+
+        self.record(rise_mv=10, fall_mv=10)
+        lines = (self.folder / "noload.txt").read_text().splitlines()
+        lines[3000] = lines[3000].replace("e-01", "x-01")
+        (self.folder / "noload.txt").write_text("\n".join(lines) + "\n")
+        self.failure()
+
+    def test_windows_outside_the_record_fail(self):
+        for changes in ({"ripple_start": -1e-6}, {"fall_start": 58e-6}, {"ring_stop": 12e-6},
+                        {"ring_start": 6e-6}, {"settle_window": 45e-6}):
+            with self.subTest(**changes):
+                self.record(rise_mv=10, fall_mv=10)
+                self.log(**changes)
+                self.failure()
 
 
 class SupplyRejection(Folder):

@@ -30,6 +30,10 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Tian probe read 417 degrees.** The first loop-gain formula combined the two runs with the wrong current sign, which gave a plausible DC gain and a wrong curve above 10 kHz. Fix: the formula T = (Tv Ti - 1) / (Tv + Ti + 2) with the current ratio taken from the current that flows into the return side. It was checked against an L-C break at low frequency and is held by a test on an ideal two-pole loop with a loaded divider.
 
+**Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaks 194 mV above its level about 0.2 us after the 100 ns fall of the load and settles within 1 us without ringing (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carries charges only the wiring capacitance on vout until the loop turns the gate. No fix yet, so the row no_load_step is pending.
+
+**Ringing after the no-load step at 100 pF.** Once the load has fallen back to none, vout rings 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, against 0.03 mV at fast. The loop-gain bench gives 9.1 and 9.6 degrees of margin at no load and 100 pF at typ and slow, and 57.8 degrees at fast (characterisation notes, loop gain). No fix yet, so the row no_load_ringing is pending.
+
 ## Bias and test mode
 
 **Sink currents 15% high in the whole-circuit test.** The 10 uA copies of iref in the test branch followed vin through the NMOS Early voltage (10.2 uA at ss, 1.1 V to 12.7 uA at ff, 1.32 V), and the self-test read every step 15% high at typ. Fix: a cascode on the reference diode and on the test mirror, which holds the copy within 2% over corners and input voltage.
