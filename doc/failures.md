@@ -34,6 +34,8 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Ringing after the no-load step at 100 pF.** Once the load has fallen back to none, vout rings 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, against 0.03 mV at fast. The loop-gain bench gives 9.1 and 9.6 degrees of margin at no load and 100 pF at typ and slow, and 57.8 degrees at fast (characterisation notes, loop gain). No fix yet, so the row no_load_ringing is pending.
 
+**Load step with 300 ns edges beyond 150 mV.** The 0.1 to 20 mA step with 300 ns edges undershoots 160 mV at fast and 100 pF, and overshoots 197 mV at fast and 168 mV at typ, both at 0 pF. With 1 us edges the same corners give at most 95.6 and 115.7 mV (README, results), so the loop does not follow the faster edge. No fix yet, so the rows load_step_fast_undershoot and load_step_fast_overshoot are pending.
+
 ## Bias and test mode
 
 **Sink currents 15% high in the whole-circuit test.** The 10 uA copies of iref in the test branch followed vin through the NMOS Early voltage (10.2 uA at ss, 1.1 V to 12.7 uA at ff, 1.32 V), and the self-test read every step 15% high at typ. Fix: a cascode on the reference diode and on the test mirror, which holds the copy within 2% over corners and input voltage.
