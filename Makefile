@@ -8,8 +8,8 @@ all: typical
 
 include mk/rtl.mk mk/pass.mk mk/window_sinks.mk mk/checks.mk mk/compensation.mk mk/crossings.mk mk/layout.mk mk/flow.mk mk/model.mk mk/seq_bench.mk
 
-# the whole circuit with its sequencer at the typical corner
-typical: rtl
+# the whole circuit with its sequencer at the typical corner, on the extracted core
+typical: rtl layout
 	$(SIGNOFF) sim signoff/gaynor.toml system --corner typ
 
 test: rtl layout unit cosim-smoke signoff
