@@ -54,7 +54,8 @@ $(CHAR_DIR)/no_feedforward.txt: char/no_feedforward.patch circuits/*.spice bench
 # FIXED_RZ_VALUES (ohms) and FIXED_RZ_CORNERS narrow it
 FIXED_RZ_VALUES ?= $(shell $(PYTHON) char/fixed_rz.py values)
 FIXED_RZ_CORNERS ?= typ,slow,fast
-FIXED_RZ_DIR := $(CHAR_DIR)/fixed_rz
+COMMA := ,
+FIXED_RZ_DIR := $(CHAR_DIR)/fixed_rz/$(subst $(COMMA),-,$(FIXED_RZ_CORNERS))
 FIXED_RZ_NAMES = Mz-extracted Mz-schematic $(FIXED_RZ_VALUES)
 FIXED_RZ_INPUTS := char/fixed_rz.py signoff/gaynor.toml signoff/gaynor.limits.toml benches/measure.py \
 	$(wildcard circuits/*.spice benches/*.inc) benches/loopgain.sp benches/noload.sp
