@@ -3,7 +3,7 @@ import pathlib
 
 UNITS = 135
 UNIT_WIDTH = "1u"
-UNIT_LENGTH = "12.6u"
+UNIT_LENGTH = "2.1u"
 TAPS = {97: "ov_tap", 105: "fb", 114: "uv_tap"}
 WIRE_LOAD = "5f"
 FEEDFORWARD_SIDE = "36.5u"
@@ -24,7 +24,8 @@ def netlist():
         "",
         "* ladder, counted from gnd",
         "* a width of 1 um keeps the two contact ends near 2% of a unit and its mismatch near 0.5%.",
-        "* a length of 12.6 um then gives about 3.3 kohm. wider units add rppd capacitance on fb.",
+        "* a length of 2.1 um then gives about 610 ohm, 83 kohm in all. the ladder's 11 ua is the pass",
+        "* device's whole current at no load, which keeps the output pole above the loop's zero there",
     ]
     for index in range(1, UNITS + 1):
         lines.append(
@@ -33,8 +34,8 @@ def netlist():
     lines += [
         "",
         "* feed-forward capacitor",
-        "* it cancels the pole of the ladder's 245 kohm at fb against the amplifier's input and",
-        "* the rppd capacitance, which cost 15 to 25 degrees of phase margin at 0.1 ma and 100 pf",
+        "* it cancels the pole of the ladder's 14 kohm at fb against the amplifier's input and",
+        "* the rppd capacitance",
         f"xcff vout fb cap_cmim w={FEEDFORWARD_SIDE} l={FEEDFORWARD_SIDE} ; 2 pf",
         "",
     ]

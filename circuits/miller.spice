@@ -1,26 +1,23 @@
-* miller network: cc in series with the adaptive nulling pmos mz, and the tracking diode md
-.subckt miller vout gate rep gnd nbias cx
+* miller network: cc in series with the adaptive nulling pmos mz and its parallel resistor, and the tracking diode md
+.subckt miller vout gate rep gnd cx
 
 * compensation capacitor, two plates
-* 5.5 pf is the least that holds 55 degrees in every loop-gain case at the three corners
-xcc1 gate cx cap_cmim w=42.8u l=42.8u
-xcc2 gate cx cap_cmim w=42.8u l=42.8u
+* 10 pf with the adaptive tail gives a unity-gain frequency of 10 to 13 mhz at 20 ma
+xcc1 gate cx cap_cmim w=57.7u l=57.7u
+xcc2 gate cx cap_cmim w=57.7u l=57.7u
 
 * nulling resistor
-* mz in triode at md's gate voltage gives rz of about (w/l)md / (w/l)mz / gm of md. three fingers
-* put the zero near the output pole at 0.1 ma and 100 pf (rz 6.5 kohm) and give 1.1 kohm at 20 ma
-xmz cx rzg vout vout sg13_lv_pmos w=15u l=0.15u ng=3
+* mz in triode at md's gate voltage gives rz of about (w/l)md / (w/l)mz / gm of md, which falls
+* as the load rises. rz1 sets the zero at no load, where md carries almost nothing and mz is off
+xmz cx rzg vout vout sg13_lv_pmos w=150u l=0.15u ng=30   ; 15 times md, small rz at 20 ma, clear of the pole it forms with the pass gate
+xrz1 cx vout gnd rhigh w=0.5u l=16.8u                  ; 50 kohm, the zero near the output pole at no load
 
 * tracking diode
 xmd rzg rzg vout vout sg13_lv_pmos w=10u l=0.15u ng=2       ; two fingers of the pass device, like the replica
 
 * replica current mirror
+* md carries the replica's current alone, 0.23 ua at 0.1 ma to 45 ua at 20 ma
 xmn1 rep rep gnd gnd sg13_lv_nmos w=4u l=1u
 xmn2 rzg rep gnd gnd sg13_lv_nmos w=4u l=1u
-
-* floor current
-* without it md and mz turn off at no load, rz rises to megohms and the loop oscillates.
-* the 4 ua also loads vout, which triples the pass current at no load and lifts the output pole
-xmf rzg nbias gnd gnd sg13_lv_nmos w=8u l=2u ng=4    ; four bias units
 
 .ends miller
