@@ -85,6 +85,10 @@ CORE_DC_DECK = """core, divider and window for the model, dc
 set num_threads=1
 dc vout {sweep_low} {sweep_high} 0.0005
 wrdata ea_transfer.txt v(fb) i(vgate)
+alter irep dc = {irep_heavy}
+dc vout {sweep_low} {sweep_high} 0.0005
+wrdata ea_transfer_heavy.txt v(fb) i(vgate)
+alter irep dc = 0
 alter vout dc = {vout_sink}
 dc vgate 0 {vdd} 0.002
 wrdata ea_floor.txt i(vgate)
@@ -110,14 +114,13 @@ op
 echo "raw_core_supply = $&i(vin)"
 echo "raw_window_supply = $&i(vwindow)"
 echo "raw_divider_current = $&i(vdivider)"
-echo "raw_vout_current = $&i(vout)"
 echo "raw_fb = $&v(fb)"
 echo "raw_uv_tap = $&v(uv_tap)"
 echo "raw_ov_tap = $&v(ov_tap)"
 echo "raw_vout = $&v(vout)"
 
 alter vgate ac = 1
-""" + "".join(MILLER_POINT.replace("LOAD", load) for load in ("light", "heavy")) + """
+""" + "".join(MILLER_POINT.replace("LOAD", load) for load in ("none", "light", "heavy")) + """
 alter vgate ac = 0
 alter vout ac = 1
 ac lin 1 {f_divider} {f_divider}
@@ -257,31 +260,38 @@ def extract_parameters(work, header, netlist, vdd, temperature):
     i_spec = i_spec / (1 + lam * (vdd - NOMINAL_V))
     parameters.update(I_SPEC=i_spec, V_TH=v_th, N_SLOPE=slope, LAMBDA=lam)
 
-    # amplifier transfer against fb through the divider, and its floor
+    # replica currents of the load points, from a guess of the replica ratio that the
+    # operating point below then measures
+    k_guess = 330.0
+    light = extract.LIGHT_A + 10e-6
+    heavy = extract.HEAVY_A + 10e-6
+
+    # amplifier transfer against fb through the divider, without replica current and at 20 mA's, and its floor
     run_ngspice(work, "core_dc", CORE_DC_DECK.format(
         **common, vgate=gate_middle, sweep_low=NOMINAL_V - 0.25, sweep_high=NOMINAL_V + 0.25,
-        vout_sink=NOMINAL_V * 0.7))
+        vout_sink=NOMINAL_V * 0.7, irep_heavy=heavy / k_guess))
     _, (fb, current) = sweep(work / "ea_transfer.txt", 2)
     i_tail, gm_ea, fb_zero = extract.ea_transfer(fb, current)
+    _, (fb_heavy, current_heavy) = sweep(work / "ea_transfer_heavy.txt", 2)
+    i_tail_heavy, gm_ea_heavy, _ = extract.ea_transfer(fb_heavy, current_heavy)
+    parameters.update(A_TAIL=extract.replica_slope(i_tail, i_tail_heavy, heavy / k_guess),
+                      GM_SLOPE=extract.replica_slope(gm_ea, gm_ea_heavy, heavy / k_guess))
     outputs, (sink,) = sweep(work / "ea_floor.txt", 1)
     v_floor = extract.ea_floor(outputs, [-value for value in sink], KNEE)
     vout_zero = extract.interpolate(fb, [row[0] for row in read_columns(work / "ea_transfer.txt", 4)], fb_zero)
     parameters.update(GM_EA=gm_ea, I_TAIL=i_tail, V_OFFSET=fb_zero - VREF, V_MIRROR=vdd - gate_middle, V_FLOOR=v_floor)
 
     # operating point, miller branch, divider response and pass capacitances
-    k_guess = 330.0
-    light = extract.LIGHT_A + 10e-6
-    heavy = extract.HEAVY_A + 10e-6
     raw = run_ngspice(work, "core_ac", CORE_AC_DECK.format(
         **{**common, "vout": vout_zero}, vgate=gate_middle, vout_nominal=NOMINAL_V, gate_low=gate_middle - 0.02, gate_high=gate_middle + 0.02,
-        v_rep=0.55, irep_light=light / k_guess, irep_heavy=heavy / k_guess,
+        v_rep=0.55, irep_none=0.0, irep_light=light / k_guess, irep_heavy=heavy / k_guess,
         f_miller=1e6, f_divider=3e6, f_pass=1e6, gate_light=gate_light, gate_heavy=gate_heavy,
         gate_floor=v_floor, vout_on=vdd - 0.05))
     gate_points, (output_current,) = sweep(work / "ea_output.txt", 1)
     parameters["R_EA"] = extract.output_resistance(gate_points, output_current)
 
-    names = ["core_supply", "window_supply", "divider_current", "vout_current", "fb", "uv_tap", "ov_tap", "vout",
-             "branch_light_re", "branch_light_im", "branch_heavy_re", "branch_heavy_im",
+    names = ["core_supply", "window_supply", "divider_current", "fb", "uv_tap", "ov_tap", "vout",
+             "branch_none_re", "branch_none_im", "branch_light_re", "branch_light_im", "branch_heavy_re", "branch_heavy_im",
              "gate_heavy_re", "gate_heavy_im", "input_im", "coupling_im", "tap_im",
              "pass_gate_light_im", "pass_drain_light_im", "pass_gate_heavy_im", "pass_drain_heavy_im",
              "pass_out_heavy_im", "replica_out", "replica_rep", "on_current"]
@@ -295,31 +305,32 @@ def extract_parameters(work, header, netlist, vdd, temperature):
     c_fb = abs(values["tap_im"]) / omega_divider - c_ff + abs(values["input_im"]) / omega_divider
     parameters.update(R_TOP=r_top, R_BOTTOM=r_bottom, C_FF=c_ff, C_FB=c_fb,
                       BETA_UV=values["uv_tap"] / values["vout"], BETA_OV=values["ov_tap"] / values["vout"],
-                      I_CORE=-values["core_supply"], I_WINDOW=-values["window_supply"],
-                      I_FLOOR=-values["vout_current"] - values["divider_current"])
+                      I_CORE=-values["core_supply"], I_WINDOW=-values["window_supply"])
 
+    # without replica current mz is off and the branch is r_c1 alone
+    r_c1, _ = extract.miller_branch(1 / complex(values["branch_none_re"], values["branch_none_im"]), 1e6)
     rz_light, _ = extract.miller_branch(1 / complex(values["branch_light_re"], values["branch_light_im"]), 1e6)
     rz_heavy, c_c = extract.miller_branch(1 / complex(values["branch_heavy_re"], values["branch_heavy_im"]), 1e6)
     gate_heavy_admittance = complex(values["gate_heavy_re"], values["gate_heavy_im"])
     branch_heavy = complex(values["branch_heavy_re"], values["branch_heavy_im"])
     c_ea = extract.phase_capacitance(gate_heavy_admittance - branch_heavy, 1e6)
-    # md carries the replica and the floor; k_replica scales that to the pass current at the same density
+    # md carries the replica current; k_replica scales it to the pass current at the same density
     k_replica = values["replica_out"] / values["replica_rep"]
     r_z0, n_z = extract.nulling_law(
-        rz_light, rz_heavy,
-        extract.ekv_gm(k_replica * (light / k_guess + parameters["I_FLOOR"]), i_spec, slope, u_t),
-        extract.ekv_gm(k_replica * (heavy / k_guess + parameters["I_FLOOR"]), i_spec, slope, u_t))
+        extract.variable_branch(rz_light, r_c1), extract.variable_branch(rz_heavy, r_c1),
+        extract.ekv_gm(k_replica * light / k_guess, i_spec, slope, u_t),
+        extract.ekv_gm(k_replica * heavy / k_guess, i_spec, slope, u_t))
 
     omega = 2 * math.pi * 1e6
     c_gd = (values["pass_drain_light_im"] + values["pass_drain_heavy_im"]) / 2 / omega
     c_gg = -(values["pass_gate_light_im"] + values["pass_gate_heavy_im"]) / 2 / omega
     c_dd = -values["pass_out_heavy_im"] / omega
-    parameters.update(C_C=c_c, C_EA=c_ea, R_Z0=r_z0, N_Z=n_z, C_GD=abs(c_gd), C_GATE=c_gg - abs(c_gd),
+    parameters.update(C_C=c_c, C_EA=c_ea, R_C1=r_c1, R_Z0=r_z0, N_Z=n_z, C_GD=abs(c_gd), C_GATE=c_gg - abs(c_gd),
                       C_DRAIN=c_dd - abs(c_gd),
                       K_REPLICA=k_replica,
                       R_ON=0.05 / values["on_current"])
 
-    notes = {"ekv_fit_rms_mv": rms_mv, "rz_light_ohm": rz_light, "rz_heavy_ohm": rz_heavy,
+    notes = {"ekv_fit_rms_mv": rms_mv, "rz_none_ohm": r_c1, "rz_light_ohm": rz_light, "rz_heavy_ohm": rz_heavy,
              "c_gate_light_f": -values["pass_gate_light_im"] / omega - abs(c_gd),
              "c_gate_heavy_f": -values["pass_gate_heavy_im"] / omega - abs(c_gd),
              "vout_zero_v": vout_zero}

@@ -10,7 +10,7 @@ xcc2 gate cx cap_cmim w=57.7u l=57.7u
 * mz in triode at md's gate voltage gives rz of about (w/l)md / (w/l)mz / gm of md, which falls
 * as the load rises. rz1 sets the zero at no load, where md carries almost nothing and mz is off
 xmz cx rzg vout vout sg13_lv_pmos w=150u l=0.15u ng=30   ; 15 times md, small rz at 20 ma, clear of the pole it forms with the pass gate
-xrz1 cx vout gnd rhigh w=0.5u l=16.8u                  ; 50 kohm, the zero near the output pole at no load
+xrz1 cx vout gnd rhigh w=0.5u l=16.8u                  ; about 53 kohm, the zero near the output pole at no load
 
 * tracking diode
 xmd rzg rzg vout vout sg13_lv_pmos w=10u l=0.15u ng=2       ; two fingers of the pass device, like the replica

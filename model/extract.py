@@ -162,6 +162,22 @@ def miller_branch(impedance, frequency):
     return impedance.real, -1 / (omega * impedance.imag)
 
 
+def variable_branch(rz, r_fixed):
+    """Resistance that, in parallel with r_fixed, gives rz."""
+    if not 0 < rz < r_fixed:
+        raise ExtractError(f"rz {rz:g} does not lie between 0 and the fixed resistor's {r_fixed:g}")
+    return 1 / (1 / rz - 1 / r_fixed)
+
+
+def replica_slope(at_none, at_replica, replica_current):
+    """Rise of a figure per ampere of replica current, from no replica current and one replica current."""
+    if replica_current <= 0:
+        raise ExtractError("the replica current must be positive")
+    if at_replica <= at_none:
+        raise ExtractError(f"{at_replica:g} at the replica current is not above {at_none:g} without it")
+    return (at_replica - at_none) / replica_current
+
+
 def nulling_law(rz_light, rz_heavy, gm_light, gm_heavy):
     """r_z0 and n_z of rz = r_z0 + n_z / gm from two load points."""
     if gm_light == gm_heavy:

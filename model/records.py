@@ -27,11 +27,12 @@ def parameters_of(corner):
 
 
 def fixed_resistor(parameters):
-    """The same parameters with rz held at a fixed resistor."""
+    """The same parameters with the whole nulling network, mz and r_c1, replaced by a fixed resistor."""
     text, count = re.subn(r"\.N_Z\([^)]*\)", ".N_Z(0.0)", parameters)
     text, found = re.subn(r"\.R_Z0\([^)]*\)", f".R_Z0({FIXED_RZ_OHM:e})", text)
-    if count != 1 or found != 1:
-        raise RecordError("parameters lack N_Z or R_Z0")
+    text, opened = re.subn(r"\.R_C1\([^)]*\)", ".R_C1(1.000000e+15)", text)
+    if count != 1 or found != 1 or opened != 1:
+        raise RecordError("parameters lack N_Z, R_Z0 or R_C1")
     return text
 
 

@@ -16,10 +16,13 @@ module regulator_model #(
     parameter real BETA_UV = 0.8444,
     parameter real BETA_OV = 0.7185,
 
-    // error amplifier, from the core's dc sweeps
+    // error amplifier, from the core's dc sweeps at no replica current and at 20 mA's;
+    // the tail and gm rise with the replica current
     parameter real GM_EA = 0.0002556,
+    parameter real GM_SLOPE = 2.0,
     parameter real R_EA = 5.809e+05,
     parameter real I_TAIL = 3.487e-05,
+    parameter real A_TAIL = 4.0,
     parameter real V_OFFSET = 0.0001023,
     parameter real V_MIRROR = 0.3663,
     parameter real V_FLOOR = 0.237,
@@ -39,9 +42,9 @@ module regulator_model #(
 
     // miller network, from the core's ac runs
     parameter real C_C = 5.515e-12,
+    parameter real R_C1 = 5e4,
     parameter real R_Z0 = 81.91,
     parameter real N_Z = 244.9,
-    parameter real I_FLOOR = 4.519e-06,
 
     // quiescent currents, from the core and window supply currents
     parameter real I_CORE = 3.609e-05,
@@ -96,15 +99,34 @@ module regulator_model #(
         return $sqrt(i * I_SPEC) * (1.0 - $exp(-$sqrt(i / I_SPEC))) / (N_SLOPE * U_T);
     endfunction
 
-    // nulling resistance: md carries the replica current and the floor at the pass density
+    // nulling resistance: r_c1 in parallel with mz, whose resistance follows 1/gm of md at the
+    // pass device's current density; written as a conductance, so no current leaves r_c1 alone
     function real nulling_resistance(input real ipass);
-        return R_Z0 + N_Z / pass_gm(ipass + K_REPLICA * I_FLOOR);
+        real gm;
+        gm = pass_gm(ipass);
+        return 1.0 / (1.0 / R_C1 + gm / (R_Z0 * gm + N_Z));
+    endfunction
+
+    // error amplifier tail and gm follow the replica current; the mirror's output
+    // conductance scales with the tail
+    function real tail_current(input real ipass);
+        return I_TAIL + A_TAIL * ipass / K_REPLICA;
+    endfunction
+
+    function real ea_gm(input real ipass);
+        return GM_EA + GM_SLOPE * ipass / K_REPLICA;
+    endfunction
+
+    function real ea_resistance(input real ipass);
+        return R_EA * I_TAIL / tail_current(ipass);
     endfunction
 
     // error amplifier: tanh-limited pair into the mirror's output resistance
-    function real ea_current(input real vfb_now, input real vg_now, input real vin_now);
-        real i;
-        i = I_TAIL * $tanh(GM_EA * (vfb_now - VREF - V_OFFSET) / I_TAIL) - (vg_now - (vin_now - V_MIRROR)) / R_EA;
+    function real ea_current(input real vfb_now, input real vg_now, input real vin_now, input real ipass);
+        real i, tail;
+        tail = tail_current(ipass);
+        i = tail * $tanh(ea_gm(ipass) * (vfb_now - VREF - V_OFFSET) / tail)
+          - (vg_now - (vin_now - V_MIRROR)) / ea_resistance(ipass);
         if (i < 0.0 && vg_now < V_FLOOR + V_KNEE)
             i = i * (vg_now > V_FLOOR ? (vg_now - V_FLOOR) / V_KNEE : 0.0);
         if (i > 0.0 && vg_now > vin_now - V_KNEE)
@@ -118,7 +140,7 @@ module regulator_model #(
 
     // pass current that holds a load at the nominal output
     function real pass_load(input real load);
-        return (load + I_FLOOR + divider_current(V_NOMINAL)) / (1.0 - 1.0 / K_REPLICA);
+        return (load + divider_current(V_NOMINAL)) / (1.0 - 1.0 / K_REPLICA);
     endfunction
 
     // sink ramp
@@ -189,8 +211,8 @@ module regulator_model #(
             ic = (vo - vg - vc) / rz;
 
             // node currents; the gate's capacitance is to vin, so a vin step moves the gate
-            current[0] = ea_current(vfb, vg, vin) + ic + C_GATE * dvin / DT;
-            current[1] = ipass_now - load - ipass_now / K_REPLICA - I_FLOOR - (vo - vfb) / R_TOP - ic;
+            current[0] = ea_current(vfb, vg, vin, ipass_now) + ic + C_GATE * dvin / DT;
+            current[1] = ipass_now - load - ipass_now / K_REPLICA - (vo - vfb) / R_TOP - ic;
             current[2] = (vo - vfb) / R_TOP - vfb / R_BOTTOM;
 
             vg = vg + DT * (cinv[0][0] * current[0] + cinv[0][1] * current[1] + cinv[0][2] * current[2]);
@@ -236,9 +258,11 @@ module regulator_model #(
         ci = (ai * br - ar * bi) / d;
     endtask
 
-    task small_signal(input real load, cload, vin_dc, output real gm, gds, rz);
+    task small_signal(input real load, cload, vin_dc, output real gm, gds, rz, gm_ea, r_ea);
         real ipass;
         ipass = pass_load(load);
+        gm_ea = ea_gm(ipass);
+        r_ea = ea_resistance(ipass);
         gm = pass_gm(ipass / (1.0 + LAMBDA * (vin_dc - V_NOMINAL)))
            * (1.0 + LAMBDA * (vin_dc - V_NOMINAL));
         gds = ipass * LAMBDA / (1.0 + LAMBDA * (vin_dc - V_NOMINAL));
@@ -247,11 +271,11 @@ module regulator_model #(
 
     // admittances of the gate, the miller branch, the output and the divider's feedback factor
     task admittances(input real load, cload, vin_dc, frequency,
-                               output real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds);
-        real w, rz, zr, zi, ffr, ffi, fbr, fbi, sr, si, dr, di;
+                               output real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds, gm_ea);
+        real w, rz, r_ea, ffr, ffi, fbr, fbi, sr, si, dr, di;
         w = 2.0 * 3.141592653589793 * frequency;
-        small_signal(load, cload, vin_dc, gm, gds, rz);
-        y1r = 1.0 / R_EA;
+        small_signal(load, cload, vin_dc, gm, gds, rz, gm_ea, r_ea);
+        y1r = 1.0 / r_ea;
         y1i = w * (C_GATE + C_EA);
         complex_divide(1.0, 0.0, rz, -1.0 / (w * C_C), ymr, ymi);
         ymi = ymi + w * C_GD;
@@ -268,10 +292,10 @@ module regulator_model #(
 
     // loop gain t = beta gm_ea (gm - ym) / (y1 y2 + ym (y1 + y2 + gm))
     task loop_gain(input real load, cload, vin_dc, frequency, output real tr, ti);
-        real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds;
+        real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds, gm_ea;
         real nr, ni, ar, ai, br, bi, dr, di;
-        admittances(load, cload, vin_dc, frequency, y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds);
-        complex_multiply(betar * GM_EA, betai * GM_EA, gm - ymr, -ymi, nr, ni);
+        admittances(load, cload, vin_dc, frequency, y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds, gm_ea);
+        complex_multiply(betar * gm_ea, betai * gm_ea, gm - ymr, -ymi, nr, ni);
         complex_multiply(y1r, y1i, y2r, y2i, ar, ai);
         complex_multiply(ymr, ymi, y1r + y2r + gm, y1i + y2i, br, bi);
         dr = ar + br;
@@ -311,14 +335,14 @@ module regulator_model #(
 
     // supply rejection: both nodes solved with vin as the source
     task supply_rejection(input real load, cload, vin_dc, frequency, output real psr_db);
-        real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds;
+        real y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds, gm_ea;
         real a11r, a11i, a12r, a12i, a21r, a21i, a22r, a22i, b1r, b1i, b2r, b2i;
         real detr, deti, pr, pi, qr, qi, numr, numi, vr, vi;
-        admittances(load, cload, vin_dc, frequency, y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds);
+        admittances(load, cload, vin_dc, frequency, y1r, y1i, ymr, ymi, y2r, y2i, betar, betai, gm, gds, gm_ea);
         a11r = y1r + ymr;
         a11i = y1i + ymi;
-        a12r = -ymr - GM_EA * betar;
-        a12i = -ymi - GM_EA * betai;
+        a12r = -ymr - gm_ea * betar;
+        a12i = -ymi - gm_ea * betai;
         a21r = gm - ymr;
         a21i = -ymi;
         a22r = y2r + ymr;

@@ -113,6 +113,28 @@ class MillerNetwork(unittest.TestCase):
             extract.nulling_law(rz_heavy, rz_light, gm_light, gm_heavy)
 
 
+    def test_variable_branch_removes_the_fixed_resistor(self):
+        # 4.2 kohm in parallel with 50 kohm is 3.8745 kohm
+        total = 1 / (1 / 4.2e3 + 1 / 50e3)
+        self.assertAlmostEqual(extract.variable_branch(total, 50e3), 4.2e3, delta=1e-6)
+        self.assertGreater(extract.variable_branch(25e3, 50e3), 49e3)
+        for garbled in ((50e3, 50e3), (60e3, 50e3), (0.0, 50e3)):
+            with self.assertRaises(ExtractError):
+                extract.variable_branch(*garbled)
+
+
+class AdaptiveTail(unittest.TestCase):
+    def test_slope_known_answer(self):
+        # 8 ua without replica current, 188 ua at 45 ua of replica current: 4 a per a
+        self.assertAlmostEqual(extract.replica_slope(8e-6, 188e-6, 45e-6), 4.0, delta=1e-9)
+
+    def test_slope_needs_a_rise_and_a_current(self):
+        with self.assertRaises(ExtractError):
+            extract.replica_slope(188e-6, 8e-6, 45e-6)
+        with self.assertRaises(ExtractError):
+            extract.replica_slope(8e-6, 188e-6, 0.0)
+
+
 class Comparison(unittest.TestCase):
     def test_error_sign(self):
         self.assertAlmostEqual(extract.error_pct(110.0, 100.0), 10.0)

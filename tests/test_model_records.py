@@ -20,14 +20,16 @@ class Records(unittest.TestCase):
         with self.assertRaises(RecordError):
             records.parse("margin load_a=1e-4 pm_deg=nope\n")
 
-    def test_fixed_resistor_replaces_both_terms(self):
-        text = "    .R_Z0(8.194430e+01),\n    .N_Z(2.448470e+02),\n    .C_C(5.5e-12)\n"
+    def test_fixed_resistor_replaces_the_whole_network(self):
+        text = "    .R_C1(4.98e+04),\n    .R_Z0(8.194430e+01),\n    .N_Z(2.448470e+02),\n    .C_C(5.5e-12)\n"
         fixed = records.fixed_resistor(text)
         self.assertIn(".N_Z(0.0)", fixed)
-        self.assertIn(".R_Z0(1.060000e+03)", fixed)
+        self.assertIn(f".R_Z0({records.FIXED_RZ_OHM:e})", fixed)
+        self.assertIn(".R_C1(1.000000e+15)", fixed)
         self.assertIn(".C_C(5.5e-12)", fixed)
-        with self.assertRaises(RecordError):
-            records.fixed_resistor("    .C_C(5.5e-12)\n")
+        for garbled in ("    .C_C(5.5e-12)\n", text.replace("    .R_C1(4.98e+04),\n", "")):
+            with self.assertRaises(RecordError):
+                records.fixed_resistor(garbled)
 
 
 if __name__ == "__main__":
