@@ -18,7 +18,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Operating point wrong or lost for mismatch samples.** At the slow corner one of the 40 seeds found no operating point even with gmin and source stepping, and another converged 4 mV below the output that a transient settles to (an error of -0.94% instead of -0.49%). A finer gmin step made every bench fall back to source stepping. Fix: the DC bench of dropout, load regulation and accuracy settles the regulator by a transient from power-up and reads vout once it moves less than 0.5 mV in its window. The transient starts from zero node voltages, because with vin at 0 every device is off and Newton found no starting point at the slow corner.
 
-**Oscillation with no load.** With only the divider on vout and no output capacitance, vout swung 111 mV peak to peak at typ and 270 mV at slow without end. The replica current fell to a few nA, so MD and Mz turned off, Rz rose to hundreds of kOhm and Cc left the loop. Bounding Rz alone was not enough: with a fixed resistor of 10 to 120 kOhm in place of Mz the margin at no load and 0 pF stayed negative at slow for Cc of 6, 10 and 16 pF, because the pass device carried only the divider's 2 uA and its output pole lay below the unity-gain frequency. Fix: a floor current of four bias units (4.5 uA) into MD from nbias. It bounds Rz at 7 to 8 kOhm and, because MD sits on vout, also triples the pass current at no load. The no-load margin is now 39 degrees or more at 0 pF and 9 degrees or more at 100 pF, and the ripple is in nanovolts. The floor costs 4.5 uA of quiescent current.
+**Oscillation with no load.** With only the divider on vout and no output capacitance, vout swung 111 mV peak to peak at typ and 270 mV at slow without end. The replica current fell to a few nA, so MD and Mz turned off, Rz rose to hundreds of kOhm and Cc left the loop. Bounding Rz alone was not enough: with a fixed resistor of 10 to 120 kOhm in place of Mz the margin at no load and 0 pF stayed negative at slow for Cc of 6, 10 and 16 pF, because the pass device carried only the divider's 2 uA and its output pole lay below the unity-gain frequency. Fix: a floor current of four bias units (4.5 uA) into MD from nbias. It bounds Rz at 7 to 8 kOhm and, because MD sits on vout, also triples the pass current at no load. The no-load margin is now 39 degrees or more at 0 pF and 9 degrees or more at 100 pF, and the ripple is in nanovolts. The floor costs 4.5 uA of quiescent current. The floor was removed later, when the resistor beside Mz and the divider's higher current took its place (below).
 
 **Miller capacitor three times the need.** At 16 pF a fixed 67 Ohm in place of Mz still held 62 degrees, so the adaptive network carried no margin, and supply rejection at 100 kHz was 23 dB. Fix: Cc sized from the loop. With the floor current in place, the worst margin over the six specification cases at the three corners was 54.3 degrees at 5 pF (Mz 12 um) and 57.4 degrees at 5.5 pF (Mz 12 um), so Cc is 5.5 pF. Mz was then set to three fingers of 5 um, which puts the zero near the output pole at 0.1 mA and 100 pF. A fixed resistor equal to Rz at 20 mA loses about 10 degrees there (characterisation notes).
 
@@ -30,11 +30,22 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Tian probe read 417 degrees.** The first loop-gain formula combined the two runs with the wrong current sign, which gave a plausible DC gain and a wrong curve above 10 kHz. Fix: the formula T = (Tv Ti - 1) / (Tv + Ti + 2) with the current ratio taken from the current that flows into the return side. It was checked against an L-C break at low frequency and is held by a test on an ideal two-pole loop with a loaded divider.
 
-**Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaks 194 mV above its level about 0.2 us after the 100 ns fall of the load and settles within 1 us without ringing (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carries charges only the wiring capacitance on vout until the loop turns the gate. No fix yet, so the row no_load_step is pending.
+**A fixed resistor held the loop as well as Mz.** With Cc at 5.5 pF and a unity-gain frequency of 3 to 6 MHz, a fixed 6.5 kOhm in place of Mz kept 56.9 degrees over the specification's cases against Mz's 56.4, and any value from 5.4 to 8.7 kOhm kept 55.4 or more. Below about 2 mA the 4.5 uA floor current, not the replica, set MD's current, and a large Rz cost nothing at 20 mA in so slow a loop. Fix, in two attempts:
 
-**Ringing after the no-load step at 100 pF.** Once the load has fallen back to none, vout rings 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, against 0.03 mV at fast. The loop-gain bench gives 9.1 and 9.6 degrees of margin at no load and 100 pF at typ and slow, and 57.8 degrees at fast (characterisation notes, loop gain). No fix yet, so the row no_load_ringing is pending.
+1. An amplifier tail that copies 2.5 times the replica current on top of the bias units, so that gm and the unity-gain frequency rise with the load, and no floor current. In a sweep of a fixed resistor on this loop (schematic) every value missed one row, 5.9 kOhm with 56.9 degrees but 8.8 mV of no-load ringing, 11 kOhm with 48.4 degrees and 4.6 mV, and 15, 20 and 28 kOhm with 43.2, 37.5 and 33.0 degrees. The loop was still too slow for the 300 ns load step (below).
+2. The present loop. The tail copies four times the replica diode (about 180 uA at 20 mA) on 8 bias units, Cc is 10 pF, and the nulling resistor is Mz of 30 fingers in parallel with a 53 kOhm rhigh resistor (R_C = R_VAR in parallel with R_C1, after the book on internally compensated LDO regulators, Sect. 3.4). MD carries the replica current alone. The resistor sets the zero at no load, where Mz is off, and Mz takes Rz down to about 110 Ohm at 20 mA, clear of the pole that Rz forms with the pass gate. On the schematic (`make fixed-rz`) Mz keeps 75.4 degrees over the specification's cases and meets both no-load rows, and every fixed value from 0.5 to 70 kOhm misses at least one of them (characterisation notes, fixed nulling resistor).
 
-**Load step with 300 ns edges beyond 150 mV.** The 0.1 to 20 mA step with 300 ns edges undershoots 160 mV at fast and 100 pF, and overshoots 197 mV at fast and 168 mV at typ, both at 0 pF. With 1 us edges the same corners give at most 95.6 and 115.7 mV (README, results), so the loop does not follow the faster edge. No fix yet, so the rows load_step_fast_undershoot and load_step_fast_overshoot are pending.
+**Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaked 194 mV above its level about 0.2 us after the 100 ns fall of the load (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carried charged only the wiring capacitance on vout until the loop turned the gate. Fix: the faster loop of the second attempt above, whose amplifier carries its adaptive tail while the pass current falls. The largest excursion is now 78.0 mV (typ, 0 pF, schematic), in one attempt.
+
+**Ringing after the no-load step at 100 pF.** Once the load had fallen back to none, vout rang 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, with 9.1 and 9.6 degrees of margin at no load and 100 pF. Fix: the 53 kOhm resistor beside Mz places the zero near the output pole at no load, and the divider's 11 uA (rppd units of 2.1 um instead of 12.6 um) raises the pass current there in place of the floor current. The no-load margin at 100 pF is now 50.8 degrees or more and the ringing 0.97 mV at most (typ, schematic), in one attempt.
+
+**Load step with 300 ns edges beyond 150 mV.** The 0.1 to 20 mA step with 300 ns edges undershot 160 mV at fast and 100 pF and overshot 197 mV at fast and 168 mV at typ, both at 0 pF. The loop did not follow the faster edge. Three attempts were made:
+
+1. The adaptive tail at 2.5 replica units, Mz of 75 um in 15 fingers and cascodes of 48 um: the worst excursion was 172 mV (schematic).
+2. The present loop: 142.6 mV under at fast and 100 pF and 158.4 mV over at fast and 0 pF (schematic), so the overshoot row is still missed.
+3. A tail of six replica units and Cc of 8 pF: 123 mV at worst, but at slow and 20 mA the input pair left saturation, and the no-load ringing rose to 2.19 mV, above its 2 mV row. The attempt was not kept.
+
+The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. After three attempts the row load_step_fast_overshoot stays in `signoff/pending` with the present loop's figure.
 
 ## Bias and test mode
 
