@@ -25,20 +25,21 @@ WIRE = 0.28
 VIA = 0.19
 
 # floorplan
-BUS_X = 10.5
-STACK_X = 12.0
-STACK_TOP = 90.0
-SOFT_START_X = 82.0
+BUS_X = 11.5
+STACK_X = 13.0
+STACK_TOP = 91.0
+SOFT_START_X = 14.0
+SOFT_START_RESISTOR = 32.0
 PORT_Y = 0.3
-PORTS = ["vin", "gnd", "vref", "iref", "nbias", "fb", "gate", "test", "refb", "ref1", "ref4", "ref15"]
+PORTS = ["vin", "gnd", "vref", "iref", "nbias", "fb", "gate", "rep", "test", "refb", "ref1", "ref4", "ref15"]
 
 # buses from the stack outwards; gnd keeps fb away from gate
-BUSES = ["vin", "d1", "gate", "gnd", "fb", "vss", "vref", "reset", "tail", "vcas", "pbias", "nbias", "iref",
-         "tn", "tc", "ptest", "test", "refb", "ref1", "ref4", "ref15"]
+BUSES = ["vin", "d1", "gate", "gnd", "fb", "vss", "vref", "reset", "tail", "vcas", "rep", "rzg", "pbias", "nbias",
+         "iref", "tn", "tc", "ptest", "test", "refb", "ref1", "ref4", "ref15"]
 
-# the miller block's region, and where its nets enter it on Metal4; gnd runs between gate and nbias
-MILLER = (146.0, 0.0, 210.0, 91.0)
-MILLER_ENTRIES = {"gate": 1.8, "gnd": 1.2, "nbias": 0.6}
+# the miller block's region, and where its nets enter it on Metal4; gnd runs between gate and rzg
+MILLER = (80.0, 0.0, 201.0, 91.0)
+MILLER_ENTRIES = {"gate": 1.8, "gnd": 1.2, "rzg": 0.6}
 
 
 def snap(value):
@@ -278,11 +279,11 @@ def draw_ea_and_bias(drawing):
 
     # input pair with its cascodes in one diffusion, abba
     pair = {
-        "A": ([("fb", 2), ("vcas", 1), ("vcas", 1), ("fb", 2)], ["tail", "c1", "d1", "c1", "tail"]),
-        "B": ([("vss", 2), ("vcas", 1), ("vcas", 1), ("vss", 2)], ["tail", "c2", "gate", "c2", "tail"]),
-        "dummy": ([("tail", 2)], ["tail", "tail"]),
+        "A": ([("fb", 1)] + [("vcas", 0.5)] * 4 + [("fb", 1)], ["tail", "c1", "d1", "c1", "d1", "c1", "tail"]),
+        "B": ([("vss", 1)] + [("vcas", 0.5)] * 4 + [("vss", 1)], ["tail", "c2", "gate", "c2", "gate", "c2", "tail"]),
+        "dummy": ([("tail", 1)], ["tail", "tail"]),
     }
-    fingers, strips = units(["dummy", *"ABBA", "dummy"], pair)
+    fingers, strips = units(["dummy", *"ABBAABBA", "dummy"], pair)
     rows["pair"] = Row(drawing, "nmos", 6, STACK_X, cursor - height(6, 3), fingers, strips,
                        above=["fb", "vss", "vcas"], below=["tail", "c1", "c2", "d1", "gate"], local=("c1", "c2"))
     cursor = rows["pair"].bottom_edge - 0.4
@@ -295,14 +296,20 @@ def draw_ea_and_bias(drawing):
         "D": ([("iref", 2), ("iref", 2), ("nbias", 2)], ["iref", "iref", "nbias", "gnd"]),
         "dummy": ([("gnd", 2)], ["gnd", "gnd"]),
     }
-    for name, pattern in [("tail_a", ["dummy", *"TTTTSTTTT", "dummy"]),
-                          ("tail_b", ["dummy", *"TTTTSTTTT", "dummy"]),
-                          ("diode", [*"DSNSS", "dummy"])]:
+    for name, pattern in [("tail", ["dummy", *"TTSSTT", "dummy"]), ("diode", [*"DSNSS", "dummy"])]:
         tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
         cursor -= 1.6
         fingers, strips = units(pattern, mirrors)
         rows[name] = Row(drawing, "nmos", 2, STACK_X, cursor - height(2, 2), fingers, strips, above=["nbias", "iref"])
         cursor = rows[name].bottom_edge - 0.4
+
+    # replica diode and its copy to md at the ends, the adaptive tail between them
+    tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
+    cursor -= 1.6
+    fingers = [("rep", 1)] * 7 + [("rzg", 1)]
+    strips = ["rep", "rep", "gnd", "tail", "gnd", "tail", "gnd", "rzg", "rzg"]
+    rows["replica"] = Row(drawing, "nmos", 4, STACK_X, cursor - height(4, 1), fingers, strips, above=["rep"])
+    cursor = rows["replica"].bottom_edge - 0.4
 
     tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
     cursor -= 1.6
@@ -334,10 +341,10 @@ def draw_ea_and_bias(drawing):
     cursor = min(row.bottom_edge for row in rows.values()) - 0.4
 
     tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
-    assert max(row.right for row in rows.values()) < SOFT_START_X - 5.0
+    assert max(row.right for row in rows.values()) < MILLER[0] - 3.0
     assert cursor - 1.0 > max(MILLER_ENTRIES.values()) + 0.5
 
-    draw_soft_start(drawing, SOFT_START_X, STACK_TOP)
+    draw_soft_start(drawing, SOFT_START_X, STACK_TOP, MILLER[0] + SOFT_START_RESISTOR)
 
     for net, y in MILLER_ENTRIES.items():
         drawing.entries[net] = drawing.track(net, y, MILLER[0] + 1.0, "Metal4")
@@ -345,7 +352,9 @@ def draw_ea_and_bias(drawing):
     drawing.pins += PORTS
 
 
-def draw_soft_start(drawing, x, top):
+# the capacitor over the amplifier, whose devices its gnd plate shields from vss, and the
+# resistor under the compensation capacitor
+def draw_soft_start(drawing, x, top, resistor_x):
     side = 58.0
     y = top - side - 0.6
     drawing.device("cmim", x, y, w=um(side), l=um(side))
@@ -368,7 +377,7 @@ def draw_soft_start(drawing, x, top):
     # resistor in four series segments, vref at the first and vss at the last
     length = 18.5
     bottom = 5.0
-    segments = [x + 2.0 + 2.5 * index for index in range(4)]
+    segments = [resistor_x + 2.5 * index for index in range(4)]
     for left in segments:
         drawing.device("rhigh", left, bottom, w="0.5u", l=um(length), b="0")
     for index, (first, second) in enumerate(zip(segments, segments[1:])):
@@ -382,45 +391,25 @@ def draw_soft_start(drawing, x, top):
 
 def draw_miller(drawing):
     # cc plate side, then width and length of one finger
-    plate = 42.8
+    plate = 57.7
     nulling_width, nulling_length = 5.0, 0.15
-    mirror_width, mirror_length = 4.0, 1.0
-    floor_width, floor_length = 2.0, 2.0
+    resistor_length = 16.8
 
     left, bottom, right, top = MILLER
-    local = ("gnd", "nbias", "rep", "rzg", "vout", "cx")
+    local = ("gnd", "rzg", "vout", "cx")
 
     # risers on metal3 at the left edge, fed by the entries
-    risers = {net: Bus(net, left + 1.0 + TRACK * index) for index, net in enumerate(["gnd", "nbias", "rep", "rzg"])}
+    risers = {net: Bus(net, left + 1.0 + TRACK * index) for index, net in enumerate(["gnd", "rzg"])}
     drawing.risers += risers.values()
-    for net in ("gnd", "nbias"):
+    for net in risers:
         drawing.link(drawing.entries[net], risers[net])
 
-    # nmos rows upwards from the entries, between substrate ties
+    # md then mz in one well on vout, with dummies on vout at the ends
     x = left + 3.4
-    cursor = bottom + 3.4
-    taps = [cursor + 0.4]
-    cursor += 1.6
-    fingers = [("gnd", floor_length)] + [("nbias", floor_length)] * 4 + [("gnd", floor_length)]
-    strips = ["gnd", "gnd", "rzg", "gnd", "rzg", "gnd", "gnd"]
-    floor = Row(drawing, "nmos", floor_width, x, cursor + depth(2), fingers, strips, local=local)
-    cursor = floor.top_edge + 0.4
-    taps.append(cursor + 0.4)
-    cursor += 1.6
-
-    fingers = [("rep", mirror_length)] * 3 + [("rzg", mirror_length)]
-    strips = ["rep", "rep", "gnd", "rzg", "rzg"]
-    mirror = Row(drawing, "nmos", mirror_width, x, cursor + depth(3), fingers, strips, local=local)
-    cursor = mirror.top_edge + 0.4
-    taps.append(cursor + 0.4)
-    cursor += 1.6
-    for y in taps:
-        tap_band(drawing, "ptap1", "gnd", x, floor.right, y, bus=risers["gnd"])
-
-    # md then mz in one well on vout, with dummies on vout and cx at the ends
-    y = cursor + depth(3)
-    fingers = [("vout", nulling_length)] + [("rzg", nulling_length)] * 5 + [("cx", nulling_length)]
-    strips = ["vout", "vout", "rzg", "vout", "cx", "vout", "cx", "cx"]
+    tap_y = bottom + 3.8
+    y = tap_y + 1.2 + depth(3)
+    fingers = [("vout", nulling_length)] + [("rzg", nulling_length)] * 32 + [("vout", nulling_length)]
+    strips = ["vout", "vout", "rzg", "vout"] + ["cx", "vout"] * 15 + ["vout"]
     nulling = Row(drawing, "pmos", nulling_width, x, y, fingers, strips, local=local)
     tap = nulling.right + 1.2
     drawing.device("ntap1", tap, y, w="1u", l="1u")
@@ -430,37 +419,50 @@ def draw_miller(drawing):
     vout.reach(tap + 0.5)
     drawing.box("NWell", x - 0.6, y - 0.6, tap + 1.6, y + nulling_width + 0.6)
 
-    for row in (floor, mirror, nulling):
-        for track in [*row.above.values(), *row.below.values()]:
-            if track.net in risers:
-                drawing.link(track, risers[track.net])
+    for track in [*nulling.above.values(), *nulling.below.values()]:
+        if track.net in risers:
+            drawing.link(track, risers[track.net])
     drawing.label("Metal2", "vout", nulling.strip_x[0], vout.y)
-    drawing.label("Metal2", "rep", mirror.strip_x[0], mirror.below["rep"].y)
     drawing.label("Metal2", "cx", nulling.strip_x[4], nulling.below["cx"].y)
 
-    # cc as two stacked cells, their bottom and top plates merged
-    plate_x = right - 1.0 - plate
-    plate_y = bottom + 2.6
+    # cc as two cells side by side above the devices, their bottom and top plates merged
+    plate_x = left + 3.0
+    plate_y = bottom + 26.5
     for index in range(2):
-        drawing.device("cmim", plate_x, plate_y + index * (plate + 1.2), w=um(plate), l=um(plate))
-    drawing.box("Metal5", plate_x - 0.6, plate_y + plate, plate_x + plate + 0.6, plate_y + plate + 1.2)
-    drawing.box("TopMetal1", plate_x - 0.02, plate_y + plate - 0.5, plate_x + plate + 0.02, plate_y + plate + 1.7)
+        drawing.device("cmim", plate_x + index * (plate + 1.2), plate_y, w=um(plate), l=um(plate))
+    middle = plate_x + plate
+    drawing.box("Metal5", middle, plate_y - 0.6, middle + 1.2, plate_y + plate + 0.6)
+    drawing.box("TopMetal1", middle - 0.5, plate_y - 0.02, middle + 1.7, plate_y + plate + 0.02)
 
     # gate up to the top plates at the lower left corner
     gate = drawing.entries["gate"]
-    gate_x = plate_x - 3.2
+    gate_x = left + 3.0
     gate.reach(gate_x)
     drawing.device("via_stack", gate_x, gate.y, b_layer="Metal4", t_layer="TopMetal1",
                    vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
-    drawing.box("TopMetal1", gate_x - 1.05, gate.y - 1.05, plate_x + 1.0, plate_y + 1.5)
+    drawing.box("TopMetal1", gate_x - 1.05, gate.y - 1.05, gate_x + 3.0, plate_y + 3.0)
 
-    # cx from mz's drain to the bottom plates
+    # cx from mz's drain up to the bottom plates, past the well tap
     cx = nulling.below["cx"]
-    cx_x = plate_x - 1.2
+    cx_x = tap + 2.5
     cx.reach(cx_x)
     drawing.device("via_stack", cx_x, cx.y, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    drawing.box("Metal5", cx_x - 0.35, cx.y - 0.35, plate_x, cx.y + 0.35)
-    assert floor.right < cx_x - 1.0 and y + nulling_width + 2.0 < top
+    drawing.box("Metal5", cx_x - 0.35, cx.y - 0.35, cx_x + 0.35, plate_y + 1.0)
+
+    # rz1 from vout at its foot to the bottom plates at its head
+    resistor_x = cx_x + 2.0
+    foot = vout.y + 0.8
+    drawing.device("rhigh", resistor_x, foot, w="0.5u", l=um(resistor_length), b="0")
+    drawing.box("Metal1", resistor_x + 0.11, vout.y - 0.15, resistor_x + 0.39, foot - 0.15)
+    drawing.via("Via1", resistor_x + 0.25, vout.y)
+    vout.reach(resistor_x + 0.25)
+    head = foot + resistor_length + 0.28
+    drawing.box("Metal1", resistor_x + 0.11, head - 0.13, resistor_x + 0.39, head + 1.2)
+    drawing.device("via_stack", resistor_x + 0.25, head + 1.0, b_layer="Metal1", t_layer="Metal5")
+    drawing.box("Metal5", resistor_x - 0.1, head + 0.7, resistor_x + 0.6, plate_y + 1.0)
+
+    tap_band(drawing, "ptap1", "gnd", x, resistor_x + 1.5, tap_y, bus=risers["gnd"])
+    assert head + 2.0 < plate_y and plate_x + 2 * plate + 1.8 < right
 
 
 BLOCKS = {"ea_bias": draw_ea_and_bias, "miller": draw_miller}
