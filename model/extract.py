@@ -9,7 +9,7 @@ import math
 
 K_BOLTZMANN_OVER_Q = 8.617333e-5
 
-# pass currents of the load step's two ends, with the divider and floor on top
+# pass currents of the load step's two ends, with the divider on top
 LIGHT_A = 0.1e-3
 HEAVY_A = 20e-3
 MIDDLE_A = 1e-3

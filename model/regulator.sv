@@ -9,24 +9,24 @@ module regulator_model #(
     parameter real DT_NS = 0.05,
 
     // divider, from the divider's dc and ac runs
-    parameter real R_TOP = 9.922e+04,
-    parameter real R_BOTTOM = 3.472e+05,
-    parameter real C_FF = 1.994e-12,
-    parameter real C_FB = 3.23e-13,
+    parameter real R_TOP = 1.829e+04,
+    parameter real R_BOTTOM = 6.4e+04,
+    parameter real C_FF = 2.001e-12,
+    parameter real C_FB = 3.054e-13,
     parameter real BETA_UV = 0.8444,
     parameter real BETA_OV = 0.7185,
 
     // error amplifier, from the core's dc sweeps at no replica current and at 20 mA's;
     // the tail and gm rise with the replica current
-    parameter real GM_EA = 0.0002556,
-    parameter real GM_SLOPE = 2.0,
-    parameter real R_EA = 5.809e+05,
-    parameter real I_TAIL = 3.487e-05,
-    parameter real A_TAIL = 4.0,
-    parameter real V_OFFSET = 0.0001023,
+    parameter real GM_EA = 9.457e-05,
+    parameter real GM_SLOPE = 21.72,
+    parameter real R_EA = 2.095e+06,
+    parameter real I_TAIL = 7.193e-06,
+    parameter real A_TAIL = 4.063,
+    parameter real V_OFFSET = -0.0002928,
     parameter real V_MIRROR = 0.3663,
-    parameter real V_FLOOR = 0.237,
-    parameter real C_EA = 2.497e-13,
+    parameter real V_FLOOR = 0.2866,
+    parameter real C_EA = 2.99e-13,
 
     // pass device, from the pass cell's dc and ac runs
     parameter real I_SPEC = 0.004284,
@@ -34,20 +34,20 @@ module regulator_model #(
     parameter real N_SLOPE = 1.325,
     parameter real U_T = 0.02586,
     parameter real LAMBDA = 0.9565,
-    parameter real R_ON = 0.7754,
+    parameter real R_ON = 0.8548,
     parameter real C_GATE = 2.992e-12,
     parameter real C_GD = 2.133e-12,
     parameter real C_DRAIN = 4.182e-13,
     parameter real K_REPLICA = 358.3,
 
     // miller network, from the core's ac runs
-    parameter real C_C = 5.515e-12,
-    parameter real R_C1 = 5e4,
-    parameter real R_Z0 = 81.91,
-    parameter real N_Z = 244.9,
+    parameter real C_C = 1.002e-11,
+    parameter real R_C1 = 5.301e+04,
+    parameter real R_Z0 = 40.66,
+    parameter real N_Z = 16.28,
 
     // quiescent currents, from the core and window supply currents
-    parameter real I_CORE = 3.609e-05,
+    parameter real I_CORE = 1.125e-05,
     parameter real I_WINDOW = 4.46e-06,
 
     // test circuits, from make sink-currents (2 to 3 us edges) and make window-response (slowest edge)

@@ -35,9 +35,9 @@ Each entry gives the symptom, its cause and the fix that was taken.
 1. An amplifier tail that copies 2.5 times the replica current on top of the bias units, so that gm and the unity-gain frequency rise with the load, and no floor current. In a sweep of a fixed resistor on this loop (schematic) every value missed one row, 5.9 kOhm with 56.9 degrees but 8.8 mV of no-load ringing, 11 kOhm with 48.4 degrees and 4.6 mV, and 15, 20 and 28 kOhm with 43.2, 37.5 and 33.0 degrees. The loop was still too slow for the 300 ns load step (below).
 2. The present loop. The tail copies four times the replica diode (about 180 uA at 20 mA) on 8 bias units, Cc is 10 pF, and the nulling resistor is Mz of 30 fingers in parallel with a 53 kOhm rhigh resistor (R_C = R_VAR in parallel with R_C1, after the book on internally compensated LDO regulators, Sect. 3.4). MD carries the replica current alone. The resistor sets the zero at no load, where Mz is off, and Mz takes Rz down to about 110 Ohm at 20 mA, clear of the pole that Rz forms with the pass gate. On the schematic (`make fixed-rz`) Mz keeps 75.4 degrees over the specification's cases and meets both no-load rows, and every fixed value from 0.5 to 70 kOhm misses at least one of them (characterisation notes, fixed nulling resistor).
 
-**Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaked 194 mV above its level about 0.2 us after the 100 ns fall of the load (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carried charged only the wiring capacitance on vout until the loop turned the gate. Fix: the faster loop of the second attempt above, whose amplifier carries its adaptive tail while the pass current falls. The largest excursion is now 78.0 mV (typ, 0 pF, schematic), in one attempt.
+**Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaked 194 mV above its level about 0.2 us after the 100 ns fall of the load (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carried charged only the wiring capacitance on vout until the loop turned the gate. Fix: the faster loop of the second attempt above, whose amplifier carries its adaptive tail while the pass current falls. The largest excursion is now 78.0 mV (typ, 0 pF, schematic) and 83.3 mV on the extracted core (typ, 0 pF, `make fixed-rz`, Mz extracted), in one attempt.
 
-**Ringing after the no-load step at 100 pF.** Once the load had fallen back to none, vout rang 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, with 9.1 and 9.6 degrees of margin at no load and 100 pF. Fix: the 53 kOhm resistor beside Mz places the zero near the output pole at no load, and the divider's 11 uA (rppd units of 2.1 um instead of 12.6 um) raises the pass current there in place of the floor current. The no-load margin at 100 pF is now 50.8 degrees or more and the ringing 0.97 mV at most (typ, schematic), in one attempt.
+**Ringing after the no-load step at 100 pF.** Once the load had fallen back to none, vout rang 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, with 9.1 and 9.6 degrees of margin at no load and 100 pF. Fix: the 53 kOhm resistor beside Mz places the zero near the output pole at no load, and the divider's 11 uA (rppd units of 2.1 um instead of 12.6 um) raises the pass current there in place of the floor current. The no-load margin at 100 pF is now 50.8 degrees or more and the ringing 0.97 mV at most (typ, schematic), in one attempt. On the extracted core they are 49.8 degrees and 1.01 mV (typ, `make loop-margins fixed-rz`).
 
 **Load step with 300 ns edges beyond 150 mV.** The 0.1 to 20 mA step with 300 ns edges undershot 160 mV at fast and 100 pF and overshot 197 mV at fast and 168 mV at typ, both at 0 pF. The loop did not follow the faster edge. Three attempts were made:
 
@@ -45,7 +45,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 2. The present loop: 142.6 mV under at fast and 100 pF and 158.4 mV over at fast and 0 pF (schematic), so the overshoot row is still missed.
 3. A tail of six replica units and Cc of 8 pF: 123 mV at worst, but at slow and 20 mA the input pair left saturation, and the no-load ringing rose to 2.19 mV, above its 2 mV row. The attempt was not kept.
 
-The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. After three attempts the row load_step_fast_overshoot stays in `signoff/pending` with the present loop's figure.
+The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.3 mV under at fast and 100 pF and 159.8 mV over at fast and 0 pF (132.2 and 139.5 mV at typ, the loadstep bench with 300 ns edges), so extraction also takes the undershoot 1.3 mV past its row. After three attempts the rows load_step_fast_undershoot and load_step_fast_overshoot stay in `signoff/pending` with these figures.
 
 ## Bias and test mode
 
