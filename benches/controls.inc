@@ -4,6 +4,7 @@ rbleed bleed 0 1k
 ren1 en1 0 1k
 ren4 en4 0 1k
 ren15 en15 0 1k
+rcheck check 0 1k
 
 * window outputs into the sequencer's input cells
 xuvload uvbuffer uv vin 0 sg13g2_buf_1

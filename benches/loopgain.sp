@@ -3,7 +3,7 @@ loop gain by tian probe between the divider tap and the amplifier input
 .include controls.inc
 .include ../circuits/gaynor.spice
 vin vin 0 {vdd}
-xdut vin 0 vout vref iref test bleed en1 en4 en15 uv ov fb_div fb_ea regulator_split
+xdut vin 0 vout vref iref test bleed en1 en4 en15 check uv ov fb_div fb_ea regulator_split
 
 * load current that fades below 0.1 v, so the operating point search cannot drag vout below
 * gnd while the regulator is off. newton found no point, or a wrong one 6 mv low, with an ideal

@@ -390,24 +390,55 @@ CURRENT_WINDOW = 1.5e-6
 CURRENT_GUARD = 0.1e-6
 
 
+def high_from(time, signal, supply, start, stop):
+    """True when signal stays above half the supply at every point from start to stop."""
+    points = [(value, rail) for t, value, rail in zip(time, signal, supply) if start <= t <= stop]
+    if not points:
+        raise MeasureError(f"no points from {start:g} to {stop:g} s")
+    return all(value > rail / 2 for value, rail in points)
+
+
+def first_high(time, signal, supply, start, stop):
+    """Seconds from start until signal first rises above half the supply, or None if it stays low to stop."""
+    if not any(start <= t <= stop for t in time):
+        raise MeasureError(f"no points from {start:g} to {stop:g} s")
+    for index, (t, value, rail) in enumerate(zip(time, signal, supply)):
+        if t > stop:
+            return None
+        if t < start or value <= rail / 2:
+            continue
+        if index == 0 or signal[index - 1] > supply[index - 1] / 2:
+            return 0.0
+        before = signal[index - 1] - supply[index - 1] / 2
+        after = value - rail / 2
+        moment = time[index - 1] + before / (before - after) * (t - time[index - 1])
+        return max(moment - start, 0.0)
+    return None
+
+
 def bench_system(folder):
     raw = read_raw(folder / "run.log")
-    result_time, high_start, high_stop, low_start, low_stop = need(
-        raw, "result_time", "high_start", "high_stop", "low_start", "low_stop")
-    time, signals = read_transient(folder / "system.txt", 13)
-    vin, supply, en1, en4, en15, uv, ov, done, passed, fail2, fail1, fail0, vout = signals
+    result_time, check_settle, after_window = need(raw, "result_time", "check_settle", "after_window")
+    time, signals = read_transient(folder / "system.txt", 14)
+    vin, supply, en1, en4, en15, check, uv, ov, done, passed, fail2, fail1, fail0, vout = signals
     half = [rail / 2 for rail in vin]
     drawn = [-current for current in supply]
     figures = {}
 
-    # step edges from the enables, once the supply is up
+    # step and check edges once the supply is up
+    # Step 4 ends where check rises, which is also where en1 falls.
     supply_up = next(t for t, rail in zip(time, vin) if rail > 0.9 * max(vin))
     en1_rises, en1_falls = crossings(time, en1, half, supply_up)
     en4_rises, _ = crossings(time, en4, half, supply_up)
     en15_rises, en15_falls = crossings(time, en15, half, supply_up)
-    ran = len(en1_rises) == 1 and len(en1_falls) == 1 and len(en4_rises) == 1 and len(en15_rises) == 1 and len(en15_falls) == 1
-    step_ends = [en4_rises[0], en15_rises[0], en15_falls[0], en1_falls[0]] if ran else []
-    ran = ran and en1_rises[0] < step_ends[0] < step_ends[1] < step_ends[2] < step_ends[3]
+    check_rises, check_falls = crossings(time, check, half, supply_up)
+    edges = [en1_rises, en1_falls, en4_rises, en15_rises, en15_falls, check_rises, check_falls]
+    ran = all(len(found) == 1 for found in edges)
+    if ran:
+        step_ends = [en4_rises[0], en15_rises[0], en15_falls[0], check_rises[0]]
+        check_start, check_stop = check_rises[0], check_falls[0]
+        ran = (en1_rises[0] < step_ends[0] < step_ends[1] < step_ends[2] < step_ends[3] < check_stop
+               and step_ends[2] < en1_falls[0] < check_stop)
 
     # supply current of each step against the sinks it should carry
     currents_ok = False
@@ -428,13 +459,27 @@ def bench_system(folder):
     figures["test_pass"] = int(pass_high)
     figures["fail_step"] = code
 
-    # the window must see vout forced out on either side
-    ov_seen = extreme(time, [value - rail for value, rail in zip(ov, half)], high_start, high_stop, max) > 0
-    uv_seen = extreme(time, [value - rail for value, rail in zip(uv, half)], low_start, low_stop, max) > 0
-    figures["ov_forced"] = int(ov_seen)
-    figures["uv_forced"] = int(uv_seen)
+    # both comparators asserted inside the part through the sampled part of the check phase
+    uv_check = ov_check = False
+    if ran:
+        if check_stop - check_start <= check_settle:
+            raise MeasureError("the check phase is shorter than its settling time")
+        if time[-1] - check_stop < after_window:
+            raise MeasureError("the record ends too soon after the check phase")
+        uv_check = high_from(time, uv, vin, check_start + check_settle, check_stop)
+        ov_check = high_from(time, ov, vin, check_start + check_settle, check_stop)
+        figures["check_current_ma"] = average(time, drawn, check_start + CURRENT_GUARD, check_stop - CURRENT_GUARD) * 1e3
+        figures["check_current_peak_ma"] = extreme(time, drawn, check_start, check_stop, max) * 1e3
+        for name, flag in (("uv", uv), ("ov", ov)):
+            delay = first_high(time, flag, vin, check_start, check_stop)
+            if delay is not None:
+                figures[f"{name}_check_delay_ns"] = delay * 1e9
+        figures["vout_peak_check_v"] = extreme(time, vout, check_start, check_stop, max)
+        figures["vout_peak_after_v"] = extreme(time, vout, check_stop, time[-1], max)
+    figures["uv_check"] = int(uv_check)
+    figures["ov_check"] = int(ov_check)
 
-    figures["selftest_pass"] = int(ran and currents_ok and done_high and pass_high and code == 0 and ov_seen and uv_seen)
+    figures["selftest_pass"] = int(ran and currents_ok and done_high and pass_high and code == 0 and uv_check and ov_check)
     return figures
 
 

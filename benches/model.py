@@ -59,7 +59,7 @@ rref15 ref15 0 100k
 xcore vin 0 vref iref nbias fb_core gate rep vout test refb ref1 ref4 ref15 cx core
 vfb fb fb_core 0
 xdivider vout_divider uv_tap fb ov_tap 0 divider
-xwindow vin_window 0 vref uv_tap ov_tap nbias uv ov window
+xwindow vin_window 0 vref uv_tap ov_tap nbias 0 uv ov window
 cuv uv 0 5f
 cov ov 0 5f
 """
@@ -203,7 +203,7 @@ module model_step;
 
     regulator_model #(
 {parameters}    ) dut (
-        .vin(vin), .iload(iload), .bleed(1'b0), .en1(1'b0), .en4(1'b0), .en15(1'b0),
+        .vin(vin), .iload(iload), .bleed(1'b0), .en1(1'b0), .en4(1'b0), .en15(1'b0), .check(1'b0),
         .vout(vout), .vgate(vgate), .ivin(ivin), .uv(uv), .ov(ov)
     );
 

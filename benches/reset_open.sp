@@ -29,7 +29,7 @@ cfail0 fail_step0 0 1p
 set num_threads=1
 * xspice lowers trtol to 1 for the whole circuit; 7 is the default
 set xtrtol=7
-save v(vin) v(rst_n) v(test_key) v(xdut.test) v(xdut.bleed) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(test_done)
+save v(vin) v(rst_n) v(test_key) v(xdut.test) v(xdut.bleed) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(xdut.check) v(test_done)
 tran 10n 16u 0 10n
 
 * highest levels once vin is up
@@ -38,10 +38,11 @@ meas tran bleed_max max v(xdut.bleed) from=1u > /dev/null
 meas tran en1_max max v(xdut.en1) from=1u > /dev/null
 meas tran en4_max max v(xdut.en4) from=1u > /dev/null
 meas tran en15_max max v(xdut.en15) from=1u > /dev/null
+meas tran check_max max v(xdut.check) from=1u > /dev/null
 meas tran done_max max v(test_done) from=1u > /dev/null
 meas tran reset_max max v(rst_n) from=1u > /dev/null
 let supply = v(vin)[length(time) - 1]
-let enable_max = max(max(max(test_max, bleed_max), max(en1_max, en4_max)), en15_max)
+let enable_max = max(max(max(test_max, bleed_max), max(en1_max, en4_max)), max(en15_max, check_max))
 let enable_pct = enable_max / supply * 100
 let done_pct = done_max / supply * 100
 echo "enable_max_v = $&enable_max"

@@ -16,8 +16,8 @@ fail() {
 }
 
 # the model bench runs in two halves side by side, about 90 s each
-first_cases=good,corrupted_key,reset_in_step,no_settle,late_settle,excursion_1
-second_cases=wrong_key,excursion_2,excursion_3,excursion_4,late_excursion,supply_droop
+first_cases=good,corrupted_key,reset_in_step,no_settle,late_settle,excursion_1,dead_uv,late_check_drop,slow_check_flag
+second_cases=wrong_key,excursion_2,excursion_3,excursion_4,late_excursion,supply_droop,dead_ov,excursion_dead_uv,late_check_flag
 
 # compile
 iverilog -g2012 -o "$work/sequencer_tb.vvp" benches/sequencer_tb.sv rtl/sequencer.sv model/regulator.sv \

@@ -15,8 +15,8 @@ module sequencer_reset_tb;
     logic held_drive = 1'b0;
     tri held_rst_n;
     tri open_rst_n;
-    wire [9:0] held_outputs;
-    wire [9:0] open_outputs;
+    wire [10:0] held_outputs;
+    wire [10:0] open_outputs;
 
     // on-chip pull-downs; the tester leaves the second part's pin at z
     pulldown (held_rst_n);
@@ -28,7 +28,7 @@ module sequencer_reset_tb;
 
     // part 0 has rst_n held by the tester, part 1 has it open
     tri [1:0] pins = {open_rst_n, held_rst_n};
-    wire [9:0] outputs [2];
+    wire [10:0] outputs [2];
 
     for (genvar part = 0; part < 2; part++) begin : parts
         sequencer dut (
@@ -37,11 +37,12 @@ module sequencer_reset_tb;
             .test_key (test_key),
             .uv       (uv),
             .ov       (ov),
-            .test     (outputs[part][9]),
-            .bleed    (outputs[part][8]),
-            .en1      (outputs[part][7]),
-            .en4      (outputs[part][6]),
-            .en15     (outputs[part][5]),
+            .test     (outputs[part][10]),
+            .bleed    (outputs[part][9]),
+            .en1      (outputs[part][8]),
+            .en4      (outputs[part][7]),
+            .en15     (outputs[part][6]),
+            .check    (outputs[part][5]),
             .test_done(outputs[part][4]),
             .test_pass(outputs[part][3]),
             .fail_step(outputs[part][2:0])
@@ -55,7 +56,7 @@ module sequencer_reset_tb;
     int failures = 0;
     int clock = 0;
 
-    // outputs of each part, {test, bleed, en1, en4, en15, test_done, test_pass, fail_step}
+    // outputs of each part, {test, bleed, en1, en4, en15, check, test_done, test_pass, fail_step}
     function automatic string name(int index);
         case (index)
             0: return "test";
@@ -63,26 +64,27 @@ module sequencer_reset_tb;
             2: return "en1";
             3: return "en4";
             4: return "en15";
-            5: return "test_done";
-            6: return "test_pass";
+            5: return "check";
+            6: return "test_done";
+            7: return "test_pass";
             default: return "fail_step";
         endcase
     endfunction
 
-    function automatic logic [2:0] field(logic [9:0] outputs, int index);
-        return index < 7 ? {2'b00, outputs[9-index]} : outputs[2:0];
+    function automatic logic [2:0] field(logic [10:0] outputs, int index);
+        return index < 8 ? {2'b00, outputs[10-index]} : outputs[2:0];
     endfunction
 
     // expected holds one bit per single-bit output, then fail_step
-    task automatic check_outputs(string part, string point, logic [9:0] outputs, logic [9:0] expected);
+    task automatic check_outputs(string part, string point, logic [10:0] outputs, logic [10:0] expected);
         logic [2:0] value;
         logic [2:0] wanted;
-        for (int index = 0; index < 8; index++) begin
+        for (int index = 0; index < 9; index++) begin
             value = field(outputs, index);
             wanted = field(expected, index);
             if ($isunknown(value)) begin
                 unknowns++;
-                if (index < 7)
+                if (index < 8)
                     $display("%s part, %s, clock %0d: %s unknown (%b)", part, point, clock, name(index), value[0]);
                 else
                     $display("%s part, %s, clock %0d: %s unknown (%b)", part, point, clock, name(index), value);
@@ -109,7 +111,7 @@ module sequencer_reset_tb;
     end
 
     // the tester's strobe on the falling edge, before it launches the next bit
-    task automatic strobe(string held_point, logic [9:0] held_expected);
+    task automatic strobe(string held_point, logic [10:0] held_expected);
         @(negedge clk);
         clock++;
         if (held_drive === 1'b0) check_pin("held", held_rst_n);
@@ -145,7 +147,7 @@ module sequencer_reset_tb;
             launch(1);
         end
         repeat (KEY_CLOCKS) begin
-            strobe("settling after the key", 10'b11_0000_0000);
+            strobe("settling after the key", 11'b110_0000_0000);
             launch(0);
         end
 

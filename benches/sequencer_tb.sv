@@ -10,17 +10,19 @@ module sequencer_tb;
     localparam int SETTLE_CLOCKS = 32;
     localparam int SETTLE_TIMEOUT = 512;
     localparam int STEP_CLOCKS = 96;
+    localparam int CHECK_CLOCKS = 32;
     localparam int RESET_CLOCKS = 20;
     localparam int HOLD_CLOCKS = 12;
     localparam int TEST_LIMIT = 1200;
 
-    // outputs as sampled, {test, bleed, en1, en4, en15, test_done}
-    localparam logic [5:0] SETTLE = 6'b110000;
-    localparam logic [5:0] SINKS_1 = 6'b111000;
-    localparam logic [5:0] SINKS_5 = 6'b111100;
-    localparam logic [5:0] SINKS_20 = 6'b111110;
-    localparam logic [5:0] RESULT = 6'b000001;
-    localparam logic [5:0] ANY_SINK = 6'b001110;
+    // outputs as sampled, {test, bleed, en1, en4, en15, check, test_done}
+    localparam logic [6:0] SETTLE = 7'b1100000;
+    localparam logic [6:0] SINKS_1 = 7'b1110000;
+    localparam logic [6:0] SINKS_5 = 7'b1111000;
+    localparam logic [6:0] SINKS_20 = 7'b1111100;
+    localparam logic [6:0] CHECK = 7'b1100010;
+    localparam logic [6:0] RESULT = 7'b0000001;
+    localparam logic [6:0] ANY_SINK = 7'b0011100;
 
     // disturbances
     localparam real VIN = 1.2;
@@ -38,13 +40,21 @@ module sequencer_tb;
     // the clocks of counts 92 and 93 is seen by the sequencer at count 95 and at no earlier count.
     localparam int LATE_COUNT = STEP_CLOCKS - 4;
 
+    // The first sample of the check phase, at count 8, reads the flags taken at the clock of count 7,
+    // and the last reads those taken at the clock of count 30.
+    localparam int CHECK_SAMPLE_FIRST = 8;
+    localparam int CHECK_EARLY_COUNT = CHECK_SAMPLE_FIRST - 1;
+    localparam int CHECK_LATE_COUNT = CHECK_CLOCKS - 2;
+
     typedef enum {
         QUIET,
         PUSH_IN_STEP,
         PUSH_THROUGH_SETTLE,
         PUSH_IN_SETTLE,
         PUSH_LATE,
-        DROOP_IN_STEP
+        DROOP_IN_STEP,
+        UV_SLOW_IN_CHECK,
+        OV_DROP_LATE_IN_CHECK
     } disturbance_t;
 
     logic clk = 1'b0;
@@ -52,7 +62,7 @@ module sequencer_tb;
     logic reset_drive = 1'b0;
     tri rst_n;
     logic uv, ov;
-    logic test, bleed, en1, en4, en15;
+    logic test, bleed, en1, en4, en15, check;
     logic test_done, test_pass;
     logic [2:0] fail_step;
 
@@ -60,6 +70,10 @@ module sequencer_tb;
     real iload = 0.0;
     real vout, vgate, ivin;
     real push_amps = 0.0;
+
+    // a dead comparator output, between the model and the sequencer
+    logic uv_held_low = 1'b0;
+    logic ov_held_low = 1'b0;
 
     // on-chip pull-down of the rst_n pad
     pulldown (rst_n);
@@ -71,13 +85,14 @@ module sequencer_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .test_key (test_key),
-        .uv       (uv),
-        .ov       (ov),
+        .uv       (uv & ~uv_held_low),
+        .ov       (ov & ~ov_held_low),
         .test     (test),
         .bleed    (bleed),
         .en1      (en1),
         .en4      (en4),
         .en15     (en15),
+        .check    (check),
         .test_done(test_done),
         .test_pass(test_pass),
         .fail_step(fail_step)
@@ -92,6 +107,7 @@ module sequencer_tb;
         .en1  (en1),
         .en4  (en4),
         .en15 (en15),
+        .check(check),
         .vout (vout),
         .vgate(vgate),
         .ivin (ivin),
@@ -119,14 +135,14 @@ module sequencer_tb;
         if (got !== expected) fail(what, $sformatf("%0d", expected), $sformatf("%0d", got));
     endtask
 
-    task automatic check_bits(string what, logic [5:0] expected, logic [5:0] got);
+    task automatic check_bits(string what, logic [6:0] expected, logic [6:0] got);
         checks++;
         case_checks++;
         if (got !== expected) fail(what, $sformatf("%b", expected), $sformatf("%b", got));
     endtask
 
-    function automatic logic [5:0] outputs_now();
-        return {test, bleed, en1, en4, en15, test_done};
+    function automatic logic [6:0] outputs_now();
+        return {test, bleed, en1, en4, en15, check, test_done};
     endfunction
 
     function automatic logic [10:0] state_now();
@@ -134,7 +150,7 @@ module sequencer_tb;
     endfunction
 
     function automatic string describe(logic [10:0] state);
-        return $sformatf("outputs %b, test_pass %b, fail_step %0d", state[10:5], state[3], state[2:0]);
+        return $sformatf("outputs %b, test_pass %b, fail_step %0d", state[10:4], state[3], state[2:0]);
     endfunction
 
     task automatic check_cleared(string what);
@@ -190,7 +206,7 @@ module sequencer_tb;
         end
     endtask
 
-    task automatic wait_outputs(logic [5:0] pattern, int limit, output bit found);
+    task automatic wait_outputs(logic [6:0] pattern, int limit, output bit found);
         found = 0;
         for (int clock = 0; clock < limit && !found; clock++) begin
             @(negedge clk);
@@ -335,16 +351,35 @@ module sequencer_tb;
                             2'b01, flags_after);
             end
 
+            // uv held low from the rise of check across the clocks of counts 1 to step
+            UV_SLOW_IN_CHECK: begin
+                wait_outputs(CHECK, SETTLE_TIMEOUT + 4 * STEP_CLOCKS + 2, found);
+                if (!found) return;
+                uv_held_low = 1'b1;
+                repeat (step) @(negedge clk);
+                uv_held_low = 1'b0;
+            end
+
+            // ov held low across the clock of count 30 alone
+            OV_DROP_LATE_IN_CHECK: begin
+                wait_outputs(CHECK, SETTLE_TIMEOUT + 4 * STEP_CLOCKS + 2, found);
+                if (!found) return;
+                repeat (CHECK_LATE_COUNT - 1) @(negedge clk);
+                ov_held_low = 1'b1;
+                @(negedge clk);
+                ov_held_low = 1'b0;
+            end
+
             default: ;
         endcase
     endtask
 
     // outputs at every falling edge, as runs of equal values, until test_done
-    logic [5:0] trace_outputs[$];
+    logic [6:0] trace_outputs[$];
     int trace_clocks[$];
 
     task automatic record_test();
-        logic [5:0] sample;
+        logic [6:0] sample;
         trace_outputs.delete();
         trace_clocks.delete();
         for (int clock = 0; clock < TEST_LIMIT; clock++) begin
@@ -367,7 +402,7 @@ module sequencer_tb;
         join
     endtask
 
-    task automatic check_segment(int index, string name, logic [5:0] pattern, int least, int most, inout bit ok);
+    task automatic check_segment(int index, string name, logic [6:0] pattern, int least, int most, inout bit ok);
         string range;
         if (!ok) return;
         if (index >= trace_outputs.size()) begin
@@ -402,8 +437,9 @@ module sequencer_tb;
         check_segment(2, "step 2", SINKS_5, STEP_CLOCKS, STEP_CLOCKS, ok);
         check_segment(3, "step 3", SINKS_20, STEP_CLOCKS, STEP_CLOCKS, ok);
         check_segment(4, "step 4", SINKS_1, STEP_CLOCKS, STEP_CLOCKS, ok);
-        check_segment(5, "result", RESULT, 1, 1, ok);
-        check_number("output changes in the test", 6, trace_outputs.size());
+        check_segment(5, "check", CHECK, CHECK_CLOCKS, CHECK_CLOCKS, ok);
+        check_segment(6, "result", RESULT, 1, 1, ok);
+        check_number("output changes in the test", 7, trace_outputs.size());
     endtask
 
     task automatic check_result(logic pass, logic [2:0] step);
@@ -434,6 +470,8 @@ module sequencer_tb;
         case_failures = 0;
         case_checks = 0;
         @(negedge clk);
+        uv_held_low = 1'b0;
+        ov_held_low = 1'b0;
         reset_drive = 1'b0;
         #1;
         check_cleared("outputs 1 ns after rst_n falls");
@@ -573,6 +611,49 @@ module sequencer_tb;
         end_case();
     endtask
 
+    // a dead comparator passes settle and the steps and fails the check phase
+    task automatic dead_flag(bit dead_uv);
+        start_case(dead_uv ? "dead_uv" : "dead_ov");
+        if (dead_uv) uv_held_low = 1'b1;
+        else ov_held_low = 1'b1;
+        send_key(4);
+        run_test(QUIET, 0);
+        check_steps_ran();
+        check_result(0, dead_uv ? 5 : 6);
+        end_case();
+    endtask
+
+    // uv reaching the sequencer just before the first sample of the check passes, one clock later fails
+    task automatic slow_check_flag(bit late);
+        start_case(late ? "late_check_flag" : "slow_check_flag");
+        send_key(4);
+        run_test(UV_SLOW_IN_CHECK, late ? CHECK_EARLY_COUNT : CHECK_EARLY_COUNT - 1);
+        check_steps_ran();
+        if (late) check_result(0, 5);
+        else check_result(1, 0);
+        end_case();
+    endtask
+
+    task automatic late_check_drop();
+        start_case("late_check_drop");
+        send_key(4);
+        run_test(OV_DROP_LATE_IN_CHECK, 0);
+        check_steps_ran();
+        check_result(0, 6);
+        end_case();
+    endtask
+
+    // a step's failure keeps its code when the check phase fails too
+    task automatic excursion_dead_uv();
+        start_case("excursion_dead_uv");
+        uv_held_low = 1'b1;
+        send_key(4);
+        run_test(PUSH_IN_STEP, 3);
+        check_steps_ran();
+        check_result(0, 3);
+        end_case();
+    endtask
+
     initial begin
         void'($value$plusargs("cases=%s", selection));
         if (selected("good")) good_part();
@@ -585,6 +666,12 @@ module sequencer_tb;
             if (selected($sformatf("excursion_%0d", step))) excursion(step);
         if (selected("late_excursion")) late_excursion();
         if (selected("supply_droop")) supply_droop();
+        if (selected("dead_uv")) dead_flag(1);
+        if (selected("dead_ov")) dead_flag(0);
+        if (selected("slow_check_flag")) slow_check_flag(0);
+        if (selected("late_check_flag")) slow_check_flag(1);
+        if (selected("late_check_drop")) late_check_drop();
+        if (selected("excursion_dead_uv")) excursion_dead_uv();
         $display("%0d checks", checks);
         $display("failures = %0d", failures);
         $finish;

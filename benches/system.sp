@@ -1,4 +1,4 @@
-whole circuit with the sequencer: power-up, key, settle, four sink steps, result, then the window forced
+whole circuit with the sequencer: power-up, key, settle, four sink steps, window check, result
 .include sources.inc
 .include ../circuits/gaynor.spice
 .include ../circuits/sequencer.spice
@@ -27,27 +27,16 @@ cfail2 fail_step2 0 1p
 cfail1 fail_step1 0 1p
 cfail0 fail_step0 0 1p
 
-* window check after the result
-* 1.05 v through 100 ohm lifts vout above the window, then 2 ohm to gnd pulls it below
-vhigh high_source 0 1.05
-shigh high_source vout high_on 0 force_high
-vhighon high_on 0 pwl(0 0 66u 0 66.01u 1 69u 1 69.01u 0)
-.model force_high sw vt=0.5 vh=0.1 ron=100 roff=1g
-slow 0 vout low_on 0 force_low
-vlowon low_on 0 pwl(0 0 71u 0 71.01u 1 74u 1 74.01u 0)
-.model force_low sw vt=0.5 vh=0.1 ron=2 roff=1g
-
 .control
 set num_threads=1
 * xspice lowers trtol to 1 for the whole circuit; 7 is the default
 set xtrtol=7
-save v(vin) i(vin) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(xdut.uv) v(xdut.ov) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0) v(vout)
-tran 10n 76u 0 10n
-wrdata system.txt v(vin) i(vin) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(xdut.uv) v(xdut.ov) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0) v(vout)
-echo "raw_result_time = 65e-6"
-echo "raw_high_start = 66e-6"
-echo "raw_high_stop = 69e-6"
-echo "raw_low_start = 71e-6"
-echo "raw_low_stop = 74e-6"
+save v(vin) i(vin) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(xdut.check) v(xdut.uv) v(xdut.ov) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0) v(vout)
+tran 10n 74u 0 10n
+wrdata system.txt v(vin) i(vin) v(xdut.en1) v(xdut.en4) v(xdut.en15) v(xdut.check) v(xdut.uv) v(xdut.ov) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0) v(vout)
+echo "raw_result_time = 68e-6"
+* the sequencer samples the flags from 700 ns after check rises
+echo "raw_check_settle = 0.7e-6"
+echo "raw_after_window = 6e-6"
 .endc
 .end

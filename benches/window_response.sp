@@ -16,7 +16,7 @@ ruv uv_source uv_tap 100k
 vov ov_source 0 pwl(0 0.64 2u 0.64 2.01u 0.72 4u 0.72 4.01u 0.76 6u 0.76 6.01u 0.68 8u 0.68)
 rov ov_source ov_tap 100k
 
-xwindow vin_window 0 vref uv_tap ov_tap nbias uv ov window
+xwindow vin_window 0 vref uv_tap ov_tap nbias 0 uv ov window
 
 * next stage
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

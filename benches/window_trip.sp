@@ -16,7 +16,7 @@ vregulator source 0 pwl(0 0.9 5u 0.9 155u 1.05 455u 0.75 605u 0.9)
 rregulator source vout 1
 
 xdivider vout uv_tap fb ov_tap 0 divider
-xwindow vin 0 vref uv_tap ov_tap nbias uv ov window
+xwindow vin 0 vref uv_tap ov_tap nbias 0 uv ov window
 
 * next stage
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

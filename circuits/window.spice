@@ -1,10 +1,27 @@
-.subckt window vin gnd vref uv_tap ov_tap nbias uv ov
+.subckt window vin gnd vref uv_tap ov_tap nbias check uv ov
 
-* under-voltage, uv high while uv_tap < vref
-xuv vin gnd uv_tap vref nbias uv window_half
+* under-voltage, uv high while uv_plus < vref
+xuv vin gnd uv_plus vref nbias uv window_half
 
-* over-voltage, ov high while ov_tap > vref
-xov vin gnd vref ov_tap nbias ov window_half
+* over-voltage, ov high while ov_minus > vref
+xov vin gnd vref ov_minus nbias ov window_half
+
+* window check
+* check high swaps the taps, so at 0.9 v both comparators see about 55 mv beyond vref and assert.
+* the taps sit at 0.65 to 0.76 v, where the pmos carries the switch; at ss, -20 c one 2 um finger
+* is 13 kohm at most, a fifth of the smaller tap's 58 kohm. the switches add under 10 ff to the
+* comparator's 170 to 480 ff input, so their charge moves a tap by a few mv at most.
+xcheckn check_b check gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum size, check_b drives four switch gates
+xcheckp check_b check vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1
+xuvnormalp uv_tap check uv_plus vin sg13_lv_pmos w=2u l=0.13u ng=1
+xuvnormaln uv_tap check_b uv_plus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 $ passes the taps below 0.5 v during power-up
+xuvswapp ov_tap check_b uv_plus vin sg13_lv_pmos w=2u l=0.13u ng=1
+xuvswapn ov_tap check uv_plus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xovnormalp ov_tap check ov_minus vin sg13_lv_pmos w=2u l=0.13u ng=1
+xovnormaln ov_tap check_b ov_minus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xovswapp uv_tap check_b ov_minus vin sg13_lv_pmos w=2u l=0.13u ng=1
+xovswapn uv_tap check ov_minus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+cwcheck check_b gnd 2f $ wire load estimate
 
 .ends window
 

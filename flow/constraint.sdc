@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {clk rst_n test_key}]
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {uv ov}]
-set_load 0.01 [get_ports {test bleed en1 en4 en15}]
+set_load 0.01 [get_ports {test bleed en1 en4 en15 check}]
 
 # the result pins go straight to the tester, whose probe is about 1 pF
 set_load 1.0 [get_ports {test_done test_pass fail_step[*]}]

@@ -9,7 +9,7 @@ module model_records;
     regulator_model #(
 `include "parameters.svh"
     ) dut (
-        .vin(vin), .iload(iload), .bleed(1'b0), .en1(1'b0), .en4(1'b0), .en15(1'b0),
+        .vin(vin), .iload(iload), .bleed(1'b0), .en1(1'b0), .en4(1'b0), .en15(1'b0), .check(1'b0),
         .vout(vout), .vgate(vgate), .ivin(ivin), .uv(uv), .ov(ov)
     );
 

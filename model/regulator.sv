@@ -60,6 +60,7 @@ module regulator_model #(
     input  logic en1,
     input  logic en4,
     input  logic en15,
+    input  logic check,
     output real  vout,
     output real  vgate,
     output real  ivin,
@@ -229,8 +230,9 @@ module regulator_model #(
             vout = vo;
             vgate = vg;
             ivin = ipass_now + I_CORE + I_WINDOW;
-            under = BETA_UV * vo < VREF;
-            over = BETA_OV * vo > VREF;
+            // the window check swaps the taps
+            under = (check ? BETA_OV : BETA_UV) * vo < VREF;
+            over = (check ? BETA_UV : BETA_OV) * vo > VREF;
         end
     end
 

@@ -5,7 +5,9 @@ module sequencer #(
     parameter int SETTLE_CLOCKS = 32,
     parameter int SETTLE_TIMEOUT = 512,
     parameter int STEP_CLOCKS = 96,
-    parameter int SAMPLE_FIRST = 4
+    parameter int SAMPLE_FIRST = 4,
+    parameter int CHECK_CLOCKS = 32,
+    parameter int CHECK_SAMPLE_FIRST = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,6 +19,7 @@ module sequencer #(
     output logic       en1,
     output logic       en4,
     output logic       en15,
+    output logic       check,
     output logic       test_done,
     output logic       test_pass,
     output logic [2:0] fail_step
@@ -24,13 +27,16 @@ module sequencer #(
 
     localparam int QUIET_BITS = $clog2(SETTLE_CLOCKS);
     localparam int WAIT_BITS = $clog2(SETTLE_TIMEOUT);
-    localparam int COUNT_BITS = $clog2(STEP_CLOCKS);
+    localparam int COUNT_BITS = $clog2(STEP_CLOCKS > CHECK_CLOCKS ? STEP_CLOCKS : CHECK_CLOCKS);
+    localparam logic [2:0] UV_FAILED = 3'd5;
+    localparam logic [2:0] OV_FAILED = 3'd6;
     localparam logic [2:0] SETTLE_FAILED = 3'd7;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         SETTLE,
         STEPS,
+        CHECK,
         RESULT
     } state_t;
 
@@ -47,6 +53,8 @@ module sequencer #(
     logic sampling;
     logic sample_failed;
     logic step_last;
+    logic check_failed;
+    logic check_last;
 
     // window flag synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -65,6 +73,10 @@ module sequencer #(
     assign sample_failed = sampling & window_out;
     assign step_last = step_count == COUNT_BITS'(STEP_CLOCKS - 1);
 
+    // in the check phase both flags must be high
+    assign check_failed = step_count >= COUNT_BITS'(CHECK_SAMPLE_FIRST) && !(uv_sync[1] && ov_sync[1]);
+    assign check_last = step_count == COUNT_BITS'(CHECK_CLOCKS - 1);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -78,6 +90,7 @@ module sequencer #(
             en1 <= 1'b0;
             en4 <= 1'b0;
             en15 <= 1'b0;
+            check <= 1'b0;
             test_done <= 1'b0;
             test_pass <= 1'b0;
             fail_step <= 3'd0;
@@ -122,15 +135,29 @@ module sequencer #(
                                 en4 <= 1'b0;
                                 en15 <= 1'b0;
                             end
+                            // The 1 mA sink ramps off under its reference during the check. Once test
+                            // falls, a sink that is still on is parked at once and vout jumps.
                             default: begin
-                                state <= RESULT;
-                                test <= 1'b0;
-                                bleed <= 1'b0;
+                                state <= CHECK;
                                 en1 <= 1'b0;
-                                test_done <= 1'b1;
-                                test_pass <= fail_step == 3'd0 && !sample_failed;
+                                check <= 1'b1;
                             end
                         endcase
+                    end
+                end
+
+                // window check
+                CHECK: begin
+                    if (check_failed && fail_step == 3'd0)
+                        fail_step <= uv_sync[1] ? OV_FAILED : UV_FAILED;
+                    step_count <= check_last ? '0 : step_count + 1'b1;
+                    if (check_last) begin
+                        state <= RESULT;
+                        test <= 1'b0;
+                        bleed <= 1'b0;
+                        check <= 1'b0;
+                        test_done <= 1'b1;
+                        test_pass <= fail_step == 3'd0 && !check_failed;
                     end
                 end
 

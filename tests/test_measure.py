@@ -473,39 +473,119 @@ class ProbeDeck(Folder):
         self.assertAlmostEqual(figures["ugf_mhz"], crossing / 1e6, delta=0.03 * crossing / 1e6)
 
 
-class System(Folder):
-    """A synthetic record of the whole-circuit bench: enables, supply current and result pins."""
+class WindowFlags(unittest.TestCase):
+    TIME = [index * 1e-7 for index in range(101)]
 
-    def record(self, step_ma=(1.0, 5.0, 20.0, 1.0), ov_during_force=True, uv_during_force=True, pass_pin=True):
-        time = [index * 2e-8 for index in range(3801)]
-        edges = [30e-6, 40e-6, 50e-6, 60e-6, 70e-6]
+    def pulse(self, rise, fall, rail=1.2):
+        """A flag that ramps up over 100 ns from rise and down over 100 ns from fall."""
+        values = []
+        for t in self.TIME:
+            up = min(max((t - rise) / 1e-7, 0.0), 1.0)
+            down = min(max((t - fall) / 1e-7, 0.0), 1.0)
+            values.append(rail * (up - down))
+        return values, [rail] * len(self.TIME)
+
+    def test_delay_to_the_rising_edge(self):
+        flag, supply = self.pulse(3e-6, 6e-6)
+        self.assertAlmostEqual(measure.first_high(self.TIME, flag, supply, 1e-6, 9e-6), 2.05e-6, delta=1e-12)
+
+    def test_falling_edge_is_not_taken(self):
+        flag, supply = self.pulse(6e-6, 20e-6)
+        falling = [rail - value for value, rail in zip(flag, supply)]
+        self.assertEqual(measure.first_high(self.TIME, falling, supply, 1e-6, 9e-6), 0.0)
+        self.assertIsNone(measure.first_high(self.TIME, falling, supply, 7e-6, 9e-6))
+
+    def test_threshold_follows_the_supply(self):
+        flag, _ = self.pulse(3e-6, 20e-6, rail=0.8)
+        supply = [1.2] * len(self.TIME)
+        self.assertAlmostEqual(measure.first_high(self.TIME, flag, supply, 1e-6, 9e-6), 2.075e-6, delta=1e-12)
+        self.assertTrue(measure.high_from(self.TIME, flag, supply, 4e-6, 9e-6))
+        supply = [1.8] * len(self.TIME)
+        self.assertIsNone(measure.first_high(self.TIME, flag, supply, 1e-6, 9e-6))
+        self.assertFalse(measure.high_from(self.TIME, flag, supply, 4e-6, 9e-6))
+
+    def test_rise_after_the_window_is_not_counted(self):
+        flag, supply = self.pulse(7e-6, 20e-6)
+        self.assertIsNone(measure.first_high(self.TIME, flag, supply, 1e-6, 6e-6))
+
+    def test_high_through_the_window(self):
+        flag, supply = self.pulse(3e-6, 6e-6)
+        self.assertTrue(measure.high_from(self.TIME, flag, supply, 3.2e-6, 6e-6))
+        self.assertFalse(measure.high_from(self.TIME, flag, supply, 3e-6, 6e-6))
+        self.assertFalse(measure.high_from(self.TIME, flag, supply, 3.2e-6, 6.1e-6))
+
+    def test_one_low_point_fails(self):
+        flag, supply = self.pulse(1e-6, 20e-6)
+        flag[50] = 0.0
+        self.assertFalse(measure.high_from(self.TIME, flag, supply, 2e-6, 9e-6))
+        self.assertTrue(measure.high_from(self.TIME, flag, supply, 5.1e-6, 9e-6))
+
+    def test_window_outside_the_record_fails(self):
+        flag, supply = self.pulse(3e-6, 6e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.high_from(self.TIME, flag, supply, 11e-6, 12e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_high(self.TIME, flag, supply, 11e-6, 12e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_high(self.TIME, flag, supply, 4.01e-6, 4.09e-6)
+
+
+class System(Folder):
+    """A synthetic record of the whole-circuit bench: enables, supply current, window flags and result pins."""
+
+    CHECK_START = 70e-6
+    CHECK_STOP = 73.2e-6
+
+    def record(self, step_ma=(1.0, 5.0, 20.0, 1.0), check_ma=0.0, uv_delay=160e-9, ov_delay=100e-9,
+               uv_gap=None, check_bump=0.0, after_bump=0.0, check_spike_ma=0.0, pass_pin=True, check_enable=True,
+               stop=80e-6):
+        time = [index * 2e-8 for index in range(round(stop / 2e-8) + 1)]
+        edges = [30e-6, 40e-6, 50e-6, 60e-6]
         rail = 1.2
-        columns = [[] for _ in range(13)]
+        columns = [[] for _ in range(14)]
         for t in time:
             vin = 0.0 if t < 2e-6 else rail
             step = sum(1 for edge in edges if t >= edge)
-            en1 = vin if 1 <= step <= 4 else 0.0
+            in_check = self.CHECK_START <= t < self.CHECK_STOP
+            en1 = vin if 1 <= step and t < self.CHECK_START else 0.0
             en4 = vin if 2 <= step <= 3 else 0.0
             en15 = vin if step == 3 else 0.0
-            load = step_ma[step - 1] if 1 <= step <= 4 else 0.0
+            check = vin if in_check and check_enable else 0.0
+            if in_check:
+                load = check_ma
+            elif step >= 1 and t < self.CHECK_STOP:
+                load = step_ma[step - 1]
+            else:
+                load = 0.0
+            if 71.0e-6 <= t < 71.1e-6:
+                load += check_spike_ma
             supply = -(0.15e-3 + load * 1e-3) if vin else 0.0
-            forced_high = 72e-6 <= t <= 74e-6
-            forced_low = 75e-6 <= t <= 76e-6
-            ov = vin if forced_high and ov_during_force else 0.0
-            uv = vin if forced_low and uv_during_force else 0.0
-            done = vin if t >= 70.1e-6 else 0.0
-            passed = vin if t >= 70.1e-6 and pass_pin else 0.0
-            values = [vin, supply, en1, en4, en15, uv, ov, done, passed, 0.0, 0.0, 0.0, 0.9 if vin else 0.0]
+            flags = []
+            for delay in (uv_delay, ov_delay):
+                high = delay is not None and in_check and t >= self.CHECK_START + delay
+                flags.append(vin if high and check_enable else 0.0)
+            if uv_gap is not None and uv_gap[0] <= t < uv_gap[1]:
+                flags[0] = 0.0
+            done = vin if t >= 73.3e-6 else 0.0
+            passed = vin if t >= 73.3e-6 and pass_pin else 0.0
+            level = 0.9 if vin else 0.0
+            level += check_bump * math.exp(-((t - 71.5e-6) / 0.3e-6) ** 2)
+            level += after_bump * math.exp(-((t - 75e-6) / 0.5e-6) ** 2)
+            values = [vin, supply, en1, en4, en15, check, flags[0], flags[1], done, passed, 0.0, 0.0, 0.0, level]
             for column, value in zip(columns, values):
                 column.append(value)
         write_transient(self.folder / "system.txt", time, *columns)
-        write_log(self.folder, result_time=71e-6, high_start=71.5e-6, high_stop=74e-6, low_start=74.5e-6, low_stop=76e-6)
+        write_log(self.folder, result_time=74e-6, check_settle=0.7e-6, after_window=6e-6)
 
     def test_good_part_passes(self):
         self.record()
         figures = run_bench("system", self.folder)
         self.assertEqual(figures["selftest_pass"], 1)
-        self.assertAlmostEqual(figures["step3_current_ratio"], 1.0, places=6)
+        self.assertEqual(figures["uv_check"], 1)
+        self.assertEqual(figures["ov_check"], 1)
+        for number in range(1, 5):
+            self.assertAlmostEqual(figures[f"step{number}_current_ratio"], 1.0, places=6)
+        self.assertAlmostEqual(figures["check_current_ma"], 0.15, places=6)
 
     def test_dead_fifteen_milliampere_sink_fails(self):
         self.record(step_ma=(1.0, 5.0, 5.0, 1.0))
@@ -517,11 +597,69 @@ class System(Folder):
         self.record(step_ma=(1.11, 5.55, 22.2, 1.11))
         self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
 
-    def test_stuck_comparators_fail(self):
-        self.record(ov_during_force=False)
-        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
-        self.record(uv_during_force=False)
-        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 0)
+    def test_step_four_ends_where_check_rises(self):
+        self.record(check_ma=2.0)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["step4_current_ratio"], 1.0, places=6)
+        self.assertAlmostEqual(figures["check_current_ma"], 2.15, places=6)
+        self.assertEqual(figures["selftest_pass"], 1)
+
+    def test_peak_current_in_the_check(self):
+        self.record(check_ma=0.5, check_spike_ma=3.0)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["check_current_peak_ma"], 3.65, places=6)
+        self.assertAlmostEqual(figures["check_current_ma"], 0.65 + 3.0 * 0.1 / 3.0, delta=0.02)
+        self.record(check_ma=0.5)
+        self.assertAlmostEqual(run_bench("system", self.folder)["check_current_peak_ma"], 0.65, places=6)
+
+    def test_flag_delays_are_not_swapped(self):
+        self.record(uv_delay=160e-9, ov_delay=100e-9)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["uv_check_delay_ns"], 160.0, delta=0.5)
+        self.assertAlmostEqual(figures["ov_check_delay_ns"], 100.0, delta=0.5)
+        self.record(uv_delay=100e-9, ov_delay=320e-9)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["uv_check_delay_ns"], 100.0, delta=0.5)
+        self.assertAlmostEqual(figures["ov_check_delay_ns"], 320.0, delta=0.5)
+
+    def test_peaks_in_and_after_the_check_in_either_order(self):
+        self.record(check_bump=0.012, after_bump=0.030)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["vout_peak_check_v"], 0.912, delta=1e-4)
+        self.assertAlmostEqual(figures["vout_peak_after_v"], 0.930, delta=1e-4)
+        self.record(check_bump=0.030, after_bump=0.012)
+        figures = run_bench("system", self.folder)
+        self.assertAlmostEqual(figures["vout_peak_check_v"], 0.930, delta=1e-4)
+        self.assertAlmostEqual(figures["vout_peak_after_v"], 0.912, delta=1e-4)
+
+    def test_comparator_that_never_asserts_fails(self):
+        self.record(uv_delay=None)
+        figures = run_bench("system", self.folder)
+        self.assertEqual((figures["uv_check"], figures["ov_check"], figures["selftest_pass"]), (0, 1, 0))
+        self.assertNotIn("uv_check_delay_ns", figures)
+        self.record(ov_delay=None)
+        figures = run_bench("system", self.folder)
+        self.assertEqual((figures["uv_check"], figures["ov_check"], figures["selftest_pass"]), (1, 0, 0))
+
+    def test_flag_must_be_high_from_the_first_sample(self):
+        self.record(ov_delay=0.68e-6)
+        self.assertEqual(run_bench("system", self.folder)["selftest_pass"], 1)
+        self.record(ov_delay=0.72e-6)
+        figures = run_bench("system", self.folder)
+        self.assertEqual(figures["ov_check"], 0)
+        self.assertEqual(figures["selftest_pass"], 0)
+
+    def test_flag_dropping_late_in_the_check_fails(self):
+        self.record(uv_gap=(73.0e-6, 73.1e-6))
+        figures = run_bench("system", self.folder)
+        self.assertEqual(figures["uv_check"], 0)
+        self.assertEqual(figures["selftest_pass"], 0)
+
+    def test_missing_check_phase_fails(self):
+        self.record(check_enable=False)
+        figures = run_bench("system", self.folder)
+        self.assertEqual(figures["uv_check"], 0)
+        self.assertEqual(figures["selftest_pass"], 0)
 
     def test_failed_sequence_fails(self):
         self.record(pass_pin=False)
@@ -529,8 +667,42 @@ class System(Folder):
         self.assertEqual(figures["test_pass"], 0)
         self.assertEqual(figures["selftest_pass"], 0)
 
+    def test_record_ending_too_soon_fails(self):
+        self.record(stop=76e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
+    def test_missing_settle_time_fails(self):
+        self.record()
+        write_log(self.folder, result_time=74e-6, after_window=6e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
+    def test_settle_longer_than_the_check_fails(self):
+        self.record()
+        write_log(self.folder, result_time=74e-6, check_settle=3.5e-6, after_window=6e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
+    def test_garbled_check_column_fails(self):
+        self.record()
+        rows = (self.folder / "system.txt").read_text().splitlines()
+        fields = rows[3600].split()
+        fields[11] = "high"
+        rows[3600] = " ".join(fields)
+        (self.folder / "system.txt").write_text("\n".join(rows) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
+    def test_record_without_the_check_column_fails(self):
+        self.record()
+        rows = (self.folder / "system.txt").read_text().splitlines()
+        (self.folder / "system.txt").write_text("\n".join(" ".join(row.split()[:26]) for row in rows) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("system", self.folder)
+
     def test_missing_record_fails(self):
-        write_log(self.folder, result_time=71e-6, high_start=71.5e-6, high_stop=74e-6, low_start=74.5e-6, low_stop=76e-6)
+        write_log(self.folder, result_time=74e-6, check_settle=0.7e-6, after_window=6e-6)
         with self.assertRaises(measure.MeasureError):
             run_bench("system", self.folder)
 

@@ -20,12 +20,15 @@ rkey key_source test_key 1k
 
 * window comparator stand-ins: out of the window until 3 us, then inside
 * glitch=1 adds an ov pulse in step 3, which starts at 25.55 us
-vuv uv_source 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+* both follow check, as the swapped taps make the comparators assert
+vuv uv_window 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+buv uv_source 0 v=max(v(uv_window), v(check))
 ruv uv_source uv 10k
-vov ov_source 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 27u 0 27.01u {vdd*glitch} 28u {vdd*glitch} 28.01u 0)
+vov ov_window 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 27u 0 27.01u {vdd*glitch} 28u {vdd*glitch} 28.01u 0)
+bov ov_source 0 v=max(v(ov_window), v(check))
 rov ov_source ov 10k
 
-xseq vin 0 clk rst_n test_key uv ov test bleed en1 en4 en15 test_done test_pass fail_step2 fail_step1 fail_step0 sequencer
+xseq vin 0 clk rst_n test_key uv ov test bleed en1 en4 en15 check test_done test_pass fail_step2 fail_step1 fail_step0 sequencer
 
 * loads: a switch gate on each enable, a tester probe on each pin
 ctest test 0 5f
@@ -33,6 +36,7 @@ cbleed bleed 0 5f
 cen1 en1 0 5f
 cen4 en4 0 5f
 cen15 en15 0 5f
+ccheck check 0 15f
 cdone test_done 0 1p
 cpass test_pass 0 1p
 cfail2 fail_step2 0 1p
@@ -45,7 +49,7 @@ set num_threads=1
 * circuit and so doubles the run time
 set xtrtol=7
 save v(vin) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0)
-tran 20n 45.5u
+tran 20n 48.7u
 let last = length(time) - 1
 let half = v(vin)[last] / 2
 let done = v(test_done)[last] gt half
@@ -59,7 +63,7 @@ echo "fail_step = $&step"
 alterparam glitch=1
 reset
 save v(vin) v(test_done) v(test_pass) v(fail_step2) v(fail_step1) v(fail_step0)
-tran 20n 45.5u
+tran 20n 48.7u
 let last = length(time) - 1
 let half = v(vin)[last] / 2
 let done = v(test_done)[last] gt half

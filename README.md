@@ -42,7 +42,7 @@ The figures below are from `signoff run signoff/gaynor.toml` in the CI run of dd
 | enables with rst_n open (project row) | under 10% of vin | 0.003% | slow | extracted |
 | Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast | extracted core alone |
 
-The sequencer's bench around the model (12 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot at typ from 69.9 to 128.1 mV (model bench on the patched copy). The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
+The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot at typ from 69.9 to 128.1 mV (model bench on the patched copy). The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
 
 The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the same CI run its load-step undershoot differed from the transistors' by -11.3% (typ), -12.5% (slow) and -5.8% (fast), and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2), and the whole IP about 0.065 mm2 with the other blocks estimated (datasheet).
 

@@ -129,15 +129,35 @@ A good part whose output is already settled finishes 424 clocks (42.4 us) after 
 
 ## Production test procedure
 
-The pass bit alone cannot see a dead sink or a comparator stuck low, because both give test_pass = 1. The tester therefore adds two checks.
+The pass bit alone cannot see a dead sink, because a part whose sinks draw nothing still gives test_pass = 1. The tester therefore reads the supply current in every step. A comparator stuck low is found inside the part by the check phase, which follows step 4 and needs nothing from the tester but the clock.
 
 1. Hold rst_n low, then high, and send 8'hA5 after any number of idle clocks.
 2. Read the supply current between clocks 16 and 31 after the key, in the settle phase with the bleed on, as the baseline.
 3. Step 1 starts where the supply current rises by 1 mA, and each step lasts 96 clocks. Read the supply current in the last 1.5 us of each step. Less the baseline, it must be 1, 5, 20 and 1 mA within 10%.
-4. At test_done, require test_pass = 1 and fail_step = 0.
-5. Force vout outside the window once on each side and repeat the test. With vout pulled above +8% (1.05 V through 100 Ohm) the part must report fail_step = 7, and with vout pulled below -8% (2 Ohm to gnd) it must again report fail_step = 7. A part that passes while forced has a dead comparator.
+4. Keep clocking through the check phase, which lasts 32 clocks after step 4. Nothing is forced on vout.
+5. At test_done, require test_pass = 1 and fail_step = 0. Codes 5 and 6 come from the check phase.
 
-The system bench runs steps 1 to 4 on transistors at every corner and reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 4.5% of its sinks). It applies each force of step 5 for 3 us after the result and reads uv and ov inside the part. A whole test repeated under a force has not been simulated on transistors. The sequencer's bench around the model checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop below it gives fail_step 2. It does not force vout below the window in settle, which reaches fail_step 7 through the same gate as the case above. With Mz stuck off, the system bench still passes with every step within 2% of its sinks, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+| fail_step | Cause |
+| --- | --- |
+| 0 | none, test_pass = 1 |
+| 1 to 4 | uv or ov high in a sample of step 1 to 4 |
+| 5 | uv low in a sample of the check phase |
+| 6 | ov low in a sample of the check phase while uv is high |
+| 7 | no 32 clocks in a row inside the window within 512 clocks of settle |
+
+The first failure sets the code, so a part that fails a step and the check phase reports the step, and a part with both comparators stuck low reports 5. With the check phase, a good part whose output is already settled finishes 456 clocks (45.6 us) after the first bit of the key.
+
+In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off under its reference while test and the bleed stay on. A sink still on when test falls would be parked at once and step vout, so en1 falls at the start of the phase rather than at the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
+
+The figures below come from `signoff sim signoff/gaynor.toml system` at typ, slow and fast, with the core extracted and the pass device, divider, window comparator, sinks and sequencer as schematic. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
+
+| Corner | Supply current, mean (mA) | Supply current, peak (mA) | vout peak in the phase (V) | vout peak after it (V) | uv and ov high after check rises (ns) |
+| --- | --- | --- | --- | --- | --- |
+| typ | 0.630 | 1.50 | 0.905 | 0.962 | 42.5 and 37.1 |
+| slow | 0.682 | 1.35 | 0.905 | 0.962 | 43.6 and 38.4 |
+| fast | 0.609 | 2.19 | 0.902 | 0.944 | 41.2 and 38.1 |
+
+The system bench (benches/system.sp) runs the whole test on transistors at every corner with nothing forced on vout, from power-up through the key, settle, the four steps and the check phase to the result. It reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 5.8% of its sinks, the most at fast). It requires uv and ov to read high inside the part from 0.7 us after check rises until check falls, and test_pass = 1 and fail_step = 0 at the result. A comparator stuck low has not been simulated on transistors, nor has the check phase with mismatch in the comparators or at the four crossings. The sequencer's bench around the model holds uv or ov low between the model and the sequencer and gets fail_step 5 and 6. It also gives 5 for a uv flag that reaches the sequencer one clock too late for the first sample of the phase and a pass for one a clock earlier, 6 for an ov flag that drops for the last sample alone, and 3 for a part that fails step 3 with uv stuck low. The same bench checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop gives fail_step 2. Neither bench forces vout below the window in settle, which reaches fail_step 7 through the same gate. With Mz stuck off, the system bench passed with every step within 2% of its sinks in a run made before the check phase was added. The check phase does not depend on Mz, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
 
 ## Area
 
