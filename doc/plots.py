@@ -1,6 +1,7 @@
 """Datasheet curves, drawn from the runs that the make targets leave in build/."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -50,18 +51,35 @@ def records():
         return list(csv.DictReader(table))
 
 
-def phase_margin(rows):
+LOOP_LINE = re.compile(r"^loopgain (\w+) cload=(\S+) iload=(\S+) iref_scale=\S+: .*\bpm_deg=(\S+?),")
+LOADS = [0.0, 1e-4, 1e-3, 2e-2]
+NULLING = [("Mz-extracted", "Mz, extracted core", "-"), ("1720", "fixed 1.72 kOhm", "--"),
+           ("5920", "fixed 5.92 kOhm", "-."), ("20400", "fixed 20.4 kOhm", ":")]
+
+
+def worst_margins(path):
+    """Worst phase margin at each load over the corners and both load capacitances."""
+    worst = {}
+    for line in open(need(path)):
+        match = LOOP_LINE.match(line)
+        if match:
+            load = float(match.group(3))
+            worst[load] = min(worst.get(load, float("inf")), float(match.group(4)))
+    if sorted(worst) != LOADS:
+        sys.exit(f"plots: {path} lacks a load of {LOADS}; run make fixed-rz first")
+    return [worst[load] for load in LOADS]
+
+
+def phase_margin():
     fig, axes = figure()
-    for corner in CORNERS:
-        for variant, style in (("adaptive_1e-10", "-"), ("fixed_1e-10", "--")):
-            points = [(float(r["x"]), float(r["y"])) for r in rows
-                      if r["corner"] == corner and r["kind"] == "margin" and r["variant"] == variant and float(r["x"]) > 0]
-            axes.semilogx([p[0] * 1e3 for p in points], [p[1] for p in points], style, color=COLOURS[corner],
-                          label=f"{corner}, {'adaptive' if variant.startswith('adaptive') else 'fixed 1.06 kOhm'}")
+    for name, label, style in NULLING:
+        margins = worst_margins(ROOT / f"build/char/fixed_rz/typ-slow-fast/{name}/loopgain.txt")
+        axes.plot(range(len(LOADS)), margins, style, marker="o", label=label)
     axes.axhline(45, color="black", linewidth=0.8)
-    axes.set_xlabel("load (mA)")
-    axes.set_ylabel("phase margin (deg), 100 pF")
-    axes.legend(fontsize=6, ncol=2)
+    axes.set_xticks(range(len(LOADS)), ["none", "0.1 mA", "1 mA", "20 mA"])
+    axes.set_xlabel("load")
+    axes.set_ylabel("worst phase margin (deg)")
+    axes.legend(fontsize=7)
     save(fig, "phase_margin.png")
 
 
@@ -102,7 +120,7 @@ def start_up():
 
 def main():
     rows = records()
-    phase_margin(rows)
+    phase_margin()
     supply_rejection(rows)
     load_step()
     start_up()

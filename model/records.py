@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"typ": 1.2, "slow": 1.1, "fast": 1.32}
 EDGES_NS = [100, 300, 1000, 3000]
-FIXED_RZ_OHM = 1.06e3
+# the sweep's best worst-case margin, and the value that holds both no-load rows (make fixed-rz)
+FIXED_RZ_OHMS = (1.72e3, 20.4e3)
 LINE = re.compile(r"^(margin|psr|step) (.*)$")
 
 
@@ -26,10 +27,10 @@ def parameters_of(corner):
     return path.read_text()
 
 
-def fixed_resistor(parameters):
+def fixed_resistor(parameters, ohms):
     """The same parameters with the whole nulling network, mz and r_c1, replaced by a fixed resistor."""
     text, count = re.subn(r"\.N_Z\([^)]*\)", ".N_Z(0.0)", parameters)
-    text, found = re.subn(r"\.R_Z0\([^)]*\)", f".R_Z0({FIXED_RZ_OHM:e})", text)
+    text, found = re.subn(r"\.R_Z0\([^)]*\)", f".R_Z0({ohms:e})", text)
     text, opened = re.subn(r"\.R_C1\([^)]*\)", ".R_C1(1.000000e+15)", text)
     if count != 1 or found != 1 or opened != 1:
         raise RecordError("parameters lack N_Z, R_Z0 or R_C1")
@@ -71,15 +72,24 @@ def simulate(folder, parameters, vin, arguments):
     return records
 
 
+def fixed_name(ohms):
+    return f"fixed_{ohms:.0f}"
+
+
+def kilohms(ohms):
+    return f"{ohms / 1e3:g} kOhm"
+
+
 def run_corner(corner):
     vin = CORNERS[corner]
     adaptive = parameters_of(corner)
     work = ROOT / f"build/model/records/{corner}"
     results = {
         "adaptive": simulate(work / "adaptive", adaptive, vin, ["+margins"]),
-        "fixed": simulate(work / "fixed", fixed_resistor(adaptive), vin, ["+margins"]),
         "psr": simulate(work / "psr", adaptive, vin, ["+psr"]),
     }
+    for ohms in FIXED_RZ_OHMS:
+        results[fixed_name(ohms)] = simulate(work / fixed_name(ohms), fixed_resistor(adaptive, ohms), vin, ["+margins"])
     results["steps"] = [simulate(work / f"step_{edge}", adaptive, vin, [f"+edge_ns={edge}"])[0] for edge in EDGES_NS]
     return corner, results
 
@@ -93,16 +103,18 @@ def write_tables(results, path):
              "",
              "## Phase margin against load",
              "",
-             f"Margins in degrees, with the adaptive nulling PMOS and with a fixed {FIXED_RZ_OHM / 1e3:.2f} kOhm resistor.",
+             "Margins in degrees, with the adaptive nulling PMOS and with fixed resistors of "
+             + " and ".join(kilohms(ohms) for ohms in FIXED_RZ_OHMS) + " in place of the whole network.",
              "",
-             "| Load (mA) | C load (pF) | " + " | ".join(f"{c} adaptive | {c} fixed" for c in results) + " |",
-             "|---|---|" + "---|---|" * len(results)]
+             "| Load (mA) | C load (pF) | " + " | ".join(
+                 " | ".join([f"{c} adaptive"] + [f"{c} {kilohms(ohms)}" for ohms in FIXED_RZ_OHMS]) for c in results) + " |",
+             "|---|---|" + "---|" * (len(results) * (1 + len(FIXED_RZ_OHMS)))]
     first = next(iter(results.values()))
     for row, (_, fields) in enumerate(first["adaptive"]):
         cells = []
         for corner_results in results.values():
-            cells.append(f"{corner_results['adaptive'][row][1]['pm_deg']:.1f}")
-            cells.append(f"{corner_results['fixed'][row][1]['pm_deg']:.1f}")
+            for variant in ["adaptive"] + [fixed_name(ohms) for ohms in FIXED_RZ_OHMS]:
+                cells.append(f"{corner_results[variant][row][1]['pm_deg']:.1f}")
         lines.append(f"| {fields['load_a'] * 1e3:g} | {fields['cload_f'] * 1e12:g} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Supply rejection at 20 mA and 100 pF", "",
@@ -128,7 +140,7 @@ def write_csv(results, path):
     with open(path, "w") as table:
         table.write("corner,kind,variant,x,y\n")
         for corner, corner_results in results.items():
-            for variant in ("adaptive", "fixed"):
+            for variant in ["adaptive"] + [fixed_name(ohms) for ohms in FIXED_RZ_OHMS]:
                 for _, fields in corner_results[variant]:
                     table.write(f"{corner},margin,{variant}_{fields['cload_f']:g},{fields['load_a']:e},{fields['pm_deg']:f}\n")
             for _, fields in corner_results["psr"]:

@@ -22,14 +22,14 @@ class Records(unittest.TestCase):
 
     def test_fixed_resistor_replaces_the_whole_network(self):
         text = "    .R_C1(4.98e+04),\n    .R_Z0(8.194430e+01),\n    .N_Z(2.448470e+02),\n    .C_C(5.5e-12)\n"
-        fixed = records.fixed_resistor(text)
+        fixed = records.fixed_resistor(text, 1.72e3)
         self.assertIn(".N_Z(0.0)", fixed)
-        self.assertIn(f".R_Z0({records.FIXED_RZ_OHM:e})", fixed)
+        self.assertIn(".R_Z0(1.720000e+03)", fixed)
         self.assertIn(".R_C1(1.000000e+15)", fixed)
         self.assertIn(".C_C(5.5e-12)", fixed)
         for garbled in ("    .C_C(5.5e-12)\n", text.replace("    .R_C1(4.98e+04),\n", "")):
             with self.assertRaises(RecordError):
-                records.fixed_resistor(garbled)
+                records.fixed_resistor(garbled, 1.72e3)
 
 
 if __name__ == "__main__":
