@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. The first landing on transistors was then reviewed from its netlists, benches and sign-off run, with short benches on copies of the circuit (findings F1 to F9). Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
+The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. The first landing on transistors was then reviewed from its netlists, benches and sign-off run, with short benches on copies of the circuit (findings F1 to F9), and the signed-off landing likewise (findings G1 to G6). Where a later finding replaced a fix, the earlier row says so. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed against the specification before the circuits were built, 
    * - R1
      - 0.1 to 20 mA load step with 1 us edges exceeds 150 mV with an 8 uA amplifier, worst at the fast corner
      - serious
-     - 32 uA tail; Cc of 5.5 pF after F2
+     - 32 uA tail, later an adaptive tail and Cc of 10 pF (G1)
      - rows load_step_undershoot and load_step_overshoot at every corner, 0 and 100 pF (loadstep bench, extracted core)
    * - R2
      - the pass device leaks as much as the minimum load at ff, 85 C, 1.32 V
@@ -41,12 +41,12 @@ The plan was reviewed against the specification before the circuits were built, 
      - start-up passes 1.0 V at the fast corner because the gate cannot follow the vin ramp
      - serious
      - soft-start of the amplifier's reference, held at gnd by a reset powered from vref while vin is low
-     - rows startup_time and startup_peak at every corner, 0 and 100 pF; on the schematic the peak equals the settled output (0.901 V at most) and settling takes 3.7 to 9.3 us
+     - rows startup_time and startup_peak at every corner, 0 and 100 pF; on the extracted core the peak equals the settled output (0.900 V at most) and settling takes 3.9 to 9.4 us (``make start-up``)
    * - R7
      - the nulling ratio contradicts the zero placement
      - minor
-     - Mz of three 5 um fingers beside MD's two, with a 4.5 uA floor current (F1, F2); Rz is measured in every loop-gain run
-     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg; Rz is 6.1 to 7.1 kOhm at 0.1 mA and 1.0 to 1.1 kOhm at 20 mA on the extracted core (``make loop-margins``)
+     - superseded by G1: Mz of 30 fingers beside MD's two, in parallel with the 53 kOhm rz1, and no floor current; Rz is measured in every loop-gain run
+     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg; Rz is 3.1 to 4.3 kOhm at 0.1 mA and 108 to 112 Ohm at 20 mA on the extracted core (``make loop-margins``)
    * - R8
      - the 15 mA sink starves a shared mirror node at turn-on
      - minor
@@ -70,7 +70,7 @@ The plan was reviewed against the specification before the circuits were built, 
    * - S1
      - dead sinks or comparators stuck low still give test_pass = 1 and selftest_pass = 1
      - serious
-     - the system bench passes only if each step's supply current is within 10% of its sinks and uv and ov each go high when vout is forced outside the window
+     - the system bench passes only if each step's supply current is within 10% of its sinks and, since G4, uv and ov both assert in the sequencer's check phase
      - rows selftest_typical and selftest
    * - S2
      - a good hot part with no external load drifts above the window in settle and reports code 7
@@ -90,13 +90,13 @@ The plan was reviewed against the specification before the circuits were built, 
    * - F1
      - with only the divider as load and 0 pF the loop oscillates, 111 mV peak to peak at typ and 272 mV at slow, because the replica current vanishes and Rz rises to megohms
      - serious
-     - a floor current of four bias units (4.5 uA) into MD bounds Rz at 6.6 to 7.7 kOhm and triples the pass current at no load; a fixed resistor in place of Mz gave no positive margin at slow for any value from 10 to 120 kOhm, so bounding Rz alone was not enough
+     - a floor current of four bias units (4.5 uA) into MD, which bounded Rz at 6.6 to 7.7 kOhm; superseded by G1 and G3, where rz1 beside Mz bounds Rz and the divider's 11 uA loads the pass device at no load
      - the project's row no_load_ripple at every corner, 0 and 100 pF (noload bench, extracted core); no-load margins in ``make loop-margins``
    * - F2
      - Cc of 16 pF is about three times the need, so a fixed 67 Ohm in place of Mz still holds 62 degrees and supply rejection at 100 kHz is 23 dB
      - serious
-     - Cc of 5.5 pF, the least in steps of 0.5 pF that holds 55 degrees in every case (5 pF gave 54.1 and 54.3 degrees); Mz of three fingers puts the zero near the output pole at 0.1 mA and 100 pF
-     - row phase_margin and the stretch row psr_stretch at every corner; ``make fixed-rz`` (44.7 degrees at worst against 57.2 adaptive, schematic) and ``make no-feedforward``
+     - Cc of 5.5 pF, then 10 pF with the adaptive tail (G1)
+     - row phase_margin and the stretch row psr_stretch at every corner; ``make fixed-rz`` and ``make no-feedforward``
    * - F3
      - the load step was judged at 100 pF only; at fast the 0 pF overshoot was 126.5 mV
      - moderate
@@ -120,7 +120,7 @@ The plan was reviewed against the specification before the circuits were built, 
    * - F7
      - the on-chip pass bit cannot fail a dead window comparator
      - moderate
-     - the tester reads each step's supply current and forces vout outside the window once, as the system bench does
+     - the tester reads each step's supply current; the forcing of vout was replaced by the check phase of G4
      - row selftest (system bench); the production test procedure in the datasheet
    * - F8
      - no run checks the window's trip points, so a moved tap passes every row
@@ -132,3 +132,33 @@ The plan was reviewed against the specification before the circuits were built, 
      - minor
      - v(iref) is printed by the psr bench at every corner, and the README's port table gives the compliance
      - psr bench; 0.74 V at slow, 0.60 V at typ, 0.44 V at fast, so a source powered from vin keeps 0.36 V at 1.1 V
+   * - G1
+     - a fixed 6.5 kOhm resistor in place of Mz held every case as well as the adaptive network (56.9 degrees worst against 56.4), because the floor current set Rz below 2 mA and the loop (Cc 5.5 pF, 3 to 6 MHz) was slow enough that a large Rz cost nothing at 20 mA
+     - serious
+     - an amplifier tail that copies four times the replica current on eight bias units, Cc of 10 pF, Mz of 30 fingers in parallel with the 53 kOhm rz1 (R_C = R_VAR in parallel with R_C1), no floor current; the unity-gain frequency rises to 11 to 12 MHz at 20 mA
+     - row phase_margin at every corner (74.7 degrees at worst, extracted); ``make fixed-rz``: nine fixed values from 0.5 to 70 kOhm each miss the margin (44.5 degrees or less from 5.92 kOhm up) or the no-load ringing row (8.9 to 17.2 mV up to 5.92 kOhm), while Mz meets both
+   * - G2
+     - a 0.1 to 20 mA step with 300 ns edges overshot by 197 mV
+     - moderate
+     - the faster loop of G1
+     - the project's rows load_step_fast_undershoot and load_step_fast_overshoot at every corner, 0 and 100 pF; still missed after three recorded attempts (151.3 mV under at fast and 100 pF, 159.8 mV over at fast and 0 pF, extracted) and listed in signoff/pending
+   * - G3
+     - at no load the loop was stable but rang (9 degrees at 100 pF), and the noload bench applied no stimulus, so its row could not fail
+     - serious
+     - rz1 places the zero near the output pole at no load; the divider draws 11 uA; the noload bench steps 0.1 mA on and off with 100 ns edges
+     - the project's rows no_load_step (under 150 mV), no_load_ringing (2 to 5 us after each edge, under 2 mV) and no_load_ripple at every corner, 0 and 100 pF: 83.3 mV and 1.01 mV at worst, extracted
+   * - G4
+     - step 5 of the production test forced vout low through 2 Ohm, a short of 0.3 to 0.4 A, and its release lifted vout to vin
+     - serious
+     - a check phase of 32 clocks at the end of the test: a test bit swaps the divider taps at the comparators' inputs, both must assert, and a comparator stuck low gives fail_step 5 (uv) or 6 (ov); nothing forces vout
+     - row selftest at every corner (system bench, extracted core: 0.61 to 0.68 mA drawn on average during the check, vout at most 0.962 V after it); row sequencer_bench (cases with uv and ov dead)
+   * - G5
+     - at light load Rz and the amplifier's gm both follow iref, and no run varied iref
+     - moderate
+     - iref's tolerance of plus and minus 20% in the datasheet; the bias reference takes a scale factor in the benches
+     - the project's rows phase_margin_iref_low and phase_margin_iref_high (0.1 mA, 100 pF, iref at 0.8 and 1.2 uA) at every corner
+   * - G6
+     - ``make typical`` failed on a fresh clone because it did not build the layout it simulates
+     - minor
+     - the target depends on the layout and the sequencer library
+     - ``make typical`` run on a fresh clone with an empty HOME

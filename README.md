@@ -1,6 +1,6 @@
 # Gaynor
 
-Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C. A PMOS pass device is driven by an NMOS-input error amplifier and stabilised by Miller compensation with a continuous adaptive zero-nulling PMOS, whose gate tracks the pass device so that the nulling resistor follows the pass device's 1/gm from 0.1 to 20 mA. A production test mode, entered by a pin key, steps internal 1, 4 and 15 mA sinks and checks the output with a window comparator through a SystemVerilog sequencer.
+Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C. A PMOS pass device is driven by an NMOS-input error amplifier and stabilised by Miller compensation with a continuous adaptive zero-nulling PMOS, whose gate tracks the pass device so that the nulling resistor follows the pass device's 1/gm from 0.1 to 20 mA. A resistor beside it holds the zero at no load, and the amplifier's tail follows the load, so the loop is stable from no load to 20 mA. A production test mode, entered by a pin key, steps internal 1, 4 and 15 mA sinks, checks the output with a window comparator through a SystemVerilog sequencer, and ends with a check phase in which both comparators must assert.
 
 ```
           vin ──────┬──────────────────────────────┬──────────────────────┐
@@ -48,7 +48,7 @@ The real-number model (model/regulator.sv) takes its parameters from block runs 
 
 ![Drawn core](doc/core_layout.png)
 
-The layout picture is written by `make layout-png` (layout/snapshot.py) from build/gds/core.gds. The amplifier and bias are on the left with the 5 pF soft-start capacitor beside them, and the miller network with its two Cc plates is on the right.
+The layout picture is written by `make layout-png` (layout/snapshot.py) from build/gds/core.gds. The amplifier, bias and replica rows are on the left under the 5 pF soft-start capacitor, and the Miller network is on the right, with the two plates of Cc above Mz, MD and rz1.
 
 ## Datasheet
 
@@ -56,11 +56,11 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 
 ## Tools
 
-`signoff` is required: it is the project's sign-off, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The other tools are ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3 with the klayout module (from PyPI), make and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is required: it is the project's sign-off, and it runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The other tools are ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's vlnggen script), Python 3 with the klayout module (from PyPI, and matplotlib for `make plots`), make and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Commands
 
-    make typical    # the whole circuit with its sequencer at the typical corner
+    make typical    # the whole circuit with its sequencer at the typical corner, about 7 minutes on a fresh clone
     make test       # unit tests, the drawn core, the co-simulation smoke test, and signoff run on each configuration
 
 `.ci/run` installs what the tests use and calls `make test`. `make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` redraws the committed picture. Characterisation runs outside CI, and each writes build/char/:
@@ -73,7 +73,7 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 | `make cosim-smoke` | the sequencer in d_cosim with stand-in comparator outputs |
 | `make line-fast-edges` | the line step with 100 ns edges |
 | `make loop-margins` | loop gain at no load, 0.1, 1 and 20 mA, 0 and 100 pF, extracted core and schematic |
-| `make fixed-rz` | the same with Mz replaced by a fixed resistor, on a patched copy |
+| `make fixed-rz` | loop gain and the no-load step with Mz and with nine fixed resistors from 0.5 to 70 kOhm in its place, on patched copies, about 15 minutes on four cores |
 | `make no-feedforward` | the same without the feed-forward capacitor, on a patched copy |
 | `make no-iref` | power-up with the iref pin open |
 | `make crossings` | the main benches at ff, 85 C, 1.1 V; ss, -20 C, 1.32 V; and each process with the other passive corner |

@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device and window comparator figures are from `make pass-corners window-response` on the schematic of an earlier revision, whose pass device and window comparator are unchanged. The sink figures are from `make sink-currents sink-leakage` on the schematic of this revision. The loop, no-load, no-iref, crossing and line-step figures are from `make loop-margins fixed-rz no-feedforward no-iref crossings line-fast-edges` on the sources of the revision before the sinks' fall path changed, except the loop-gain runs (`make loop-margins fixed-rz no-feedforward`), which were run again on this revision. The sinks are disabled in all of those benches except the self-test, whose crossing record was also run again. Where the core takes part, each says whether it is the extracted layout or the schematic.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device figures are from `make pass-corners` on the schematic of an earlier revision, whose pass device is unchanged, and the sink figures from `make sink-currents sink-leakage` on the schematic of the revision whose sinks' fall path is described below. The loop-gain, fixed-resistor, feed-forward and no-load figures are from `make loop-margins fixed-rz no-feedforward` on the sources of f1b3646, whose loop is the present one, before the window comparator gained its check switches, which add under 10 fF to the divider's taps and nothing at fb. The window comparator, line-step, no-iref and crossing figures are from `make window-response line-fast-edges no-iref crossings` on the present sources, except the crossings' loop, dc and transient records, which were run on f1b3646 beside the others. The sinks are disabled in all of those benches except the self-test. Where the core takes part, each says whether it is the extracted layout or the schematic.
 
 ## Pass device
 
@@ -38,11 +38,13 @@ Every sink is within 3.5% of its value, and every edge is within 2 to 3 us. The 
 
 | Figure | typ | slow | fast |
 | --- | --- | --- | --- |
-| uv asserts (ns) | 100 | 99 | 103 |
-| uv releases (ns) | 73 | 64 | 85 |
-| ov asserts (ns) | 108 | 107 | 109 |
-| ov releases (ns) | 143 | 136 | 152 |
+| uv asserts (ns) | 103 | 103 | 106 |
+| uv releases (ns) | 76 | 68 | 88 |
+| ov asserts (ns) | 111 | 112 | 112 |
+| ov releases (ns) | 148 | 144 | 156 |
 | supply current, both idle (uA) | 4.46 | 4.16 | 4.75 |
+
+The check switches in series with the taps add 3 to 8 ns to each edge against the comparator without them (the earlier revision).
 
 ## Window trip points
 
@@ -56,80 +58,102 @@ The psr bench prints v(iref) at every corner. With 1 uA the pin sits at 0.74 V a
 
 ## Line step with fast edges
 
-The row holds the line step with 1 us edges. `make line-fast-edges` runs the same bench with 100 ns edges at the typical and fast corners, with the extracted core (build/char/linestep_fast_edges.txt). The loop cannot follow such an edge, so the output moves beyond the window comparator's 72 mV in most cases.
+The row holds the line step with 1 us edges. `make line-fast-edges` runs the same bench with 100 ns edges at the typical and fast corners, with the extracted core (build/char/linestep_fast_edges.txt).
 
 | Load | Overshoot, typ | Undershoot, typ | Overshoot, fast | Undershoot, fast |
 | --- | --- | --- | --- | --- |
-| 0.1 mA | 86 mV | 71 mV | 89 mV | 76 mV |
-| 20 mA | 89 mV | 92 mV | 94 mV | 96 mV |
+| 0.1 mA | 151 mV | 127 mV | 148 mV | 135 mV |
+| 20 mA | 27 mV | 30 mV | 28 mV | 29 mV |
+
+At 20 mA the loop's 11 to 12 MHz follows the edge and the output stays inside the window comparator's 72 mV. At 0.1 mA the unity-gain frequency is 1.2 MHz, too slow for a 100 ns edge, and the output moves about twice as far as the window allows. With the earlier loop (3 to 6 MHz at every load) the figures were 71 to 96 mV at both loads.
 
 ## Loop gain
 
-`make loop-margins` runs the Tian probe bench at the three corners with no load added to the specification's 0.1, 1 and 20 mA, at 0 and 100 pF, once with the extracted core (build/char/loop_margins.txt) and once with its schematic (loop_margins_schematic.txt). `make fixed-rz` replaces Mz by a fixed 1.06 kOhm, its typical value at 20 mA, and `make no-feedforward` removes the 2 pF capacitor from vout to fb. Both apply a patch (char/) to a copy of the sources and run the schematic, so they compare with the schematic column. Rz is the drop across Mz for a test current into cx.
+`make loop-margins` runs the Tian probe bench at the three corners with no load added to the specification's 0.1, 1 and 20 mA, at 0 and 100 pF, once with the extracted core (build/char/loop_margins.txt) and once with its schematic (loop_margins_schematic.txt). `make no-feedforward` removes the 2 pF capacitor from vout to fb on a patched copy and runs the schematic. The fixed-resistor columns are two of the values of `make fixed-rz` (next section), also on the schematic. Rz is the drop across the nulling network (Mz in parallel with the 53 kOhm rz1) for a test current into cx.
 
-| Corner | Load | Cload | Rz (kOhm) | Unity gain (MHz) | Adaptive, extracted | Adaptive, schematic | Fixed 1.06 kOhm | No feed-forward |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | none | 0 pF | 7.10 | 3.5 | 37.9 | 38.0 | 10.2 | 6.8 |
-| typ | 0.1 mA | 0 pF | 6.52 | 5.7 | 106.9 | 107.7 | 82.7 | 56.3 |
-| typ | 1 mA | 0 pF | 4.29 | 4.5 | 104.9 | 105.6 | 88.2 | 54.4 |
-| typ | 20 mA | 0 pF | 1.05 | 3.6 | 88.1 | 88.6 | 88.6 | 44.2 |
-| typ | none | 100 pF | 7.10 | 0.9 | 9.1 | 9.3 | 3.1 | -6.5 |
-| typ | 0.1 mA | 100 pF | 6.52 | 3.4 | 56.7 | 57.2 | 44.7 | 19.1 |
-| typ | 1 mA | 100 pF | 4.29 | 4.5 | 95.6 | 96.2 | 80.5 | 48.0 |
-| typ | 20 mA | 100 pF | 1.05 | 3.6 | 87.3 | 87.8 | 87.8 | 43.6 |
-| slow | none | 0 pF | 7.67 | 3.8 | 42.1 | 42.4 | 9.1 | 9.5 |
-| slow | 0.1 mA | 0 pF | 7.07 | 7.9 | 108.5 | 109.1 | 85.4 | 57.1 |
-| slow | 1 mA | 0 pF | 4.58 | 5.0 | 110.8 | 111.6 | 90.2 | 54.3 |
-| slow | 20 mA | 0 pF | 1.08 | 3.5 | 90.2 | 90.7 | 90.6 | 43.7 |
-| slow | none | 100 pF | 7.67 | 1.0 | 9.6 | 9.8 | 1.7 | -9.7 |
-| slow | 0.1 mA | 100 pF | 7.07 | 4.2 | 61.9 | 62.6 | 50.3 | 22.7 |
-| slow | 1 mA | 100 pF | 4.58 | 5.1 | 102.0 | 102.6 | 83.7 | 49.2 |
-| slow | 20 mA | 100 pF | 1.08 | 3.5 | 89.5 | 90.0 | 89.9 | 43.2 |
-| fast | none | 0 pF | 6.59 | 2.9 | 86.2 | 86.8 | 69.4 | 50.9 |
-| fast | 0.1 mA | 0 pF | 6.11 | 4.3 | 101.6 | 102.3 | 81.3 | 55.4 |
-| fast | 1 mA | 0 pF | 4.07 | 3.9 | 99.2 | 99.9 | 86.1 | 53.5 |
-| fast | 20 mA | 0 pF | 1.03 | 3.4 | 86.0 | 86.5 | 86.7 | 44.7 |
-| fast | none | 100 pF | 6.59 | 1.0 | 57.8 | 58.2 | 54.1 | 42.1 |
-| fast | 0.1 mA | 100 pF | 6.11 | 2.9 | 55.8 | 56.4 | 45.6 | 21.0 |
-| fast | 1 mA | 100 pF | 4.07 | 3.9 | 89.6 | 90.2 | 77.7 | 46.2 |
-| fast | 20 mA | 100 pF | 1.03 | 3.4 | 85.1 | 85.7 | 85.8 | 44.0 |
+| Corner | Load | Cload | Rz (kOhm) | Unity gain (MHz) | Mz, extracted | Mz, schematic | Fixed 1.72 kOhm | Fixed 20.4 kOhm | No feed-forward |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | none | 0 pF | 19.8 | 1.9 | 105.2 | 106.1 | 72.3 | 104.6 | 101.1 |
+| typ | 0.1 mA | 0 pF | 3.90 | 1.3 | 96.3 | 97.1 | 89.0 | 102.4 | 93.4 |
+| typ | 1 mA | 0 pF | 0.75 | 2.7 | 87.9 | 88.8 | 96.8 | 80.2 | 80.9 |
+| typ | 20 mA | 0 pF | 0.11 | 12.2 | 82.8 | 83.3 | 107.9 | 61.8 | 50.1 |
+| typ | none | 100 pF | 19.8 | 0.6 | 49.8 | 50.8 | 29.5 | 51.4 | 49.0 |
+| typ | 0.1 mA | 100 pF | 3.90 | 1.2 | 79.8 | 80.6 | 73.4 | 57.0 | 77.0 |
+| typ | 1 mA | 100 pF | 0.75 | 2.7 | 83.9 | 84.8 | 92.6 | 33.1 | 76.9 |
+| typ | 20 mA | 100 pF | 0.11 | 12.3 | 81.0 | 81.5 | 92.1 | 35.2 | 48.8 |
+| slow | none | 0 pF | 26.5 | 3.6 | 78.3 | 78.4 | 73.4 | 95.3 | 70.2 |
+| slow | 0.1 mA | 0 pF | 4.29 | 1.3 | 100.4 | 101.3 | 90.6 | 98.7 | 96.7 |
+| slow | 1 mA | 0 pF | 0.79 | 2.8 | 89.9 | 90.8 | 99.6 | 77.9 | 81.1 |
+| slow | 20 mA | 0 pF | 0.11 | 10.9 | 84.8 | 85.3 | 108.2 | 61.3 | 50.3 |
+| slow | none | 100 pF | 26.5 | 0.8 | 55.3 | 56.5 | 30.9 | 55.4 | 53.8 |
+| slow | 0.1 mA | 100 pF | 4.29 | 1.3 | 86.3 | 87.1 | 77.4 | 51.9 | 82.7 |
+| slow | 1 mA | 100 pF | 0.79 | 2.8 | 86.5 | 87.3 | 96.0 | 32.5 | 77.8 |
+| slow | 20 mA | 100 pF | 0.11 | 11.0 | 83.4 | 83.8 | 95.4 | 40.8 | 49.2 |
+| fast | none | 0 pF | 7.79 | 1.0 | 96.7 | 97.6 | 82.4 | 115.5 | 95.2 |
+| fast | 0.1 mA | 0 pF | 3.13 | 1.3 | 91.4 | 92.2 | 87.4 | 105.6 | 89.1 |
+| fast | 1 mA | 0 pF | 0.72 | 2.6 | 85.7 | 86.6 | 93.7 | 82.5 | 80.0 |
+| fast | 20 mA | 0 pF | 0.11 | 11.9 | 80.9 | 81.5 | 112.5 | 62.9 | 51.4 |
+| fast | none | 100 pF | 7.79 | 0.7 | 60.9 | 61.6 | 52.1 | 72.3 | 59.8 |
+| fast | 0.1 mA | 100 pF | 3.13 | 1.2 | 74.7 | 75.4 | 71.2 | 61.3 | 72.5 |
+| fast | 1 mA | 100 pF | 0.72 | 2.6 | 81.1 | 81.9 | 88.9 | 33.9 | 75.4 |
+| fast | 20 mA | 100 pF | 0.11 | 11.9 | 79.1 | 79.7 | 103.0 | 34.5 | 49.9 |
 
-Margins are in degrees. Over the specification's cases the adaptive network holds 55.8 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF). At typ, 0.1 mA and 100 pF it holds 56.7 degrees, where the fixed resistor gives 44.7 degrees, below the specification's 45. The two agree at 20 mA, where Rz equals the fixed value. Rz falls from 6.1 to 7.1 kOhm at 0.1 mA to 1.0 to 1.1 kOhm at 20 mA. Below about 1 mA the 4.5 uA floor current dominates MD's current, so Rz stops rising and stays at 6.6 to 7.7 kOhm at no load.
+Margins are in degrees. Over the specification's cases Mz holds 74.7 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF), and 49.8 degrees at no load (typ, 100 pF). The unity-gain frequency rises from 1.2 MHz at 0.1 mA to 11 to 12 MHz at 20 mA, because the amplifier's tail copies four times the replica current. Extraction of the core costs 0.1 to 1.1 degrees and 1 to 5% of the unity-gain frequency.
 
-With Cc at 5.5 pF the unity-gain frequency sits near the pole of the divider's source impedance at fb, so the loop now rests on the feed-forward capacitor. Without it the worst margin is 19 degrees. The capacitor is a MIM of the divider and its ratio to the ladder's capacitance does not vary with process.
+What sets Rz follows from the table. At no load MD carries only the replica of the divider's 11 uA, some tens of nA, so Mz is in weak inversion and shares the current with rz1. Rz is then 19.8 kOhm (typ), 26.5 kOhm (slow) and 7.8 kOhm (fast, 85 C), and rz1 holds it near the output pole. From 0.1 mA up MD carries the replica current alone and Mz sets Rz, 3.1 to 4.3 kOhm at 0.1 mA, about 0.75 kOhm at 1 mA and 108 to 112 Ohm at 20 mA. rz1 then carries under 8% of the current at 0.1 mA and 0.2% at 20 mA.
 
-Extraction of the core costs 0.5 to 0.7 degrees, mostly through 102 fF of wiring on gate and 47 fF on cx.
+Without the feed-forward capacitor the worst margin is 48.8 degrees (typ, 20 mA, 100 pF) against 79.1 degrees with it, so at 20 mA the capacitor adds about 30 degrees. The unity-gain frequency of 11 to 12 MHz there lies above the pole of the divider's source impedance at fb against the amplifier's input, and Cff cancels that pole. Below 1 mA the loop is slow enough that the capacitor adds under 4 degrees.
+
+## Fixed nulling resistor
+
+`make fixed-rz` replaces the whole nulling network (Mz and rz1) by one rhigh resistor on patched copies, for nine values log-spaced from 0.5 to 70 kOhm, and runs each value and Mz through the loop-gain bench (the 24 cases above at each corner) and the no-load bench (next section) at typ, slow and fast (build/char/fixed_rz.txt). The resistors run on the schematic, and Mz on the schematic and on the extracted core. The worst margin is over the specification's 18 cases. The no-load margins are the least over the corners at 0 and 100 pF, and the no-load figures are the largest excursion after either edge and the ringing from 2 to 5 us after it.
+
+| Nulling | Worst margin (deg) | Where | No load, 0 pF (deg) | No load, 100 pF (deg) | No-load excursion (mV) | No-load ringing (mV) | Fails |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Mz, extracted | 74.7 | fast, 0.1 mA, 100 pF | 78.3 (slow) | 49.8 (typ) | 83.3 | 1.01 | none |
+| Mz, schematic | 75.4 | fast, 0.1 mA, 100 pF | 78.4 (slow) | 50.8 (typ) | 78.0 | 0.97 | none |
+| 0.5 kOhm | 67.5 | fast, 0.1 mA, 100 pF | 68.7 (typ) | 27.6 (typ) | 84.4 | 17.15 | no-load ringing |
+| 0.927 kOhm | 68.8 | fast, 0.1 mA, 100 pF | 69.9 (typ) | 28.3 (typ) | 83.4 | 16.29 | no-load ringing |
+| 1.72 kOhm | 71.2 | fast, 0.1 mA, 100 pF | 72.3 (typ) | 29.5 (typ) | 81.9 | 14.81 | no-load ringing |
+| 3.19 kOhm | 57.9 | typ, 20 mA, 100 pF | 76.5 (typ) | 31.7 (typ) | 79.9 | 12.40 | no-load ringing |
+| 5.92 kOhm | 44.5 | typ, 20 mA, 100 pF | 84.1 (typ) | 35.6 (typ) | 78.3 | 8.89 | phase margin, no-load ringing |
+| 11 kOhm | 38.0 | fast, 20 mA, 100 pF | 97.5 (typ) | 42.3 (typ) | 77.2 | 4.67 | phase margin, no-load ringing |
+| 20.4 kOhm | 32.5 | slow, 1 mA, 100 pF | 95.3 (slow) | 51.4 (typ) | 78.7 | 1.16 | phase margin |
+| 37.7 kOhm | 25.3 | fast, 1 mA, 100 pF | 56.5 (slow) | 50.4 (slow) | 84.3 | 0.50 | phase margin |
+| 70 kOhm | 21.1 | typ, 0.1 mA, 100 pF | 41.7 (slow) | 31.1 (slow) | 88.4 | 1.43 | phase margin |
+
+Every fixed value fails one of the two goals. The values up to 3.19 kOhm hold the margin (71.2 degrees at best, at 1.72 kOhm) but leave the output ringing 12 to 17 mV at no load, against the project's 2 mV row, because the zero then lies far above the output pole there. From 5.92 kOhm up the zero comes down to the output pole at no load, but at 1 and 20 mA a large Rz forms a pole with the pass gate's capacitance near the unity-gain frequency, and the margin falls to 44.5 degrees or less. The values that meet the ringing row (20.4 and 37.7 kOhm) give 32.5 and 25.3 degrees at best. Mz meets both with 74.7 degrees and 1.01 mV on the extracted core. The excursion row (150 mV) is met by every value, so the ringing and the margin decide.
 
 ## No load
 
-With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The margin is 38 to 86 degrees at 0 pF and 9 to 58 degrees at 100 pF. The low figure at 100 pF comes from the output pole, which at 6.5 uA lies near 0.3 MHz, below the unity-gain frequency of 0.9 to 1.1 MHz. The loop is stable but poorly damped there, and the project's row no_load_ripple holds the settled output to 2 mV peak to peak (signoff run). The no-load output sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load.
+The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. On the extracted core (`make fixed-rz`, Mz extracted) the excursion is 83.3 mV at most (typ, 0 pF), the ringing 1.01 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The output sits 0.4 to 0.8 mV above 0.9 V at typ and slow and 0.4 mV below it at fast. The no-load margin is 49.8 degrees or more at 100 pF and 78.3 degrees or more at 0 pF, with Rz set by rz1 (loop gain above).
 
-The supply-rejection stretch row misses at the slow corner (signoff run), although it rose from 23 dB with the 16 pF capacitor.
+The supply-rejection stretch row (30 dB at 100 kHz and 20 mA) gives 39.8 dB at typ on the extracted core (`signoff sim signoff/gaynor.toml psr --corner typ`), and the quiescent stretch row (30 uA) 28.4 uA (quiescent bench at typ). The figures at every corner are those of the CI run in the README.
 
 ## Without iref
 
-`make no-iref` powers the regulator up with the iref pin open, vref present through 10 kOhm, 9 kOhm (0.1 mA) and 100 pF on vout, and reads the last 0.2 ms of a 4 ms run, with the extracted core (build/char/no_iref_CORNER.txt). nbias stays within 15 mV of gnd, so every bias current is a leakage.
+`make no-iref` powers the regulator up with the iref pin open, vref present through 10 kOhm, 9 kOhm (0.1 mA) and 100 pF on vout, and reads the last 0.2 ms of a 4 ms run, with the extracted core (build/char/no_iref_CORNER.txt). nbias stays within 8 mV of gnd, so every bias current is a leakage.
 
 | Figure | typ | slow | fast |
 | --- | --- | --- | --- |
-| vout | 0.891 V | 0 V | 0.888 V |
-| supply current, load included | 102.4 uA | 1.5 nA | 125.3 uA |
-| ground current of the IP | 3.4 uA | 0.5 nA | 26.6 uA |
-| vin minus pass gate | 280 mV | 0.6 mV | 148 mV |
+| vout | 0.479 V | 0 V | 0.895 V |
+| supply current, load included | 60.4 uA | 1.4 nA | 137.4 uA |
+| ground current of the IP | 7.2 uA | 0.5 nA | 37.9 uA |
+| vin minus pass gate | 250 mV | 0.5 mV | 151 mV |
 
-At typ and fast the output still ends near 0.89 V, held by a balance of leakages that no bench loads or steps. At the slow corner vout stays near 0.66 V for about 0.5 ms and then falls to 0 V, with the pass gate at vin. The output is therefore undefined until iref is present, and the system must supply iref before it relies on vout.
+At fast the output still ends near 0.9 V and at typ near 0.48 V, each held by a balance of leakages that no bench loads or steps. At the slow corner vout falls to 0 V with the pass gate at vin. The output is therefore undefined until iref is present, and the system must supply iref before it relies on vout.
 
 ## Crossings
 
-`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF), load step, start-up, no load and the self-test at four crossings, with the extracted core (build/char/crossings_*.txt). Every row that these benches carry is met at each crossing.
+`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF, each with iref at 0.8, 1 and 1.2 uA), load step (1 us and 300 ns edges), start-up, no load and the self-test at four crossings, with the extracted core (build/char/crossings_*.txt). Every row that these benches carry is met at each crossing except the two rows with 300 ns edges, which are also missed at the sign-off corners (signoff/pending).
 
-| Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot | Overshoot | Start-up, settle and peak | No-load ripple and level | Self-test |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, 85 C, 1.1 V, bcs | -5.1 mV | 59.7 deg | 86.5 deg | 94.6 mV | 110.3 mV | 3.8 us, 0.899 V | under 1 nV, 0.908 V | passes |
-| ss, -20 C, 1.32 V, wcs | -2.2 mV | 60.6 deg | 90.2 deg | 60.5 mV | 75.6 mV | 9.3 us, 0.900 V | under 1 nV, 0.901 V | passes |
-| ff, 85 C, 1.32 V, wcs | -5.0 mV | 65.1 deg | 88.5 deg | 91.8 mV | 109.4 mV | 7.3 us, 0.896 V | under 1 nV, 0.907 V | passes |
-| ss, -20 C, 1.1 V, bcs | -2.2 mV | 56.8 deg | 87.8 deg | 63.3 mV | 78.0 mV | 4.8 us, 0.900 V | under 1 nV, 0.901 V | passes |
+| Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot, 1 us | Overshoot, 1 us | Undershoot, 300 ns | Overshoot, 300 ns | Start-up, settle and peak | No-load excursion and ringing | Self-test |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, 85 C, 1.1 V, bcs | 0.06 mV | 71.9 deg | 80.5 deg | 97.6 mV | 112.6 mV | 150.6 mV | 148.9 mV | 3.9 us, 0.897 V | 56.9 mV, 0.03 mV | passes |
+| ss, -20 C, 1.32 V, wcs | -0.40 mV | 86.8 deg | 84.8 deg | 65.9 mV | 82.3 mV | 105.6 mV | 113.7 mV | 9.4 us, 0.900 V | 71.2 mV, 0.91 mV | passes |
+| ff, 85 C, 1.32 V, wcs | 0.00 mV | 79.2 deg | 83.6 deg | 96.9 mV | 119.5 mV | 150.1 mV | 161.8 mV | 7.4 us, 0.894 V | 60.5 mV, 0.08 mV | passes |
+| ss, -20 C, 1.1 V, bcs | -0.39 mV | 79.0 deg | 81.9 deg | 67.0 mV | 81.7 mV | 108.7 mV | 113.7 mV | 4.9 us, 0.900 V | 61.1 mV, 0.25 mV | passes |
 
-Dropout is read at 1.1 V at every crossing, as its row asks. The undershoot and overshoot are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 3.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V in the third step. Before the sinks' fall path changed it was 8.3%, at ff with wcs passives in the last step, where the 15 mA sink was still falling.
+Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 4.8% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.61 to 0.67 mA drawn on average and vout at most 0.959 V after the phase.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.

@@ -1,6 +1,6 @@
 # Gaynor datasheet
 
-Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers up to 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C, and needs no external capacitor. A PMOS pass device is driven by a cascoded NMOS-input error amplifier. The loop is stabilised by Miller compensation through a PMOS in triode, whose gate tracks the pass device so that the nulling resistance follows the pass device's 1/gm from 0.1 to 20 mA. A production test mode, entered by a serial key, steps internal sinks of 1, 4 and 15 mA and checks vout with a window comparator at -8% and +8%, through an on-chip sequencer.
+Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers up to 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C, and needs no external capacitor. A PMOS pass device is driven by a cascoded NMOS-input error amplifier. The loop is stabilised by Miller compensation through a PMOS in triode beside a fixed resistor. The PMOS's gate tracks the pass device, so the nulling resistance follows the pass device's 1/gm from 0.1 to 20 mA, and the resistor holds it at no load. A production test mode, entered by a serial key, steps internal sinks of 1, 4 and 15 mA and checks vout with a window comparator at -8% and +8%, through an on-chip sequencer.
 
 ## Operating conditions
 
@@ -11,10 +11,10 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 | load capacitance on vout | 0 | | 100 | pF |
 | temperature | -20 | 27 | 85 | C |
 | reference vref | | 0.7 | | V |
-| bias current into iref | | 1 | | uA |
+| bias current into iref | 0.8 | 1 | 1.2 | uA |
 | tester clock | | 10 | | MHz |
 
-The regulator must see at least 0.1 mA of load while it regulates (see no-load behaviour below). The corners used throughout are typ (tt, 1.2 V, 27 C), slow (ss, 1.1 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The loop is stable from no load to 20 mA, and the specification's load range starts at 0.1 mA. Every figure holds for iref from 0.8 to 1.2 uA where a row says so, and the phase margin at 0.1 mA and 100 pF is held at both ends of that range at every corner. The corners used throughout are typ (tt, 1.2 V, 27 C), slow (ss, 1.1 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 ## Ports
 
@@ -24,13 +24,13 @@ The regulator must see at least 0.1 mA of load while it regulates (see no-load b
 | gnd | supply | 0 V | ground and substrate |
 | vout | output | 0.9 V, 0.1 to 20 mA | regulated output |
 | vref | input | 0.7 V | reference, specified through 10 kOhm; it draws 3.4 uA into the soft-start resistor while vin is absent |
-| iref | input | 1 uA into the pin | bias reference; the pin sits at 0.44 V (fast) to 0.74 V (slow), so a source powered from vin keeps 0.36 V of compliance at 1.1 V |
+| iref | input | 1 uA, plus or minus 20%, into the pin | bias reference; the pin sits at 0.44 V (fast) to 0.74 V (slow), so a source powered from vin keeps 0.36 V of compliance at 1.1 V |
 | clk | input | vin levels | tester clock, 10 MHz |
 | rst_n | input | vin levels | low holds the sequencer in reset and every sink off; an on-chip pull-down holds an open pin low and draws 1.9 to 2.6 uA while the pin is driven high |
 | test_key | input | vin levels | serial key 8'hA5, most significant bit first |
 | test_done | output | vin levels | high when the test has finished |
-| test_pass | output | vin levels | high when every sample of every step was inside the window |
-| fail_step[2:0] | output | vin levels | first failing step (1 to 4), 0 when none failed, 7 when vout never settled |
+| test_pass | output | vin levels | high when every sample of every step was inside the window and both comparators asserted in the check phase |
+| fail_step[2:0] | output | vin levels | first failing step (1 to 4), 5 or 6 for a comparator that stayed low in the check phase, 7 when vout never settled, 0 when none failed |
 
 The tester launches test_key and rst_n on the falling edge of clk. test_key is sampled on the rising edge, and rst_n resets the sequencer asynchronously. The digital outputs are driven from vin by the kit's standard cells.
 
@@ -70,49 +70,60 @@ The phase margin with a fixed 1.06 kOhm resistor in place of the tracking PMOS i
 
 ![Phase margin against load](phase_margin.png)
 
-Phase margin against load at 100 pF, with the adaptive nulling PMOS and with a fixed 1.06 kOhm resistor, from the model at each corner (`make model-records`, tabulated in the model records). The model's margin at 0.1 mA and 100 pF is 59.8 deg at typ, against 56.7 deg from the Tian probe on the extracted core. At fast the model gives 55.1 deg and the transistors 55.8 deg.
+Worst phase margin over typ, slow and fast and over 0 and 100 pF at each load, with Mz on the extracted core and with three of the fixed resistors of `make fixed-rz` on the schematic (Tian probe, loop-gain bench). The 1.72 kOhm resistor has the best worst-case margin of the sweep but leaves 14.8 mV of ringing at no load, and the 20.4 kOhm resistor meets the no-load rows but loses the margin at 1 and 20 mA. The real-number model is not used here. Its margins (model records) run 10 to 15 deg above the transistors' at 20 mA and do not show the pole of a large Rz with the pass gate.
 
 ![Load step](load_step.png)
 
-The 0.1 to 20 mA step and back with 1 us edges into 100 pF at typ, from the model bench (`signoff sim signoff/gaynor.toml model --corner typ`): the transistors with the extracted core, and the model. Undershoot is 78.8 mV on the transistors and 69.9 mV on the model.
+The 0.1 to 20 mA step and back with 1 us edges into 100 pF at typ, from the model bench (`signoff sim signoff/gaynor.toml model --corner typ`): the transistors with the extracted core, and the model. Undershoot is 84.3 mV on the transistors and 87.9 mV on the model.
 
 ![Start-up](start_up.png)
 
-Start-up from a 1 us vin ramp into 100 pF, with the extracted core, from the start-up bench at each corner (`make start-up`). At slow the output rings between 0.3 and 0.55 V for about 1 us while the soft-start reference rises and the load is small, then settles without overshoot.
+Start-up from a 1 us vin ramp into 100 pF, with the extracted core, from the start-up bench at each corner (`make start-up`). The output first follows vin while the gate is held low, drops back by 0.1 to 0.2 V once the amplifier takes over, and then rises with the soft-start reference without overshoot.
 
 ![Supply rejection](supply_rejection.png)
 
-Supply rejection at 20 mA and 100 pF from the model (`make model-records`). The model gives 31.4 to 31.7 dB at 100 kHz, while the transistors give 27.8 dB at slow. The cause of the 4 dB difference has not been found, so the model's curve does not stand in for the psr row.
+Supply rejection at 20 mA and 100 pF from the model (`make model-records`). The model gives 41.0 to 41.9 dB at 100 kHz.
 
 ![Drawn core](core_layout.png)
 
-The drawn core from build/gds/core.gds (`make layout-png`): the amplifier and bias on the left with the 5 pF soft-start capacitor, and the Miller network with its two Cc plates on the right.
+The drawn core from build/gds/core.gds (`make layout-png`): the amplifier, bias and replica rows on the left under the 5 pF soft-start capacitor, and the Miller network on the right, with the two plates of Cc above Mz, MD and rz1.
 
 ## Normal operation
 
-vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout). The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (5.5 pF) from the pass gate to vout places the dominant pole at the gate. The PMOS Mz in series with Cc has its gate held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries a replica current of the pass device (1/290 to 1/360 of it) plus a 4.5 uA floor. Rz is 6.1 to 7.1 kOhm at 0.1 mA and 1.0 to 1.1 kOhm at 20 mA (extracted, `make loop-margins`), so the left-half-plane zero follows the output pole across the load range. A 2 pF MIM capacitor from vout to fb cancels the pole of the divider's source impedance and adds 15 to 25 deg.
+vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout), which draws 11 uA. The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (10 pF) from the pass gate to vout places the dominant pole at the gate. In series with Cc the nulling resistance is a PMOS Mz (30 fingers) in parallel with a 53 kOhm rhigh resistor rz1, the split R_C = R_VAR in parallel with R_C1 of the book on internally compensated LDO regulators (Sect. 3.4). Mz's gate is held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries the replica current of the pass device (1/290 to 1/360 of it) and nothing else.
+
+What sets Rz depends on the load (extracted, `make loop-margins`, characterisation notes):
+
+| Load | Rz, typ | Rz, slow | Rz, fast | Set by |
+| --- | --- | --- | --- | --- |
+| none | 19.8 kOhm | 26.5 kOhm | 7.8 kOhm | rz1, with Mz in weak inversion beside it |
+| 0.1 mA | 3.90 kOhm | 4.29 kOhm | 3.13 kOhm | Mz, rz1 carries under 8% |
+| 1 mA | 750 Ohm | 785 Ohm | 718 Ohm | Mz |
+| 20 mA | 111 Ohm | 112 Ohm | 108 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
+
+The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz`) finds every value either ringing 8.9 to 17.2 mV at no load or losing the margin to 44.5 deg or less at 1 or 20 mA. The unity-gain frequency rises with the load from 0.6 to 1.2 MHz at light load to 11 to 12 MHz at 20 mA, because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward`).
 
 ## Error amplifier
 
-The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail carries about 35 uA (typ, from the model bench's extraction), which the load step at the fast corner needs. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 230 uA at 20 mA (typ, from the model bench's extraction). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
 
 ## Power-up
 
-vin ramps in 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 3.7 to 9.3 us, the longest at slow, and the peak equals the settled output (0.901 V at most, extracted).
+vin ramps in 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 3.9 to 9.4 us, the longest at slow, and the peak equals the settled output (0.900 V at most, extracted, `make start-up`).
 
 At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
 
 ## No load
 
-With only the divider on vout, the pass device carries the divider's 2 uA and the floor current, 6.5 uA in all. The loop is stable there, but with 9 to 58 deg at 100 pF (extracted, `make loop-margins`) it is poorly damped. The settled output moves by less than 2 mV peak to peak (signoff, noload) and sits 1 to 10 mV above 0.9 V, the most at fast, where the pass device's leakage exceeds the load. The specification's load range starts at 0.1 mA, and the test mode adds a 0.1 mA bleed sink for the same reason.
+With only the divider on vout the pass device carries the divider's 11 uA, Rz is held by rz1 (above), and the loop keeps 78 deg or more at 0 pF and 50 deg or more at 100 pF (extracted, `make loop-margins`). A load of 0.1 mA switched on and off with 100 ns edges moves vout by 83 mV at most, and 2 to 5 us after each edge the output rings by 1.0 mV peak to peak at most (extracted, `make fixed-rz`, and the project's rows no_load_step and no_load_ringing). The settled output sits within 1 mV of 0.9 V. The test mode keeps its 0.1 mA bleed sink, which holds the output inside the window while the test settles at the hot corner.
 
 ## Without iref
 
-Without iref every bias current is a leakage, and vout is undefined (extracted, `make no-iref`, 4 ms with 0.1 mA and 100 pF). At typ and fast it ends near 0.89 V, and at slow it falls to 0 V after about 0.5 ms with the pass gate at vin. The long PMOS pull-up holds the gate at vin, so vout never rises towards vin. The system must supply iref before it relies on vout.
+Without iref every bias current is a leakage, and vout is undefined (extracted, `make no-iref`, 4 ms with 0.1 mA and 100 pF). It ends near 0.90 V at fast and 0.48 V at typ, and at slow it falls to 0 V with the pass gate at vin. The long PMOS pull-up holds the gate at vin, so vout never rises towards vin. The system must supply iref before it relies on vout.
 
 ## Test mode
 
-The test runs from the tester's clock. Apart from the digital pins, the tester needs only a supply ammeter and a force on vout.
+The test runs from the tester's clock. Apart from the digital pins, the tester needs only a supply ammeter. Nothing is forced on vout.
 
 | Phase | Clocks at 10 MHz | Outputs |
 | --- | --- | --- |
@@ -123,9 +134,10 @@ The test runs from the tester's clock. Apart from the digital pins, the tester n
 | step 2 | 96 | 1 and 4 mA sinks on |
 | step 3 | 96 | 1, 4 and 15 mA sinks on |
 | step 4 | 96 | 1 mA sink on |
+| check | 32 | 1 mA sink ramping off, check high: the divider taps are swapped at the comparators, and uv and ov must both assert |
 | result | until rst_n falls | sinks and bleed off, test_done high, test_pass and fail_step valid |
 
-A good part whose output is already settled finishes 424 clocks (42.4 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 100 to 153 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, a wrong key leaves the part idle, and an output that leaves the window early in settle is waited for (signoff, seq_bench).
+A good part whose output is already settled finishes 456 clocks (45.6 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 103 to 156 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, a wrong key leaves the part idle, and an output that leaves the window early in settle is waited for (signoff, seq_bench).
 
 ## Production test procedure
 
@@ -161,19 +173,19 @@ The system bench (benches/system.sp) runs the whole test on transistors at every
 
 ## Area
 
-The drawn core measures 209 um by 90 um (18,906 um2). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gates at a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.16, the ratio of the drawn core's area to the same sum for its own devices (8,765 um2). The sequencer's figure is the die of the OpenROAD flow.
+The drawn core measures 199.9 um by 91.4 um (18,256 um2), with the soft-start capacitor drawn over the amplifier (`signoff run signoff/core.toml`). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gates at a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.16, the ratio of the earlier drawn core's area to the same sum for its own devices (18,906 and 8,765 um2). The ratio was not measured again on the present core. The sequencer's figure is the die of the OpenROAD flow.
 
 | Block | Device area (um2) | Area (um2) | Source |
 | --- | --- | --- | --- |
-| core: amplifier, Miller network, bias | 8,765 | 18,906 | drawn |
+| core: amplifier, Miller network, bias | | 18,256 | drawn |
 | pass device and replica | 2,785 | 6,000 | estimate |
-| divider with the 2 pF feed-forward capacitor | 3,903 | 8,400 | estimate |
-| window comparator | 708 | 1,500 | estimate |
+| divider with the 2 pF feed-forward capacitor | 2,486 | 5,400 | estimate |
+| window comparator with its check switches | 720 | 1,600 | estimate |
 | sinks with their references and fall generators | 6,620 | 14,300 | estimate |
 | sequencer | | 15,568 (7,762 core) | routed layout, seq_flow |
-| total | | about 64,700 | |
+| total | | about 61,100 | |
 
-The total is about 0.065 mm2, against the plan's 0.06 mm2.
+The total is about 0.061 mm2, against the plan's 0.06 mm2.
 
 ## Known limits
 
