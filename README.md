@@ -9,7 +9,7 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
        │    │ ea, cascoded ├──────┤ pass and replica   ├──────┬──────┬────┤
        │ ┌─►│ soft-start   │   │  └─────────┬──────────┘      │      │    │
        │ │  └──────┬───────┘   │            │ rep             │    sinks  load
-       │ │   nbias │           └── Cc ── Mz ┴── vout (miller) │  0.1/1/4/15 mA
+       │ │   nbias │           └─ Cc─Mz‖rz1 ┴── vout (miller) │  0.1/1/4/15 mA
        │ │  ┌──────┴───────┐       rzg = vout - |VGS,pass|    │      ▲ refs, enables
  iref ─┼─┼─►│ bias         ├── test-mode references ──────────┼──────┘
        │ │  └──────────────┘                                  │
@@ -19,32 +19,37 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 
 ## Results
 
-The figures below are from `signoff run signoff/gaynor.toml` in the CI run of dd83a8f on a clean clone, which took 13.6 minutes on 8 cores. The later revisions change documents only. The Source column says what each figure was simulated on. "Extracted" means the drawn core (error amplifier, miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
+The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 91afff1 on a clean clone with an empty HOME, which took 17 minutes on 8 cores. The later revisions change documents only. The Source column says what each figure was simulated on. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
 
 | Row | Specification | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -5.1 mV | fast | extracted |
-| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 55.8 deg | fast, 0.1 mA, 100 pF | extracted |
-| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 95.6 mV | fast, 100 pF | extracted |
-| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 115.7 mV | fast, 0 pF | extracted |
-| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA | fast, 1.2 V | extracted |
-| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | seed 20 | extracted |
-| start-up time to 1% | under 20 us | 9.3 us | slow | extracted |
-| start-up peak | under 1.0 V | 0.901 V | typ | extracted |
-| quiescent current, typ, 1.2 V, no load | under 60 uA | 48.6 uA | typ | extracted |
-| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 27.8 dB, missed | slow | extracted |
-| quiescent current (stretch) | under 30 uA | 48.6 uA, missed | typ | extracted |
+| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.40 mV | slow | extracted |
+| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.6 deg | fast, 0.1 mA, 100 pF | extracted |
+| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 98.1 mV | fast, 100 pF | extracted |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 116.3 mV | fast, 0 pF | extracted |
+| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.018 mV/mA | fast, 1.2 V | extracted |
+| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | seed 7 | extracted |
+| start-up time to 1% | under 20 us | 9.4 us | slow | extracted |
+| start-up peak | under 1.0 V | 0.900 V | typ | extracted |
+| quiescent current, typ, 1.2 V, no load | under 60 uA | 28.4 uA | typ | extracted |
+| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 36.1 dB, met | slow | extracted |
+| quiescent current (stretch) | under 30 uA | 28.4 uA, met | typ | extracted |
 | self-test of the whole circuit, no external load | passes | passes | every corner | extracted |
-| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 10.7 mV | fast, 20 mA | extracted |
-| no-load ripple, divider only, 0 and 100 pF (project row) | at most 2 mV | under 0.0001 mV | every corner | extracted |
-| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 60.6 deg | seed 10 | extracted |
-| window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | slow | schematic (divider and window alone) |
+| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 30.3 mV | slow, 0.1 mA | extracted |
+| phase margin, 0.1 mA, 100 pF, iref 0.8 and 1.2 uA (project rows) | at least 45 deg | 73.3 deg | fast, 1.2 uA | extracted |
+| load step with 300 ns edges, undershoot (project row) | under 150 mV | 151.1 mV, missed | fast, 100 pF | extracted |
+| load step with 300 ns edges, overshoot (project row) | under 150 mV | 159.7 mV, missed | fast, 0 pF | extracted |
+| no-load step 0 to 0.1 mA and back, 100 ns edges (project row) | under 150 mV | 83.1 mV | typ, 0 pF | extracted |
+| ringing 2 to 5 us after each no-load edge (project row) | under 2 mV | 1.01 mV | typ, 100 pF | extracted |
+| no-load ripple, divider only, 0 and 100 pF (project row) | at most 2 mV | under 0.001 mV | every corner | extracted |
+| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 83.4 deg | seed 7 | extracted |
+| window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.08 to -7.81% and 8.10 to 8.57% | slow | schematic (divider and window alone) |
 | enables with rst_n open (project row) | under 10% of vin | 0.003% | slow | extracted |
-| Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 6.9 | fast | extracted core alone |
+| Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 42.3 | fast | extracted core alone |
 
-The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd both fail the phase-margin row, and the second moves the model's undershoot at typ from 69.9 to 128.1 mV (model bench on the patched copy). The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench. The two stretch rows are printed as missed, and nothing stands in `signoff/pending`.
+The two rows with 300 ns edges are the only ones missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"), and they stand in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) fails the phase-margin row with 20.0 deg at slow, 0.1 mA and 100 pF, and the feed-forward capacitor wired to gnd fails it with 24.6 deg at typ, 20 mA and 100 pF. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench.
 
-The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the same CI run its load-step undershoot differed from the transistors' by -11.3% (typ), -12.5% (slow) and -5.8% (fast), and the sequencer's OpenROAD flow gave 9.69 ns setup slack, 0.127 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 209 um by 90 um (18,906 um2), and the whole IP about 0.065 mm2 with the other blocks estimated (datasheet).
+The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the same CI run its load-step undershoot differed from the transistors' by 4.3% (typ), 3.6% (slow) and 15.1% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 199.9 um by 91.4 um (18,256 um2), and the whole IP about 0.061 mm2 with the other blocks estimated (datasheet). Only the core is drawn; the pass device, divider, window comparator and sinks are schematics.
 
 ![Drawn core](doc/core_layout.png)
 

@@ -48,7 +48,7 @@ The check switches in series with the taps add 3 to 8 ns to each edge against th
 
 ## Window trip points
 
-The project's rows window_uv_trip and window_ov_trip run the window comparator with the divider, vref through 10 kOhm and the comparators' input cells as load, while vout ramps at 1 mV/us (benches/window_trip.sp). Over 40 mismatch seeds at the slow corner in `signoff run signoff/gaynor.toml`, uv asserts at -8.06 to -7.83% and ov at +8.15 to +8.52% of 0.9 V, against the ladder's -7.89% and +8.25%. A one-unit slip of the uv tap, or of the ov tap toward gnd, stays inside the 7 to 9% band. The ov tap moved one unit toward vout, or any tap moved two units, leaves it.
+The project's rows window_uv_trip and window_ov_trip run the window comparator with the divider, vref through 10 kOhm and the comparators' input cells as load, while vout ramps at 1 mV/us (benches/window_trip.sp). Over 40 mismatch seeds at the slow corner in `signoff run signoff/gaynor.toml` (CI run of 91afff1), uv asserts at -8.08 to -7.81% and ov at +8.10 to +8.57% of 0.9 V, against the ladder's -7.89% and +8.25%. A one-unit slip of the uv tap, or of the ov tap toward gnd, stays inside the 7 to 9% band. The ov tap moved one unit toward vout, or any tap moved two units, leaves it.
 
 ## Open rst_n and the iref pin
 

@@ -36,35 +36,41 @@ The tester launches test_key and rst_n on the falling edge of clk. test_key is s
 
 ## Performance
 
-Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of dd83a8f on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
+Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of 91afff1 on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
 
 | Parameter | Condition | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- | --- |
-| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -5.1 mV (fast) | extracted | signoff, dropout |
-| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 55.8 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
-| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 95.6 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot | the same step back | under 150 mV | 115.7 mV (fast, 0 pF) | extracted | signoff, loadstep |
-| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.21 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
-| output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.57% | extracted | signoff, accuracy |
-| start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.3 us (slow) | extracted | signoff, startup |
-| start-up peak | the same | under 1.0 V | 0.901 V (typ) | extracted | signoff, startup |
-| quiescent current | typ, 1.2 V, no load | under 60 uA | 48.6 uA | extracted | signoff, quiescent |
-| quiescent current (stretch) | the same | under 30 uA | 48.6 uA, missed | extracted | signoff, quiescent |
-| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 27.8 dB (slow), missed | extracted | signoff, psr |
-| line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 10.7 mV (fast, 20 mA) | extracted | signoff, linestep |
-| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 60.6 deg | extracted | signoff, loopgain |
-| window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.06 to -7.83% and 8.15 to 8.52% | schematic | signoff, window_trip |
+| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.40 mV (slow) | extracted | signoff, dropout |
+| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.6 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
+| phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 73.3 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
+| unity-gain frequency | 0.1 mA and 20 mA | | 1.2 to 1.3 MHz and 10.9 to 12.3 MHz | extracted | `make loop-margins` |
+| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 98.1 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 116.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
+| load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 151.1 mV (fast, 100 pF), missed | extracted | signoff, loadstep |
+| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 159.7 mV (fast, 0 pF), missed | extracted | signoff, loadstep |
+| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.018 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
+| output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | extracted | signoff, accuracy |
+| start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.4 us (slow) | extracted | signoff, startup |
+| start-up peak | the same | under 1.0 V | 0.900 V (typ) | extracted | signoff, startup |
+| quiescent current | typ, 1.2 V, no load | under 60 uA | 28.4 uA | extracted | signoff, quiescent |
+| quiescent current (stretch) | the same | under 30 uA | 28.4 uA | extracted | signoff, quiescent |
+| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 36.1 dB (slow), 39.9 dB (typ), 40.8 dB (fast) | extracted | signoff, psr |
+| line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 30.3 mV (slow, 0.1 mA) | extracted | signoff, linestep |
+| no-load step | 0 to 0.1 mA and back, 100 ns edges, 0 and 100 pF | under 150 mV (project row) | 83.1 mV (typ, 0 pF) | extracted | signoff, noload |
+| no-load ringing | 2 to 5 us after each edge | under 2 mV (project row) | 1.01 mV (typ, 100 pF) | extracted | signoff, noload |
+| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 83.4 deg | extracted | signoff, loopgain |
+| window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.08 to -7.81% and 8.10 to 8.57% | schematic | signoff, window_trip |
 | pass device drive | VSG 0.65 V, VSD 0.2 V, ss, -20 C | at least 25 mA (plan) | 27.8 mA | schematic | `make pass-corners` |
 | pass device leakage | VSG 30 mV, VSD 0.42 V, ff, 85 C | under 50 uA (plan) | 9.0 uA | schematic | `make pass-corners` |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
-| self-test of the whole circuit | no external load | passes | passes, every step within 4.5% of its sinks | extracted | signoff, system |
-| Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 6.9 (fast) | extracted | `signoff run signoff/core.toml` |
-| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | -11.3% (typ), -12.5% (slow), -5.8% (fast) | model and extracted | signoff, model |
-| sequencer's bench around the model | 12 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
-| sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.69 ns, hold 0.127 ns | routed layout | signoff, seq_flow |
+| self-test of the whole circuit | no external load | passes | passes, every step within 5.8% of its sinks (fast) | extracted | signoff, system |
+| Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 42.3 (fast) | extracted | `signoff run signoff/core.toml` |
+| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | 4.3% (typ), 3.6% (slow), 15.1% (fast) | model and extracted | signoff, model |
+| sequencer's bench around the model | 18 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
+| sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.70 ns, hold 0.122 ns | routed layout | signoff, seq_flow |
 | sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
 
-The phase margin with a fixed 1.06 kOhm resistor in place of the tracking PMOS is 44.7 deg at typ, 0.1 mA and 100 pF on the schematic (`make fixed-rz`), below the specification's 45 deg. That case is the reason for the adaptive network.
+The 300 ns rows are the project's own and stay in signoff/pending after three recorded attempts (see known limits). Every row of the specification is met.
 
 ## Curves
 
@@ -105,7 +111,7 @@ The zero therefore sits near the output pole at no load and light load, and at 2
 
 ## Error amplifier
 
-The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.21 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 230 uA at 20 mA (typ, from the model bench's extraction). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.018 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 230 uA at 20 mA (typ, from the model bench's extraction). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
 
 ## Power-up
 
@@ -189,7 +195,8 @@ The total is about 0.061 mm2, against the plan's 0.06 mm2.
 
 ## Known limits
 
-- The stretch rows are missed: supply rejection at 100 kHz is 27.8 dB at slow against 30 dB, and the quiescent current is 48.6 uA against 30 uA.
-- A line step with 100 ns edges moves vout by 71 to 96 mV, beyond the window (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
-- The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C, which moves the transistors' margin at fast, 0.1 mA and 100 pF by about 2 deg.
+- A 0.1 to 20 mA load step with 300 ns edges undershoots by 151.1 mV at fast and 100 pF and overshoots by 159.7 mV at fast and 0 pF, against 150 mV (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 116.3 mV.
+- A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
+- The real-number model's phase margins run 10 to 15 deg above the transistors' at 20 mA, and it does not show the pole that a large fixed Rz forms with the pass gate. It stands in for the load step (model row) but not for the loop gain.
+- The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C.
 - Noise is not characterised.

@@ -45,7 +45,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 2. The present loop: 142.6 mV under at fast and 100 pF and 158.4 mV over at fast and 0 pF (schematic), so the overshoot row is still missed.
 3. A tail of six replica units and Cc of 8 pF: 123 mV at worst, but at slow and 20 mA the input pair left saturation, and the no-load ringing rose to 2.19 mV, above its 2 mV row. The attempt was not kept.
 
-The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.3 mV under at fast and 100 pF and 159.8 mV over at fast and 0 pF (132.2 and 139.5 mV at typ, the loadstep bench with 300 ns edges), so extraction also takes the undershoot 1.3 mV past its row. After three attempts the rows load_step_fast_undershoot and load_step_fast_overshoot stay in `signoff/pending` with these figures.
+The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.1 mV under at fast and 100 pF and 159.7 mV over at fast and 0 pF (132.0 and 139.4 mV at typ, CI run of 91afff1), so extraction also takes the undershoot 1.1 mV past its row. After three attempts the rows load_step_fast_undershoot and load_step_fast_overshoot stay in `signoff/pending` with these figures.
 
 ## Bias and test mode
 
