@@ -39,6 +39,8 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 **Ringing after the no-load step at 100 pF.** Once the load had fallen back to none, vout rang 17 mV peak to peak at typ and 12 mV at slow from 2 to 5 us after the edge, with 9.1 and 9.6 degrees of margin at no load and 100 pF. Fix: the 53 kOhm resistor beside Mz places the zero near the output pole at no load, and the divider's 11 uA (rppd units of 2.1 um instead of 12.6 um) raises the pass current there in place of the floor current. The no-load margin at 100 pF is now 50.8 degrees or more and the ringing 0.97 mV at most (typ, schematic), in one attempt. On the extracted core they are 49.8 degrees and 1.01 mV (typ, `make loop-margins fixed-rz`).
 
+**Stretch rows missed: supply rejection 27.8 dB and quiescent current 48.6 uA.** At 100 kHz and 20 mA the loop gain of the 3 to 6 MHz loop left 27.8 dB of rejection at slow, against 30 dB, and the fixed 32-unit tail (about 35 uA) with the 4.5 uA floor current held the quiescent current at 48.6 uA (typ), against 30 uA. Fix: the loop of the second attempt under "A fixed resistor held the loop as well as Mz". Its tail is eight bias units at no load and grows with the replica current, so at 20 mA the unity-gain frequency is 11 to 12 MHz, and the floor current is gone. Supply rejection is now 36.1 dB at slow and the quiescent current 28.4 uA (extracted, CI run of 91afff1), in one attempt.
+
 **Load step with 300 ns edges beyond 150 mV.** The 0.1 to 20 mA step with 300 ns edges undershot 160 mV at fast and 100 pF and overshot 197 mV at fast and 168 mV at typ, both at 0 pF. The loop did not follow the faster edge. Three attempts were made:
 
 1. The adaptive tail at 2.5 replica units, Mz of 75 um in 15 fingers and cascodes of 48 um: the worst excursion was 172 mV (schematic).
