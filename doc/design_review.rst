@@ -155,8 +155,8 @@ The plan was reviewed against the specification before the circuits were built, 
    * - G5
      - at light load Rz and the amplifier's gm both follow iref, and no run varied iref
      - moderate
-     - iref's tolerance of plus and minus 20% in the datasheet; the bias reference takes a scale factor in the benches
-     - the project's rows phase_margin_iref_low and phase_margin_iref_high (0.1 mA, 100 pF, iref at 0.8 and 1.2 uA) at every corner
+     - iref's tolerance of plus and minus 20% in the datasheet; the bias reference takes a scale factor in the benches; with the floor current gone (G1) MD carries the replica current alone, so Rz no longer follows iref
+     - the project's rows phase_margin_iref_low and phase_margin_iref_high (0.1 mA, 100 pF, iref at 0.8 and 1.2 uA) at every corner: 76.0 and 73.3 degrees at worst (fast, extracted, CI run of 91afff1)
    * - G6
      - ``make typical`` failed on a fresh clone because it did not build the layout it simulates
      - minor

@@ -14,7 +14,7 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 | bias current into iref | 0.8 | 1 | 1.2 | uA |
 | tester clock | | 10 | | MHz |
 
-The loop is stable from no load to 20 mA, and the specification's load range starts at 0.1 mA. Every figure holds for iref from 0.8 to 1.2 uA where a row says so, and the phase margin at 0.1 mA and 100 pF is held at both ends of that range at every corner. The corners used throughout are typ (tt, 1.2 V, 27 C), slow (ss, 1.1 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The loop is stable from no load to 20 mA, and the specification's load range starts at 0.1 mA. The figures below are simulated with iref at 1 uA. The phase margin at 0.1 mA and 100 pF, where the amplifier's tail is still mostly its bias units and iref sets its gm, is also held with iref at 0.8 and 1.2 uA at every corner, and the crossings add the 20 mA case (characterisation notes). The corners used throughout are typ (tt, 1.2 V, 27 C), slow (ss, 1.1 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 ## Ports
 
