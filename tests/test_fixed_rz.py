@@ -106,11 +106,7 @@ def flat(value):
 
 class Table(unittest.TestCase):
     def setUp(self):
-        self.temporary = tempfile.TemporaryDirectory()
-        self.folder = Path(self.temporary.name)
-
-    def tearDown(self):
-        self.temporary.cleanup()
+        self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
 
     def variant(self, name, loop, steps=None, ringing=None):
         folder = self.folder / name

@@ -282,11 +282,16 @@ class NoLoad(Folder):
         for name, value in expected.items():
             self.assertAlmostEqual(figures[name], value, delta=0.01 * abs(value) + 1e-4, msg=name)
 
-    def test_known_answers(self):
-        self.record(rise_mv=80, fall_mv=50, ripple_mv=0.4)
+    def measured(self, rise_mv, fall_mv, **shape):
+        """Figures of a recorded step, checked against the known answer, with that answer."""
+        self.record(rise_mv=rise_mv, fall_mv=fall_mv, **shape)
         figures = run_bench("noload", self.folder)
-        expected = self.expected(80, 50)
+        expected = self.expected(rise_mv, fall_mv)
         self.check(figures, expected)
+        return figures, expected
+
+    def test_known_answers(self):
+        figures, expected = self.measured(80, 50, ripple_mv=0.4)
         # at 1 us and 1 MHz the first lobe is 0.789 of the amplitude, the ringing 0.171
         self.assertAlmostEqual(expected["undershoot_mv"], 1.0 + 80 * 0.789, delta=0.1)
         self.assertAlmostEqual(expected["ringing_fall_mv"], 50 * 0.1715, delta=0.02)
@@ -300,32 +305,20 @@ class NoLoad(Folder):
         self.assertAlmostEqual(figures["overshoot_mv"], 1.0, delta=1e-3)
 
     def test_worst_excursion_in_either_order(self):
-        self.record(rise_mv=120, fall_mv=60)
-        figures = run_bench("noload", self.folder)
-        expected = self.expected(120, 60)
-        self.check(figures, expected)
+        figures, expected = self.measured(120, 60)
         self.assertAlmostEqual(figures["step_excursion_mv"], expected["undershoot_mv"], delta=0.5)
 
-        self.record(rise_mv=60, fall_mv=120)
-        figures = run_bench("noload", self.folder)
-        expected = self.expected(60, 120)
-        self.check(figures, expected)
+        figures, expected = self.measured(60, 120)
         self.assertAlmostEqual(figures["step_excursion_mv"], expected["overshoot_mv"], delta=0.5)
 
     def test_worst_ringing_in_either_order(self):
         # the larger excursion comes with the smaller ringing, so the two worsts differ in edge
-        self.record(rise_mv=100, fall_mv=40, rise_tau=0.5e-6, fall_tau=2e-6)
-        figures = run_bench("noload", self.folder)
-        expected = self.expected(100, 40)
-        self.check(figures, expected)
+        figures, expected = self.measured(100, 40, rise_tau=0.5e-6, fall_tau=2e-6)
         self.assertGreater(expected["ringing_fall_mv"], 2 * expected["ringing_rise_mv"])
         self.assertAlmostEqual(figures["ringing_mv"], expected["ringing_fall_mv"], delta=0.05)
         self.assertAlmostEqual(figures["step_excursion_mv"], expected["undershoot_mv"], delta=0.5)
 
-        self.record(rise_mv=40, fall_mv=100, rise_tau=1e-6, fall_tau=0.5e-6)
-        figures = run_bench("noload", self.folder)
-        expected = self.expected(40, 100)
-        self.check(figures, expected)
+        figures, expected = self.measured(40, 100, rise_tau=1e-6, fall_tau=0.5e-6)
         self.assertGreater(expected["ringing_rise_mv"], 2 * expected["ringing_fall_mv"])
         self.assertAlmostEqual(figures["ringing_mv"], expected["ringing_rise_mv"], delta=0.05)
         self.assertAlmostEqual(figures["step_excursion_mv"], expected["overshoot_mv"], delta=0.5)
