@@ -1,7 +1,6 @@
 """Datasheet curves, drawn from the runs that the make targets leave in build/."""
 
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -11,8 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[0:0] = [str(ROOT / "benches"), str(ROOT / "char")]
 
+from fixed_rz import SweepError, read_record  # noqa: E402
 from measure import MeasureError, read_transient  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -51,7 +51,6 @@ def records():
         return list(csv.DictReader(table))
 
 
-LOOP_LINE = re.compile(r"^loopgain (\w+) cload=(\S+) iload=(\S+) iref_scale=\S+: .*\bpm_deg=(\S+?),")
 LOADS = [0.0, 1e-4, 1e-3, 2e-2]
 NULLING = [("Mz-extracted", "Mz, extracted core", "-"), ("1720", "fixed 1.72 kOhm", "--"),
            ("5920", "fixed 5.92 kOhm", "-."), ("20400", "fixed 20.4 kOhm", ":")]
@@ -59,12 +58,16 @@ NULLING = [("Mz-extracted", "Mz, extracted core", "-"), ("1720", "fixed 1.72 kOh
 
 def worst_margins(path):
     """Worst phase margin at each load over the corners and both load capacitances."""
+    try:
+        runs = read_record(need(path), "loopgain")
+    except SweepError as error:
+        sys.exit(f"plots: {error}")
     worst = {}
-    for line in open(need(path)):
-        match = LOOP_LINE.match(line)
-        if match:
-            load = float(match.group(3))
-            worst[load] = min(worst.get(load, float("inf")), float(match.group(4)))
+    for (_, conditions), figures in runs.items():
+        load, margin = dict(conditions).get("iload"), figures.get("pm_deg")
+        if load is None or margin is None:
+            sys.exit(f"plots: a run in {path} lacks its load or its margin")
+        worst[load] = min(worst.get(load, float("inf")), margin)
     if sorted(worst) != LOADS:
         sys.exit(f"plots: {path} lacks a load of {LOADS}; run make fixed-rz first")
     return [worst[load] for load in LOADS]
