@@ -13,13 +13,13 @@ xmrn reset vin gnd gnd sg13_lv_nmos w=1u l=0.5u
 xmss vss reset gnd gnd sg13_lv_nmos w=2u l=0.5u    ; l above minimum for low leakage into the rc at ff, 85 c
 
 * input pair
-xm1 c1 fb tail gnd sg13_lv_nmos w=48u l=1u ng=8     ; weak inversion at light load, gm/id about 14 at 95 uA per side
+xm1 c1 fb tail gnd sg13_lv_nmos w=48u l=1u ng=8     ; weak inversion at light load, gm/id about 14 at 110 uA per side (20 ma)
 xm2 c2 vss tail gnd sg13_lv_nmos w=48u l=1u ng=8
 
 * cascodes
 * the kit's lv nmos has an early voltage of only 4 to 7 v at any length, so a plain
 * five-transistor stage gives a gain of 30 and load regulation of 1.2 mv/ma at ff, 85 c
-xm1c d1 vcas c1 gnd sg13_lv_nmos w=96u l=0.5u ng=16   ; wide, so the pair keeps 90 mv of vds at 190 uA, ss, -20 c
+xm1c d1 vcas c1 gnd sg13_lv_nmos w=96u l=0.5u ng=16   ; wide, so the pair keeps 95 mv of vds at 220 uA, ss, -20 c
 xm2c out vcas c2 gnd sg13_lv_nmos w=96u l=0.5u ng=16
 
 * cascode bias rides on the tail
@@ -35,6 +35,6 @@ xm4 out d1 vin vin sg13_lv_pmos w=120u l=2u ng=12
 * a fixed part from the bias and an adaptive part that copies the replica, so the amplifier's gm,
 * and with it the unity-gain frequency, rises with the load current
 xm5 tail nbias gnd gnd sg13_lv_nmos w=16u l=2u ng=8    ; 8 units of the bias diode, 8 uA at no load
-xma tail rep gnd gnd sg13_lv_nmos w=16u l=1u ng=4      ; four times the replica diode, 180 uA at 20 ma
+xma tail rep gnd gnd sg13_lv_nmos w=16u l=1u ng=4      ; four times the replica diode, 210 uA at 20 ma
 
 .ends ea

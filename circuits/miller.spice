@@ -8,7 +8,7 @@ xcc2 gate cx cap_cmim w=57.7u l=57.7u
 
 * nulling resistor
 * mz in triode at md's gate voltage gives rz of about (w/l)md / (w/l)mz / gm of md, which falls
-* as the load rises. rz1 sets the zero at no load, where md carries almost nothing and mz is off
+* as the load rises. rz1 sets the zero at no load, where md carries only the divider's replica and mz conducts little
 xmz cx rzg vout vout sg13_lv_pmos w=150u l=0.15u ng=30   ; 15 times md, small rz at 20 ma, clear of the pole it forms with the pass gate
 xrz1 cx vout gnd rhigh w=0.5u l=16.8u                  ; about 53 kohm, the zero near the output pole at no load
 
@@ -16,7 +16,7 @@ xrz1 cx vout gnd rhigh w=0.5u l=16.8u                  ; about 53 kohm, the zero
 xmd rzg rzg vout vout sg13_lv_pmos w=10u l=0.15u ng=2       ; two fingers of the pass device, like the replica
 
 * replica current mirror
-* md carries the replica's current alone, 0.23 ua at 0.1 ma to 45 ua at 20 ma
+* md carries the replica's current alone, 0.6 ua at 0.1 ma to 54 ua at 20 ma
 xmn1 rep rep gnd gnd sg13_lv_nmos w=4u l=1u
 xmn2 rzg rep gnd gnd sg13_lv_nmos w=4u l=1u
 

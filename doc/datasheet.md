@@ -111,7 +111,7 @@ The zero therefore sits near the output pole at no load and light load, and at 2
 
 ## Error amplifier
 
-The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.018 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 230 uA at 20 mA (typ, from the model bench's extraction). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.018 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 220 uA at 20 mA (operating point of the loop-gain bench at typ and slow, extracted core, in the run folders of the CI run of 91afff1). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
 
 ## Power-up
 

@@ -33,7 +33,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 **A fixed resistor held the loop as well as Mz.** With Cc at 5.5 pF and a unity-gain frequency of 3 to 6 MHz, a fixed 6.5 kOhm in place of Mz kept 56.9 degrees over the specification's cases against Mz's 56.4, and any value from 5.4 to 8.7 kOhm kept 55.4 or more. Below about 2 mA the 4.5 uA floor current, not the replica, set MD's current, and a large Rz cost nothing at 20 mA in so slow a loop. Fix, in two attempts:
 
 1. An amplifier tail that copies 2.5 times the replica current on top of the bias units, so that gm and the unity-gain frequency rise with the load, and no floor current. In a sweep of a fixed resistor on this loop (schematic) every value missed one row, 5.9 kOhm with 56.9 degrees but 8.8 mV of no-load ringing, 11 kOhm with 48.4 degrees and 4.6 mV, and 15, 20 and 28 kOhm with 43.2, 37.5 and 33.0 degrees. The loop was still too slow for the 300 ns load step (below).
-2. The present loop. The tail copies four times the replica diode (about 230 uA at 20 mA at typ, from the model bench's extraction) on 8 bias units, Cc is 10 pF, and the nulling resistor is Mz of 30 fingers in parallel with a 53 kOhm rhigh resistor (R_C = R_VAR in parallel with R_C1, after the book on internally compensated LDO regulators, Sect. 3.4). MD carries the replica current alone. The resistor sets the zero at no load, where Mz is off, and Mz takes Rz down to about 110 Ohm at 20 mA, clear of the pole that Rz forms with the pass gate. On the schematic (`make fixed-rz`) Mz keeps 75.4 degrees over the specification's cases and meets both no-load rows, and every fixed value from 0.5 to 70 kOhm misses at least one of them (characterisation notes, fixed nulling resistor).
+2. The present loop. The tail copies four times the replica diode (about 220 uA at 20 mA, from the operating point of the loop-gain run at typ and slow, extracted core) on 8 bias units, Cc is 10 pF, and the nulling resistor is Mz of 30 fingers in parallel with a 53 kOhm rhigh resistor (R_C = R_VAR in parallel with R_C1, after the book on internally compensated LDO regulators, Sect. 3.4). MD carries the replica current alone. The resistor sets the zero at no load, where Mz is off, and Mz takes Rz down to about 110 Ohm at 20 mA, clear of the pole that Rz forms with the pass gate. On the schematic (`make fixed-rz`) Mz keeps 75.4 degrees over the specification's cases and meets both no-load rows, and every fixed value from 0.5 to 70 kOhm misses at least one of them (characterisation notes, fixed nulling resistor).
 
 **Overshoot of 194 mV when 0.1 mA leaves an unloaded output.** In the no-load bench at slow and 0 pF, vout peaked 194 mV above its level about 0.2 us after the 100 ns fall of the load (117 mV at typ, 53 mV at fast). The 0.1 mA that the pass device still carried charged only the wiring capacitance on vout until the loop turned the gate. Fix: the faster loop of the second attempt above, whose amplifier carries its adaptive tail while the pass current falls. The largest excursion is now 78.0 mV (typ, 0 pF, schematic) and 83.3 mV on the extracted core (typ, 0 pF, `make fixed-rz`, Mz extracted), in one attempt.
 
