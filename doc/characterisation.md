@@ -98,7 +98,7 @@ At 20 mA the loop's 11 to 12 MHz follows the edge and the output stays inside th
 | fast | 1 mA | 100 pF | 0.72 | 2.6 | 81.1 | 81.9 | 88.9 | 33.9 | 75.4 |
 | fast | 20 mA | 100 pF | 0.11 | 11.9 | 79.1 | 79.7 | 103.0 | 34.5 | 49.9 |
 
-Margins are in degrees. Over the specification's cases Mz holds 74.7 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF), and 49.8 degrees at no load (typ, 100 pF). The unity-gain frequency rises from 1.2 MHz at 0.1 mA to 11 to 12 MHz at 20 mA, because the amplifier's tail copies four times the replica current. Extraction of the core costs 0.1 to 1.1 degrees and 1 to 5% of the unity-gain frequency.
+Margins are in degrees. Over the specification's cases Mz holds 74.7 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF), and 49.8 degrees at no load (typ, 100 pF). The unity-gain frequency rises from 1.2 MHz at 0.1 mA to 11 to 12 MHz at 20 mA, because the amplifier's tail copies four times the replica current. Extraction of the core costs 0.1 to 1.1 degrees and 1 to 5% of the unity-gain frequency. In the CI run of 91afff1 signoff notes that some operating points converged only through ngspice's transient fallback: one loop-gain run (slow, 0.1 mA, 100 pF, iref 0.8 uA) and the four load-step runs at slow. The loop-gain bench requires the operating point to regulate (vout was 0.8997 V there), and the load-step figures are read against a settled window before each edge, so both were kept. That fallback was not investigated further.
 
 What sets Rz follows from the table. At no load MD carries only the replica of the divider's 11 uA, some tens of nA, so Mz is in weak inversion and shares the current with rz1. Rz is then 19.8 kOhm (typ), 26.5 kOhm (slow) and 7.8 kOhm (fast, 85 C), and rz1 holds it near the output pole. From 0.1 mA up MD carries the replica current alone and Mz sets Rz, 3.1 to 4.3 kOhm at 0.1 mA, about 0.75 kOhm at 1 mA and 108 to 112 Ohm at 20 mA. rz1 then carries under 8% of the current at 0.1 mA and 0.2% at 20 mA.
 

@@ -32,6 +32,8 @@ The loop is stable from no load to 20 mA, and the specification's load range sta
 | test_pass | output | vin levels | high when every sample of every step was inside the window and both comparators asserted in the check phase |
 | fail_step[2:0] | output | vin levels | first failing step (1 to 4), 5 or 6 for a comparator that stayed low in the check phase, 7 when vout never settled, 0 when none failed |
 
+The iref pin's voltage is v(iref) from the psr bench at each corner (signoff, extracted, CI run of 91afff1), 0.60 V at typ. The vref current without vin and the rst_n pull-down's current come from schematic runs of earlier revisions that no make target repeats. Neither device has changed since.
+
 The tester launches test_key and rst_n on the falling edge of clk. test_key is sampled on the rising edge, and rst_n resets the sequencer asynchronously. The digital outputs are driven from vin by the kit's standard cells.
 
 ## Performance
@@ -96,7 +98,7 @@ The drawn core from build/gds/core.gds (`make layout-png`): the amplifier, bias 
 
 ## Normal operation
 
-vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout), which draws 11 uA. The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (10 pF) from the pass gate to vout places the dominant pole at the gate. In series with Cc the nulling resistance is a PMOS Mz (30 fingers) in parallel with a 53 kOhm rhigh resistor rz1, the split R_C = R_VAR in parallel with R_C1 of the book on internally compensated LDO regulators (Sect. 3.4). Mz's gate is held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries the replica current of the pass device (1/290 to 1/360 of it) and nothing else.
+vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout), which draws 11 uA. The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (10 pF) from the pass gate to vout places the dominant pole at the gate. In series with Cc the nulling resistance is a PMOS Mz (30 fingers) in parallel with a 53 kOhm rhigh resistor rz1, the split R_C = R_VAR in parallel with R_C1 of the book on internally compensated LDO regulators (Sect. 3.4). Mz's gate is held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries the replica current of the pass device and nothing else: 0.6 uA at 0.1 mA and 54 uA at 20 mA, about 1/185 and 1/370 of the pass current (operating point of the loop-gain bench at typ, extracted core, CI run of 91afff1).
 
 What sets Rz depends on the load (extracted, `make loop-margins`, characterisation notes):
 

@@ -49,6 +49,8 @@ Each entry gives the symptom, its cause and the fix that was taken.
 
 The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.1 mV under at fast and 100 pF and 159.7 mV over at fast and 0 pF (132.0 and 139.4 mV at typ, CI run of 91afff1), so extraction also takes the undershoot 1.1 mV past its row. After three attempts the rows load_step_fast_undershoot and load_step_fast_overshoot stay in `signoff/pending` with these figures.
 
+**Line step with 100 ns edges doubled at light load.** With the present loop a 1.1 to 1.32 V step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, against 71 to 96 mV with the earlier loop (extracted, `make line-fast-edges`). At 0.1 mA the unity-gain frequency is now 1.2 MHz, where the earlier loop had 3 to 6 MHz at every load. Not fixed: the line-step row holds 1 us edges (30.3 mV at worst), and the 100 ns edge lies outside the specification. It is a known limit in the datasheet.
+
 ## Bias and test mode
 
 **Sink currents 15% high in the whole-circuit test.** The 10 uA copies of iref in the test branch followed vin through the NMOS Early voltage (10.2 uA at ss, 1.1 V to 12.7 uA at ff, 1.32 V), and the self-test read every step 15% high at typ. Fix: a cascode on the reference diode and on the test mirror, which holds the copy within 2% over corners and input voltage.
