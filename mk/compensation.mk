@@ -76,14 +76,17 @@ $(CHAR_DIR)/fixed_rz.txt: $(foreach name,$(FIXED_RZ_NAMES),$(FIXED_RZ_DIR)/$(nam
 	$(PYTHON) char/fixed_rz.py table --corners $(FIXED_RZ_CORNERS) $@ \
 		$(foreach name,$(FIXED_RZ_NAMES),$(name)=$(FIXED_RZ_DIR)/$(name))
 
-$(FIXED_RZ_DIR)/Mz-extracted/loopgain.txt: $(FIXED_RZ_INPUTS) build/gds/core.gds
-	$(call fixed_rz_record,.,loopgain,$(LOOP_CASES),Mz-extracted/loopgain)
+# Mz's loop gain is the record of make loop-margins, which runs the same cases at every corner
+$(FIXED_RZ_DIR)/Mz-extracted/loopgain.txt: $(CHAR_DIR)/loop_margins.txt
+	@mkdir -p $(@D)
+	cp $< $@
 
 $(FIXED_RZ_DIR)/Mz-extracted/noload.txt: $(FIXED_RZ_INPUTS) build/gds/core.gds
 	$(call fixed_rz_record,.,noload,$(NO_LOAD_CASES),Mz-extracted/noload)
 
-$(FIXED_RZ_DIR)/Mz-schematic/loopgain.txt: $(FIXED_RZ_INPUTS)
-	$(call fixed_rz_record,.,loopgain,$(LOOP_CASES) --schematic,Mz-schematic/loopgain)
+$(FIXED_RZ_DIR)/Mz-schematic/loopgain.txt: $(CHAR_DIR)/loop_margins_schematic.txt
+	@mkdir -p $(@D)
+	cp $< $@
 
 $(FIXED_RZ_DIR)/Mz-schematic/noload.txt: $(FIXED_RZ_INPUTS)
 	$(call fixed_rz_record,.,noload,$(NO_LOAD_CASES) --schematic,Mz-schematic/noload)
