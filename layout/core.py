@@ -67,7 +67,8 @@ class Bus:
 
 
 class Drawing:
-    def __init__(self, name):
+    def __init__(self, name, bus_x=BUS_X, bus_order=BUSES, port_y=PORT_Y):
+        self.bus_x, self.bus_order, self.port_y = bus_x, bus_order, port_y
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -111,8 +112,9 @@ class Drawing:
 
     def bus(self, net):
         if net not in self.buses:
-            slot = BUSES.index(net) if net in BUSES else len(BUSES) + len(set(self.buses) - set(BUSES))
-            self.buses[net] = Bus(net, BUS_X - TRACK * slot)
+            order = self.bus_order
+            slot = order.index(net) if net in order else len(order) + len(set(self.buses) - set(order))
+            self.buses[net] = Bus(net, self.bus_x - TRACK * slot)
         return self.buses[net]
 
     def link(self, track, bus=None):
@@ -124,8 +126,8 @@ class Drawing:
     def finish(self):
         for net in self.pins:
             bus = self.bus(net)
-            bus.reach(PORT_Y)
-            self.label("Metal3", net, bus.x, PORT_Y)
+            bus.reach(self.port_y)
+            self.label("Metal3", net, bus.x, self.port_y)
         for track in self.tracks:
             left, right = track.left - 0.15, track.right + 0.15
             if right - left < 0.6:

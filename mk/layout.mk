@@ -1,14 +1,16 @@
 PYTHON ?= python3
-CORE_GDS := build/gds/core.gds
+LAYOUT_SCRIPTS := $(filter-out layout/snapshot.py,$(wildcard layout/*.py))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
 .PHONY: layout layout-png
 
-layout: $(CORE_GDS)
+layout: $(LAYOUTS)
 
 layout-png: doc/core_layout.png
 
-$(CORE_GDS): layout/core.py
-	$(PYTHON) layout/core.py --output $@
+# every block script may borrow the drawing helpers of core.py
+build/gds/%.gds: layout/%.py layout/core.py
+	$(PYTHON) layout/$*.py --output $@
 
-doc/core_layout.png: $(CORE_GDS) layout/snapshot.py
+doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
