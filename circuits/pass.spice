@@ -1,7 +1,7 @@
 .subckt pass vin gate vout rep
 
 * pass device
-* the layout has 880 fingers of 5 um, simulated as one instance with ng for speed
+* 880 fingers of 5 um in eight rows, the replica's two in the middle of the fifth
 xpass vout gate vin vin sg13_lv_pmos w=4400u l=0.15u ng=880 ; 25 mA at vsg 0.65 V and vsd 0.2 V at ss and -20 C, 11% spare
 
 * replica
@@ -10,7 +10,4 @@ xreplica rep gate vin vin sg13_lv_pmos w=10u l=0.15u ng=2 ; two fingers of the p
 * gate pull-up
 * its gate on vout keeps it nearly off while the loop regulates, and turns it on hard once vout collapses
 xpullup gate vout vin vin sg13_lv_pmos w=0.15u l=10u ng=1 ; long, so the gate draws under 0.1 uA at 0.45 V at ff and 85 C
-
-cgate gate vin 20f ; wire load estimate
-crep rep vin 5f ; wire load estimate
 .ends pass
