@@ -14,3 +14,13 @@ build/gds/%.gds: layout/%.py layout/core.py
 
 doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
+
+# the large arrays are simulated with their parallel fingers merged, which keeps every wire capacitance
+MERGED := build/merged/pass.spice
+
+layout: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	@mkdir -p $(@D)
+	$(PYTHON) extract/merge_fingers.py build/extracted/$*.spice $@
