@@ -5,7 +5,6 @@ UNITS = 135
 UNIT_WIDTH = "1u"
 UNIT_LENGTH = "2.1u"
 TAPS = {97: "ov_tap", 105: "fb", 114: "uv_tap"}
-WIRE_LOAD = "5f"
 FEEDFORWARD_SIDE = "36.5u"
 
 
@@ -35,13 +34,11 @@ def netlist():
         "",
         "* feed-forward capacitor",
         "* it cancels the pole of the ladder's 14 kohm at fb against the amplifier's input and",
-        "* the rppd capacitance",
-        f"xcff vout fb cap_cmim w={FEEDFORWARD_SIDE} l={FEEDFORWARD_SIDE} ; 2 pf",
-        "",
+        "* the rppd capacitance. the top plate comes first and is on fb, so the bottom plate with its",
+        "* larger capacitance to the substrate loads vout, which the pass device drives, not the tap",
+        f"xcff fb vout cap_cmim w={FEEDFORWARD_SIDE} l={FEEDFORWARD_SIDE} ; 2 pf",
+        ".ends divider",
     ]
-    for index in sorted(TAPS):
-        lines.append(f"cwire_{TAPS[index]} {TAPS[index]} gnd {WIRE_LOAD} ; wire load estimate")
-    lines.append(".ends divider")
     return "\n".join(lines) + "\n"
 
 
