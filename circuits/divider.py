@@ -24,7 +24,9 @@ def netlist():
         "* ladder, counted from gnd",
         "* a width of 1 um keeps the two contact ends near 2% of a unit and its mismatch near 0.5%.",
         "* a length of 2.1 um then gives about 610 ohm, 83 kohm in all. the ladder's 11 ua is the pass",
-        "* device's whole current at no load, which keeps the output pole above the loop's zero there",
+        "* device's whole current at no load, which keeps the output pole above the loop's zero there.",
+        "* the drawn rows end in dummy units with both ends on gnd, which lvs drops as shorted, so they",
+        "* are not listed",
     ]
     for index in range(1, UNITS + 1):
         lines.append(

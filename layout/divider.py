@@ -179,7 +179,9 @@ class Array:
         y = self.pad_y(start)
         drawing.box("Metal1", self.column_x(-1) + 0.2, y - 0.15, self.column_x(start[1]) + 0.98, y + 0.15)
 
-        # tracks in the channels, strips from the pads, risers between channels
+        # tracks in the channels, strips from the pads, risers between channels. the ladder's 11 ua
+        # needs only minimum widths and single cuts (1 mA/um on metal1, 2 mA/um on metal2 and metal3,
+        # 0.4 mA a via cut)
         self.track = {}
         for channel, nets in self.tracks_in.items():
             for slot, net in enumerate(nets):
@@ -208,10 +210,10 @@ class Array:
                 drawing.risers.append(riser)
                 self.risers[net] = riser
 
-    def riser(self, net, x=None):
+    def riser(self, net):
         if net not in self.risers:
             channel, group = min(self.ends[net].items())
-            riser = Bus(net, x if x is not None else self.strip_x(group[0]))
+            riser = Bus(net, self.strip_x(group[0]))
             self.drawing.link(self.track[(net, channel)], riser)
             self.drawing.risers.append(riser)
             self.risers[net] = riser
@@ -241,7 +243,8 @@ def draw(drawing):
         drawing.label("Metal3", net, riser.x, port_y)
 
     # cff beside the array; the top plate is fb and the bottom plate, with the larger capacitance
-    # to the substrate, sits on vout, which the pass device drives
+    # to the substrate, sits on vout, which the pass device drives. fb leaves under row 2 and
+    # vout under row 4, so rows 2 and 3 lie between their wires
     right = array.column_x(COLUMNS) + 1.2
     stack_x = right + 2.0
     plate_x = stack_x + 2.2
