@@ -21,7 +21,6 @@ xovnormalp ov_tap check ov_minus vin sg13_lv_pmos w=2u l=0.13u ng=1
 xovnormaln ov_tap check_b ov_minus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xovswapp uv_tap check_b ov_minus vin sg13_lv_pmos w=2u l=0.13u ng=1
 xovswapn uv_tap check ov_minus gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-cwcheck check_b gnd 2f $ wire load estimate
 
 .ends window
 
@@ -44,6 +43,5 @@ xbufn1 railb rail gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbufp1 railb rail vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbufn2 out railb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbufp2 out railb vin vin sg13_lv_pmos w=1u l=0.13u ng=1
-cwire out gnd 5f $ wire load estimate
 
 .ends window_half
