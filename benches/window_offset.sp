@@ -1,6 +1,6 @@
 trip points of the window comparators, taps ramped slowly through vref
-* each tap in turn falls 20 mv past vref and rises back at 0.2 mv/us while the other
-* tap is parked 50 mv on its safe side; check is low, so the taps pass straight through
+* each tap in turn crosses vref by 20 mv and comes back at 0.2 mv/us, while the other
+* tap is parked 50 mv on its safe side. check is low, so the taps pass straight through
 
 * supply, and nbias from a bias unit's diode at 1 ua
 vsupply vin 0 {vdd}
@@ -11,7 +11,7 @@ vreference vref 0 0.7
 vcheck check 0 0
 
 * uv_tap swept from 0 to 420 us, ov_tap from 420 to 840 us
-vuv uv_tap 0 pwl(0 0.72 20u 0.72 220u 0.68 420u 0.72 440u 0.72 840u 0.75)
+vuv uv_tap 0 pwl(0 0.72 20u 0.72 220u 0.68 420u 0.72 430u 0.75 840u 0.75)
 vov ov_tap 0 pwl(0 0.65 420u 0.65 440u 0.68 640u 0.72 840u 0.68)
 
 xdut vin 0 vref uv_tap ov_tap nbias check uv ov window

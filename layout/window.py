@@ -8,12 +8,13 @@ from core import Drawing, Row, height, tap_band, units  # noqa: E402
 
 PORTS = ["vin", "gnd", "vref", "uv_tap", "ov_tap", "nbias", "check", "uv", "ov"]
 HALVES = ["uv", "ov"]
-LOCAL = ["tail", "mirror", "stage", "rail", "railb"]
 
-# the whole window draws about 7 uA, so minimum-width metal stays far below the kit's
-# 1 mA/um on Metal1 and 2 mA/um on Metal3
-BUSES = ["vin", "gnd", "nbias", "vref", "uv_tap", "ov_tap", "check", "check_b", "uv_plus", "ov_minus", "uv", "ov",
-         *[f"{half}_{net}" for half in HALVES for net in LOCAL]]
+# quiet nets sit between the high-impedance nodes and the nets that swing
+# the window draws 7 uA at most, so minimum-width metal stays far below the kit's 1 mA/um
+# on Metal1 and 2 mA/um on Metal2 and Metal3
+BUSES = ["vin", "uv_mirror", "uv_stage", "ov_mirror", "ov_stage", "gnd", "uv_tail", "uv_plus", "vref", "ov_minus",
+         "ov_tail", "uv_tap", "ov_tap", "check", "check_b", "nbias", "uv_rail", "ov_rail", "uv_railb", "ov_railb",
+         "uv", "ov"]
 BUS_X = 12.0
 LEFT = 13.5
 TOP = 100.0
@@ -21,22 +22,18 @@ TOP = 100.0
 # gate nets of each comparator's pair, plus then minus
 INPUTS = {"uv": ("uv_plus", "vref"), "ov": ("vref", "ov_minus")}
 
-# thin devices: name, kind, width, gate, strips
-BUFFERS = [
-    (half, kind, width, gate, [drain, source])
-    for half in HALVES
-    for kind, source in (("nmos", "gnd"), ("pmos", "vin"))
-    for width, gate, drain in (
-        ({"nmos": 0.3, "pmos": 0.6}[kind], f"{half}_rail", f"{half}_railb"),
-        ({"nmos": 0.5, "pmos": 1.0}[kind], f"{half}_railb", half),
-    )
-]
-CHECK = [("nmos", 0.3, "check", ["check_b", "gnd"]), ("pmos", 0.6, "check", ["check_b", "vin"])]
-SWITCHES = [
-    ("uv_tap", "uv_plus", "check_b", "check"),
-    ("ov_tap", "uv_plus", "check", "check_b"),
-    ("ov_tap", "ov_minus", "check_b", "check"),
-    ("uv_tap", "ov_minus", "check", "check_b"),
+# buffers, check inverter and switches, as kind, width, gate and strips
+THIN = [
+    ("nmos", 0.3, "uv_rail", ["uv_railb", "gnd"]), ("nmos", 0.5, "uv_railb", ["uv", "gnd"]),
+    ("nmos", 0.3, "ov_rail", ["ov_railb", "gnd"]), ("nmos", 0.5, "ov_railb", ["ov", "gnd"]),
+    ("nmos", 0.3, "check", ["check_b", "gnd"]),
+    ("nmos", 0.5, "check_b", ["uv_tap", "uv_plus"]), ("nmos", 0.5, "check", ["ov_tap", "uv_plus"]),
+    ("nmos", 0.5, "check_b", ["ov_tap", "ov_minus"]), ("nmos", 0.5, "check", ["uv_tap", "ov_minus"]),
+    ("pmos", 0.6, "uv_rail", ["uv_railb", "vin"]), ("pmos", 1.0, "uv_railb", ["uv", "vin"]),
+    ("pmos", 0.6, "ov_rail", ["ov_railb", "vin"]), ("pmos", 1.0, "ov_railb", ["ov", "vin"]),
+    ("pmos", 0.6, "check", ["check_b", "vin"]),
+    ("pmos", 2.0, "check", ["uv_tap", "uv_plus"]), ("pmos", 2.0, "check_b", ["ov_tap", "uv_plus"]),
+    ("pmos", 2.0, "check", ["ov_tap", "ov_minus"]), ("pmos", 2.0, "check_b", ["uv_tap", "ov_minus"]),
 ]
 
 
@@ -47,12 +44,7 @@ def levels(nets, order):
 
 
 def thin_devices(kind):
-    devices = [(width, gate, strips) for _, k, width, gate, strips in BUFFERS if k == kind]
-    devices += [(width, gate, strips) for k, width, gate, strips in CHECK if k == kind]
-    for source, drain, ngate, pgate in SWITCHES:
-        width = 0.5 if kind == "nmos" else 2.0
-        devices.append((width, ngate if kind == "nmos" else pgate, [source, drain]))
-    return devices
+    return [(width, gate, strips) for other, width, gate, strips in THIN if other == kind]
 
 
 def draw_singles(drawing, kind, x, y, ceiling, devices, above_order, below_order):
@@ -66,74 +58,82 @@ def draw_singles(drawing, kind, x, y, ceiling, devices, above_order, below_order
     return rows
 
 
+def draw_pair(drawing, half, cursor):
+    plus, minus = INPUTS[half]
+    tail, mirror, stage = f"{half}_tail", f"{half}_mirror", f"{half}_stage"
+    pair = {
+        "A": ([(plus, 4), (plus, 4)], [tail, mirror, tail]),
+        "B": ([(minus, 4), (minus, 4)], [tail, stage, tail]),
+        "dummy": ([(tail, 4)], [tail, tail]),
+    }
+    fingers, strips = units(["dummy", *"ABBAABBA", "dummy"], pair)
+    return Row(drawing, "nmos", 4, LEFT, cursor - height(4, 2), fingers, strips,
+               above=[plus, minus], below=[mirror, tail, stage])
+
+
+def draw_load(drawing, half, cursor):
+    # the gain device next to the buses keeps stage and rail short, and their tracks apart
+    mirror, stage, rail = f"{half}_mirror", f"{half}_stage", f"{half}_rail"
+    y = cursor - height(2, 2)
+    gain = Row(drawing, "pmos", 2, LEFT, y, [(stage, 2)], [rail, "vin"],
+               above=[stage], below=[None, "vin", None, rail])
+    fingers = [(mirror, 4)] * 6
+    strips = [mirror, mirror, "vin", stage, "vin", mirror, mirror]
+    load = Row(drawing, "pmos", 2, gain.right + 2.0, y, fingers, strips,
+               above=[None, mirror], below=[stage, "vin", mirror])
+    return gain, load
+
+
 def draw_window(drawing):
     rows = {}
-    cursor = TOP
     right = LEFT + 0.3 + 18 * (4 + 0.38)
+    cursor = TOP
 
-    # pmos mirror loads, abba with shorted dummies, then the gain devices
-    above_order = ["uv_mirror", "ov_mirror", "uv_stage", "ov_stage"]
-    below_order = ["uv_mirror", "vin", "uv_stage", "ov_mirror", "ov_stage", "uv_rail", "ov_rail"]
-    y = cursor - height(2, len(above_order))
-    x = LEFT
-    for half in HALVES:
-        mirror, stage = f"{half}_mirror", f"{half}_stage"
-        fingers = [(mirror, 4)] * 6
-        strips = [mirror, mirror, "vin", stage, "vin", mirror, mirror]
-        rows[f"{half}_load"] = Row(drawing, "pmos", 2, x, y, fingers, strips, above=levels({mirror}, above_order),
-                                   below=levels({mirror, stage, "vin"}, below_order))
-        x = rows[f"{half}_load"].right + 3.0
-    for half in HALVES:
-        stage, rail = f"{half}_stage", f"{half}_rail"
-        rows[f"{half}_gain"] = Row(drawing, "pmos", 2, x, y, [(stage, 2)], [rail, "vin"],
-                                   above=levels({stage}, above_order), below=levels({rail, "vin"}, below_order))
-        x = rows[f"{half}_gain"].right + 3.0
-    well_top = max(row.top_edge for row in rows.values()) + 0.5
-    cursor = min(row.bottom_edge for row in rows.values()) - 0.4
-    tap_band(drawing, "ntap1", "vin", LEFT, right, cursor - 1.0)
-    cursor -= 2.0
-    drawing.box("NWell", LEFT - 0.6, cursor, right + 0.6, well_top)
+    # each pair next to its own load: uv pair, the pmos well, ov pair
+    tap_band(drawing, "ptap1", "gnd", LEFT, right, cursor - 0.4)
+    cursor -= 1.6
+    rows["uv_pair"] = draw_pair(drawing, "uv", cursor)
+    cursor = rows["uv_pair"].bottom_edge - 0.4
+    tap_band(drawing, "ptap1", "gnd", LEFT, right, cursor - 0.4)
+    cursor -= 1.6 + 1.5
+
+    # mirror loads abba with shorted dummies, one well for both comparators
+    well_top = cursor
+    rows["uv_gain"], rows["uv_load"] = draw_load(drawing, "uv", cursor - 0.6)
+    cursor = min(rows["uv_gain"].bottom_edge, rows["uv_load"].bottom_edge) - 0.4
+    well_right = rows["uv_load"].right + 1.0
+    tap_band(drawing, "ntap1", "vin", LEFT, well_right, cursor - 1.0)
+    cursor -= 2.4
+    rows["ov_gain"], rows["ov_load"] = draw_load(drawing, "ov", cursor)
+    cursor = min(rows["ov_gain"].bottom_edge, rows["ov_load"].bottom_edge) - 0.6
+    drawing.box("NWell", LEFT - 0.6, cursor, well_right + 0.6, well_top)
     cursor -= 1.5
 
-    # input pairs, abbaabba with dummies on the tail
-    for half in HALVES:
-        plus, minus = INPUTS[half]
-        tail, mirror, stage = f"{half}_tail", f"{half}_mirror", f"{half}_stage"
-        pair = {
-            "A": ([(plus, 4), (plus, 4)], [tail, mirror, tail]),
-            "B": ([(minus, 4), (minus, 4)], [tail, stage, tail]),
-            "dummy": ([(tail, 4)], [tail, tail]),
-        }
-        tap_band(drawing, "ptap1", "gnd", LEFT, right, cursor - 0.4)
-        cursor -= 1.6
-        fingers, strips = units(["dummy", *"ABBAABBA", "dummy"], pair)
-        rows[f"{half}_pair"] = Row(drawing, "nmos", 4, LEFT, cursor - height(4, 2), fingers, strips,
-                                   above=[plus, minus], below=[tail, mirror, stage])
-        cursor = rows[f"{half}_pair"].bottom_edge - 0.4
+    tap_band(drawing, "ptap1", "gnd", LEFT, right, cursor - 0.4)
+    cursor -= 1.6
+    rows["ov_pair"] = draw_pair(drawing, "ov", cursor)
+    cursor = rows["ov_pair"].bottom_edge - 0.4
     tap_band(drawing, "ptap1", "gnd", LEFT, right, cursor - 0.4)
     cursor -= 1.6
 
-    # bias units: two for each tail, one for each sink, sinks at the ends
-    # the end dummies sit on the sink drains, the only nets that can end the diffusion
+    # bias units: two for each tail, one for each sink
+    # the sinks end the diffusion, since a dummy there could only sit on a sink drain
     mirrors = {
         "U": ([("nbias", 2)], ["uv_rail", "gnd"]),
         "V": ([("nbias", 2)], ["gnd", "ov_rail"]),
         "T": ([("nbias", 2), ("nbias", 2)], ["gnd", "uv_tail", "gnd"]),
         "W": ([("nbias", 2), ("nbias", 2)], ["gnd", "ov_tail", "gnd"]),
-        "uv_dummy": ([("uv_rail", 2)], ["uv_rail", "uv_rail"]),
-        "ov_dummy": ([("ov_rail", 2)], ["ov_rail", "ov_rail"]),
     }
-    fingers, strips = units(["uv_dummy", *"UTWV", "ov_dummy"], mirrors)
+    fingers, strips = units("UTWV", mirrors)
     nmos, pmos = thin_devices("nmos"), thin_devices("pmos")
-    above_order = ["nbias", *dict.fromkeys(gate for _, gate, _ in nmos + pmos)]
-    below_order = ["uv_rail", "gnd", "uv_tail", "ov_tail", "ov_rail"]
-    below_order += [net for net in dict.fromkeys(net for _, _, strips in nmos + pmos for net in strips)
-                    if net not in below_order]
+    above_order = ["nbias", "check", "uv_rail", "uv_railb", "check_b", "ov_rail", "ov_railb"]
+    below_order = ["uv_rail", "gnd", "uv_tail", "ov_tail", "ov_rail", "uv_railb", "uv", "check_b", "ov_railb", "ov",
+                   "vin", "uv_tap", "uv_plus", "ov_tap", "ov_minus"]
     y = cursor - height(2, len(above_order))
     rows["units"] = Row(drawing, "nmos", 2, LEFT, y, fingers, strips, above=["nbias"],
                         below=levels(set(strips), below_order))
 
-    # buffers, check inverter and switches beside them, the pmos in a well of their own
+    # buffers, check inverter and switches beside them, the pmos in a small well of their own
     thin = draw_singles(drawing, "nmos", rows["units"].right + 2.0, y, 2, nmos, above_order, below_order)
     left = thin[-1].right + 2.5
     thin += draw_singles(drawing, "pmos", left + 1.8, y, 2, pmos, above_order, below_order)
