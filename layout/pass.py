@@ -141,9 +141,10 @@ def draw(drawing):
     for tap_y in (bottom_tap, middle_tap, top_tap):
         tap_band(drawing, x, right, tap_y)
 
-    # gate bus on metal2 at the left edge
+    # gate bus on metal2 at the left edge, up to the top edge where the regulator reaches it
     gate_x = x - 1.0
-    drawing.box("Metal2", gate_x - 0.25, pullup_y - 0.4, gate_x + 0.25, bases[-1] + WIDTH + 0.6)
+    cell_top = vin_bus + BUS_HEIGHT
+    drawing.box("Metal2", gate_x - 0.25, pullup_y - 0.4, gate_x + 0.25, cell_top)
 
     # pull-up: source to the bottom tap line, drain to the gate bus, gate down to the vout bus
     pull_x = x + COLUMN_X[0] - 5.37
@@ -169,14 +170,14 @@ def draw(drawing):
     drawing.box("TopMetal1", x - 1.5, 0.0, edge, bus_top)
     drawing.box("TopMetal1", x - 1.5, vin_bus, edge, vin_bus + BUS_HEIGHT)
 
-    # rep down to the bottom edge on metal4
+    # rep up to the top edge on metal4, between the columns' via stacks
     rep_x, rep_y = array.rep
-    drawing.box("Metal4", rep_x - 0.3, 0.0, rep_x + 0.3, rep_y + 0.3)
+    drawing.box("Metal4", rep_x - 0.3, rep_y - 0.3, rep_x + 0.3, cell_top)
 
     drawing.label("TopMetal1", "vout", x + 1.0, bus_top / 2)
     drawing.label("TopMetal1", "vin", x + 1.0, vin_bus + BUS_HEIGHT / 2)
-    drawing.label("Metal2", "gate", gate_x, bases[-1] + WIDTH)
-    drawing.label("Metal4", "rep", rep_x, 0.3)
+    drawing.label("Metal2", "gate", gate_x, cell_top - 0.3)
+    drawing.label("Metal4", "rep", rep_x, cell_top - 0.3)
 
 
 def main():

@@ -21,6 +21,6 @@ MERGED := build/merged/pass.spice
 layout: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract signoff/$*.toml $* -D netlist= --out build/signoff/extract-$* --to build/magic
 	@mkdir -p $(@D)
-	$(PYTHON) extract/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) extract/merge_fingers.py build/magic/$*.spice $@
