@@ -2,9 +2,13 @@ PYTHON ?= python3
 LAYOUT_SCRIPTS := $(filter-out layout/snapshot.py,$(wildcard layout/*.py))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
+# the large arrays and the assembly are simulated with their parallel fingers folded into m,
+# which keeps each finger's model and every wire capacitance
+MERGED := build/merged/pass.spice build/merged/ldo.spice
+
 .PHONY: layout layout-png
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 layout-png: doc/core_layout.png
 
@@ -12,15 +16,18 @@ layout-png: doc/core_layout.png
 build/gds/%.gds: layout/%.py layout/core.py
 	$(PYTHON) layout/$*.py --output $@
 
-doc/core_layout.png: build/gds/core.gds layout/snapshot.py
-	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
-
-# the large arrays are simulated with their parallel fingers merged, which keeps every wire capacitance
-MERGED := build/merged/pass.spice
-
-layout: $(MERGED)
+# the assembly reads the leaves' gds
+build/gds/regulator.gds: $(filter-out build/gds/regulator.gds,$(LAYOUTS))
 
 build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D netlist= --out build/signoff/extract-$* --to build/magic
 	@mkdir -p $(@D)
 	$(PYTHON) extract/merge_fingers.py build/magic/$*.spice $@
+
+build/merged/ldo.spice: build/gds/regulator.gds extract/merge_fingers.py
+	$(SIGNOFF) extract signoff/regulator.toml ldo -D netlist= --out build/signoff/extract-ldo --to build/magic
+	@mkdir -p $(@D)
+	$(PYTHON) extract/merge_fingers.py build/magic/ldo.spice $@
+
+doc/core_layout.png: build/gds/core.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
