@@ -227,6 +227,10 @@ def main():
 
     drawing = Drawing("ldo")
     draw(drawing)
+
+    # the lower left corner to the origin, as the abstract and an integrator expect
+    corner = drawing.top.dbbox()
+    drawing.top.transform(db.DTrans(db.DVector(-corner.left, -corner.bottom)))
     os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
     drawing.layout.write(arguments.output)
 

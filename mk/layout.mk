@@ -5,10 +5,11 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 # the large arrays and the assembly are simulated with their parallel fingers folded into m,
 # which keeps each finger's model and every wire capacitance
 MERGED := build/merged/pass.spice build/merged/ldo.spice
+LDO_PORTS := vin gnd vout vref iref test bleed en1 en4 en15 check uv ov
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUTS) $(MERGED)
+layout: $(LAYOUTS) $(MERGED) build/lef/ldo.lef
 
 layout-png: doc/core_layout.png
 
@@ -28,6 +29,10 @@ build/merged/ldo.spice: build/gds/regulator.gds extract/merge_fingers.py
 	$(SIGNOFF) extract signoff/regulator.toml ldo -D netlist= --out build/signoff/extract-ldo --to build/magic
 	@mkdir -p $(@D)
 	$(PYTHON) extract/merge_fingers.py build/magic/ldo.spice $@
+
+build/lef/ldo.lef: build/gds/regulator.gds extract/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) extract/lef.py $< $@ --ports "$(LDO_PORTS)"
 
 doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
