@@ -413,6 +413,7 @@ def draw_miller(drawing):
     fingers = [("vout", nulling_length)] + [("rzg", nulling_length)] * 32 + [("vout", nulling_length)]
     strips = ["vout", "vout", "rzg", "vout"] + ["cx", "vout"] * 15 + ["vout"]
     nulling = Row(drawing, "pmos", nulling_width, x, y, fingers, strips, local=local)
+    drawing.md = (nulling.strip_x[2], y + nulling_width / 2)
     tap = nulling.right + 1.2
     drawing.device("ntap1", tap, y, w="1u", l="1u")
     vout = nulling.below["vout"]

@@ -103,6 +103,7 @@ class Array:
             drawing.via("Via1", rep_x, rep_y)
             drawing.device("via_stack", rep_x, rep_y, b_layer="Metal2", t_layer="Metal4", vn_columns=1, vn_rows=3)
             self.rep = (rep_x, rep_y)
+            self.centre = (rep_x, base + WIDTH / 2)
         return right
 
 
@@ -178,6 +179,7 @@ def draw(drawing):
     drawing.label("TopMetal1", "vin", x + 1.0, vin_bus + BUS_HEIGHT / 2)
     drawing.label("Metal2", "gate", gate_x, cell_top - 0.3)
     drawing.label("Metal4", "rep", rep_x, cell_top - 0.3)
+    return array.centre
 
 
 def main():

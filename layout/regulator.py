@@ -1,4 +1,6 @@
 import argparse
+import importlib
+import math
 import os
 import sys
 
@@ -10,8 +12,9 @@ LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
 LABELS.update({"TopMetal2": (134, 25)})
 LABEL_LAYERS = {layer: name for name, layer in LABELS.items()}
 
-# the core and the sinks sit above a channel of metal2 tracks with their pins facing down; the
-# window and the divider, mirrored, and the pass cell sit below it with their pins facing up
+# the core and the sinks sit above a channel of metal2 tracks with their pins facing down; the pass
+# cell, under the miller network so that the replica stays near md, and the window and the
+# divider, mirrored, sit below it with their pins facing up
 MARGIN = 3.0
 GAP = 3.0
 ROW_B_TOP = 72.0
@@ -30,7 +33,7 @@ PINS = ["vref", "iref", "test", "check", "uv", "ov", "bleed", "en1", "en4", "en1
 VOUT_BUS = (-4.2, 5.8)
 GND_BUS = (15.0, 25.0)
 STRAP = 20.0
-DROP_X = {"vout": 261.5, "gnd": 270.0}
+DROP = {"vout": 3.5, "gnd": 12.0}
 
 
 class Block:
@@ -131,10 +134,11 @@ def draw(drawing):
     core = blocks["core"].place(MARGIN, channel.top)
     sinks = blocks["sinks"].place(core.outline.right + GAP, channel.top)
 
-    # row b, pins up; the window's pins clear the core's
-    window = blocks["window"].place(MARGIN + 12.5, ROW_B_TOP, mirror=True)
+    # row b, pins up; the pass cell's gate pin clears the core's pins
+    passing = blocks["pass"].place(MARGIN + 12.5, ROW_B_TOP, pins_up=True)
+    window = blocks["window"].place(passing.outline.right + GAP, ROW_B_TOP, mirror=True)
     divider = blocks["divider"].place(window.outline.right + GAP, ROW_B_TOP, mirror=True)
-    passing = blocks["pass"].place(divider.outline.right + GAP, ROW_B_TOP, pins_up=True)
+    drop = {net: divider.outline.right + offset for net, offset in DROP.items()}
 
     # metal3 pins at the block edges
     for block, nets in ((core, ["vin", "gnd", "vref", "iref", "nbias", "fb", "gate", "rep", "test", "refb", "ref1",
@@ -177,21 +181,21 @@ def draw(drawing):
 
     # vout and gnd down from the channel to their buses
     right = sinks.outline.right
-    x = DROP_X["vout"]
+    x = drop["vout"]
     channel.extend("vout", x)
     drawing.device("via_stack", x, channel.tracks["vout"][0], b_layer="Metal2", t_layer="TopMetal1",
                    vn_columns=4, vn_rows=3, vt1_columns=2, vt1_rows=2)
     drawing.box("TopMetal1", x - 1.5, VOUT_BUS[0], x + 1.5, channel.tracks["vout"][0] + 1.05)
-    x = DROP_X["gnd"]
+    x = drop["gnd"]
     channel.extend("gnd", x)
     drawing.device("via_stack", x, channel.tracks["gnd"][0], b_layer="Metal2", t_layer="TopMetal2",
                    vn_columns=4, vn_rows=3, vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
     drawing.box("TopMetal2", x - 1.5, GND_BUS[0], x + 1.5, channel.tracks["gnd"][0] + 1.0)
     channel.finish()
 
-    # buses; vout runs from under the divider past the pass to the right edge
-    drawing.box("TopMetal1", divider.outline.left + 35.0, VOUT_BUS[0], right, VOUT_BUS[1])
-    drawing.box("TopMetal2", DROP_X["gnd"] - 1.5, GND_BUS[0], right, GND_BUS[1])
+    # buses; vout runs from the pass cell under the window and the divider to the right edge
+    drawing.box("TopMetal1", passing.outline.left, VOUT_BUS[0], right, VOUT_BUS[1])
+    drawing.box("TopMetal2", drop["gnd"] - 1.5, GND_BUS[0], right, GND_BUS[1])
 
     # the divider's top end, on the metal5 under cff, down to the vout bus
     plate = divider.plate("vout")
@@ -212,6 +216,16 @@ def draw(drawing):
             drawing.device("via_stack", left + 2.0 + index * 4.0, y, **params)
         drawing.box(layer, left, bus[0], left + STRAP, y + 2.0)
         drawing.box("TopMetal1", left, y - 2.0, left + STRAP, y + 2.0)
+
+    # the replica against md, both drawn again in scratch layouts for their centres
+    scratch = Drawing("core")
+    for step in ("draw_ea_and_bias", "draw_miller"):
+        getattr(importlib.import_module("core"), step)(scratch)
+    replica = importlib.import_module("pass").draw(Drawing("pass"))
+    md = core.trans * db.DPoint(*scratch.md)
+    replica = passing.trans * db.DPoint(*replica)
+    print(f"replica to md: {math.hypot(md.x - replica.x, md.y - replica.y):.1f} um "
+          f"({abs(md.x - replica.x):.1f} um across, {abs(md.y - replica.y):.1f} um down)")
 
     # ports on the top metals
     drawing.label("TopMetal1", "vin", passing.outline.left + 3.0, ROW_B_TOP - 2.5)
