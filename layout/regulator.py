@@ -13,8 +13,8 @@ LABELS.update({"TopMetal2": (134, 25)})
 LABEL_LAYERS = {layer: name for name, layer in LABELS.items()}
 
 # the core and the sinks sit above a channel of metal2 tracks with their pins facing down; the pass
-# cell, under the miller network so that the replica stays near md, and the window and the
-# divider, mirrored, sit below it with their pins facing up
+# cell, under the miller network so that the replica stays near md, the divider, turned so that
+# cff and its vout plate face the pass, and the window, mirrored, sit below it with pins facing up
 MARGIN = 3.0
 GAP = 3.0
 ROW_B_TOP = 72.0
@@ -53,9 +53,11 @@ class Block:
                     self.pins.setdefault(shape.text_string, []).append((layer, shape.dtext.x, shape.dtext.y))
         self.box = self.top.dbbox()
 
-    def place(self, left, edge, mirror=False, pins_up=False):
-        # mirrored blocks turn their bottom edge, where the pins are, to face up
-        if mirror:
+    def place(self, left, edge, mirror=False, pins_up=False, turn=False):
+        # mirrored or turned blocks face their bottom edge, where the pins are, up
+        if turn:
+            self.trans = db.DTrans(db.DTrans.R180, db.DVector(left + self.box.right, edge + self.box.bottom))
+        elif mirror:
             self.trans = db.DTrans(db.DTrans.M0, db.DVector(left - self.box.left, edge + self.box.bottom))
         elif pins_up:
             self.trans = db.DTrans(db.DVector(left - self.box.left, edge - self.box.top))
@@ -136,9 +138,9 @@ def draw(drawing):
 
     # row b, pins up; the pass cell's gate pin clears the core's pins
     passing = blocks["pass"].place(MARGIN + 12.5, ROW_B_TOP, pins_up=True)
-    window = blocks["window"].place(passing.outline.right + GAP, ROW_B_TOP, mirror=True)
-    divider = blocks["divider"].place(window.outline.right + GAP, ROW_B_TOP, mirror=True)
-    drop = {net: divider.outline.right + offset for net, offset in DROP.items()}
+    divider = blocks["divider"].place(passing.outline.right + GAP, ROW_B_TOP, turn=True)
+    window = blocks["window"].place(divider.outline.right + GAP, ROW_B_TOP, mirror=True)
+    drop = {net: window.outline.right + offset for net, offset in DROP.items()}
 
     # metal3 pins at the block edges
     for block, nets in ((core, ["vin", "gnd", "vref", "iref", "nbias", "fb", "gate", "rep", "test", "refb", "ref1",
@@ -193,13 +195,13 @@ def draw(drawing):
     drawing.box("TopMetal2", x - 1.5, GND_BUS[0], x + 1.5, channel.tracks["gnd"][0] + 1.0)
     channel.finish()
 
-    # buses; vout runs from the pass cell under the window and the divider to the right edge
+    # buses; vout runs from the pass cell under the divider and the window to the right edge
     drawing.box("TopMetal1", passing.outline.left, VOUT_BUS[0], right, VOUT_BUS[1])
     drawing.box("TopMetal2", drop["gnd"] - 1.5, GND_BUS[0], right, GND_BUS[1])
 
     # the divider's top end, on the metal5 under cff, down to the vout bus
     plate = divider.plate("vout")
-    x = plate.right - 6.0
+    x = plate.left + 3.0
     drawing.box("Metal5", x - 1.5, VOUT_BUS[0] + 2.0, x + 1.5, plate.bottom + 2.0)
     drawing.device("via_stack", x, VOUT_BUS[0] + 4.0, b_layer="Metal5", t_layer="TopMetal1",
                    vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
