@@ -4,17 +4,23 @@
 * fb_div is the divider tap and fb_ea the amplifier input; regulator ties them together
 .subckt regulator_split vin gnd vout vref iref test bleed en1 en4 en15 check uv ov fb_div fb_ea
 xcore vin gnd vref iref nbias fb_ea gate rep vout test refb ref1 ref4 ref15 cx core
-xpass vin gate drain rep pass
+xpass source gate drain rep pass
 xdivider vout uv_tap fb_div ov_tap gnd divider
 xwindow vin gnd vref uv_tap ov_tap nbias check uv ov window
 xsinks sink_top gnd_sinks vin bleed en1 en4 en15 refb ref1 ref4 ref15 sinks
 
-* output path estimates
-* the pass array and the sinks each reach the vout and gnd pins over about 300 um of
-* topmetal1 20 um wide (15 squares at 18 mohm); the divider's ends sit at the pins, so the loop regulates the load point
-rdrain_line drain vout 0.27
-rsink_line sink_top vout 0.27
-rsink_ground gnd_sinks gnd 0.27
+* output path, from the drawn straps and the via resistances of the kit's technology lef
+* each side of the pass array: 24 via stacks to topmetal1 (12 cuts each of via2 to via4 at 20 ohm, 4 of
+* topvia1 at 4 ohm: 6 ohm a stack) give 0.25 ohm; three 3 um topmetal1 columns, about 30 um on average
+* from a row to the bus at 21 mohm/sq, 0.07 ohm; two via1 cuts on each of 440 strips, 0.02 ohm
+* the vout pin is the 10 um bus under the pass array, where the divider taps it 6 um away; the sinks reach
+* it over five stacks of four topvia1 cuts (0.2 ohm), 190 um of a 20 um topmetal1 strap (0.2 ohm) and
+* 322 um of the bus (0.68 ohm); their gnd over five stacks to topmetal2 (1.55 ohm each, 0.31 ohm) and
+* 123 um of a 20 um topmetal2 strap at 14.5 mohm/sq (0.09 ohm) onto the gnd pin's bus
+rsource_line vin source 0.34
+rdrain_line drain vout 0.35
+rsink_line sink_top vout 1.08
+rsink_ground gnd_sinks gnd 0.40
 
 * wire load estimates
 * gate runs 150 um along the pass array, vout 300 um to the sinks and the load, the rest under 100 um

@@ -84,3 +84,19 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Model too slow in Icarus.** Each time step scheduled two delayed window-flag events 150 ns ahead, so thousands were pending, and 25 us took 95 s at a 0.01 ns step. Fix: the flags are scheduled only when a comparison changes (36 s), and the step is 0.05 ns (6.4 s), which gave the same undershoot at 100 pF within 0.1 mV.
 
 **Window flags unknown at power-up.** Since the flags are set only on a change, ov stays x until vout first leaves the window upwards, and the sequencer's bench fails every good part with fail_step 7. Fix: both flags start low, the taps are compared once a time step from the operating point on, and vout is held between gnd and vin, where a 30 mA push had taken it to 261 V. The bench then gives no failure.
+
+## Layout of the whole regulator
+
+**Pass dummies kept by LVS.** The end dummies of each pass row first had their gates on the gate line, with both strips on vin, and netgen listed them as a fourth kind of device on gate and vin. It drops a dummy only when gate, source and drain are one net. Fix: the dummy gates join the outer vin strip over their own metal1, and the gate line starts at the first active finger.
+
+**Folded netlist with ng lost a fifth of the gate capacitance.** To keep the benches fast, the 913 extracted fingers of the pass cell were first folded into devices with ng equal to the finger count. The load step with 300 ns edges then read 128.0 mV at typ and 0 pF against 133.7 mV for Magic's netlist, and the gate capacitance at 0.5 V read 3.99 pF against 4.87 pF. PSP spreads the overlap and fringe capacitance over nf fingers differently from nf separate devices. Fix: parallel fingers are folded into one finger with m equal to their count, which gives each finger its own model. The drain current and gate capacitance then agree with Magic's netlist to ten digits and the step to 0.06 mV, and the bench takes 49 s instead of 207 s.
+
+**vin and vout shorted in the assembly.** Magic reported the two ports as one net. The 10 um topmetal1 vout bus, drawn upwards from the pass cell's own bus, reached over the lower ends of its vin columns. Fix: the bus is drawn downwards from the cell's edge.
+
+**A fault build that rebuilt the folded netlist failed instead of being caught.** The planted short replica finger was first built with the folded netlist, and `signoff extract` refused the layout because it no longer matched, so the build failed before LVS ran. Fix: the fault builds the layout only, and LVS of the faulty copy catches it.
+
+**Divider notches and tap bands (DRC pSD.b, EXTB.b, EXTB.c, M1.b).** Abutting rppd units at a 1.4 um pitch left 0.04 um notches in pSD and EXTBlock, and the tap bands sat too close to the rows. Fix: one pSD and EXTBlock rectangle over each row, and the bands moved clear of the outer tracks.
+
+**Window comparator slowed by its floorplan.** In the first floorplan both loads sat in one wide row and the sinks had end dummies on their drains, and the extracted comparator took up to 275 ns at slow against 112 to 144 ns for the schematic. Removing the wiring capacitance one net at a time pointed at the stage, mirror and rail nets. Fix: each input pair sits beside its own load, so its high-impedance nets stay short. The worst case is now 205 ns at slow.
+
+**Buried layer notched at the window's small well (NBL.a).** The kit's deck derives a buried layer from any well at least 3 um tall, and a 3.2 um well notched the one under its tap. Fix: that well is 2.9 um tall.
