@@ -59,7 +59,6 @@ xone_park one_gate one_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it ho
 xone_cap gnd one_gate gnd gnd sg13_lv_nmos w=17.5u l=17.5u ng=1 $ gate capacitor for a 2.5 us edge
 xone_sink vout one_gate one_sinksource gnd sg13_lv_nmos w=100u l=0.5u ng=100 $ 100 fingers
 xone_rs one_sinksource gnd gnd rppd w=9.7u l=5.5u $ ten units wide
-cone_wire one_gate gnd 5f $ wire load estimate
 
 * 4 mA
 xfour_invn four_b en4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
@@ -91,7 +90,6 @@ xfour_park four_gate four_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it
 xfour_cap gnd four_gate gnd gnd sg13_lv_nmos w=15.7u l=15.7u ng=1 $ less added, the sink gate is larger
 xfour_sink vout four_gate four_sinksource gnd sg13_lv_nmos w=400u l=0.5u ng=400 $ 400 fingers
 xfour_rs four_sinksource gnd gnd rppd w=38.8u l=5.5u $ 40 units wide
-cfour_wire four_gate gnd 10f $ wire load estimate
 
 * 15 mA
 xfifteen_invn fifteen_b en15 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
@@ -123,6 +121,5 @@ xfifteen_park fifteen_gate fifteen_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ mi
 xfifteen_cap gnd fifteen_gate gnd gnd sg13_lv_nmos w=6u l=6u ng=1 $ trim only, the sink gate does most
 xfifteen_sink vout fifteen_gate fifteen_sinksource gnd sg13_lv_nmos w=1500u l=0.5u ng=1500 $ 1500 fingers
 xfifteen_rs fifteen_sinksource gnd gnd rppd w=145.5u l=5.5u $ 150 units wide
-cfifteen_wire fifteen_gate gnd 20f $ wire load estimate
 
 .ends sinks
