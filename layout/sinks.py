@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import LAYERS, TRACK, Bus, Drawing, Row, height, tap_band, um  # noqa: E402
@@ -13,10 +14,11 @@ LOGIC_X = 22.0
 LOGIC_WIDTH = 46.0
 REF_X = 84.0
 FINGERS_X = REF_X + 5.0
+RESISTOR_X = FINGERS_X + 7.0
 RAMP_Y = 8.5
 STRING_Y = 55.0
 RESISTOR_Y = STRING_Y + 8.0
-ARRAY_Y = 97.5
+ARRAY_Y = 105.5
 PORT_Y = 0.3
 
 # sink finger row
@@ -34,19 +36,40 @@ UNIT_LENGTH = 5.5
 STRING_WIDTH = 1.0
 UNIT_PITCH = 1.85
 RESISTOR_PITCH = 8.0
-RESISTOR_ROWS = 4
+RESISTOR_ROWS = 5
+PLATE_STRIP = 20.0
 
 # ramp resistors in series segments
 RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
 
-# legs: name, fingers, gate, reference, resistor columns, strap columns and width
-LEGS = [
-    ("bleed", 10, "bleed_gate", "refb", range(0, 1), [0], 0.6),
-    ("one", 100, "one_gate", "ref1", range(1, 4), [1, 3], 0.8),
-    ("four", 400, "four_gate", "ref4", range(4, 14), [5, 9, 12], 1.0),
-    ("fifteen", 1500, "fifteen_gate", "ref15", range(14, 52), [17, 23, 29, 35, 41, 47], 1.6),
-]
+# legs: fingers, gate and reference; array rows counted from the resistors up
+LEGS = {
+    "bleed": (10, "bleed_gate", "refb"),
+    "one": (100, "one_gate", "ref1"),
+    "four": (400, "four_gate", "ref4"),
+    "fifteen": (1500, "fifteen_gate", "ref15"),
+}
+STACKING = ["fifteen", "four", "one", "bleed"]
+
+# resistor columns in four groups, each strap over one of its leg's columns; widths for 2.5 mA or less on
+# metal3 and metal4 together at 2 mA/um each
+STRAP_WIDTH = {"bleed": 0.6, "one": 1.2, "four": 1.6, "fifteen": 2.4}
+GROUPS = [("bleed", 2, 7), ("one", 2, 8), (None, 2, 8), ("one", 2, 7)]
+Strap = namedtuple("Strap", "leg column x width")
+
+
+def resistor_columns():
+    columns = []
+    for first, fours, fifteens in GROUPS:
+        columns += [(first, True)] if first else []
+        columns += [("four", index == 1) for index in range(fours)]
+        columns += [("fifteen", index in (1, fifteens - 2)) for index in range(fifteens)]
+    straps = [Strap(leg, column, RESISTOR_X + UNIT_PITCH * column + UNIT_WIDTH / 2, STRAP_WIDTH[leg])
+              for column, (leg, strapped) in enumerate(columns) if strapped]
+    return [leg for leg, _ in columns], straps
+
+
 RAMPED = [("one", "en1", "ref1"), ("four", "en4", "ref4"), ("fifteen", "en15", "ref15")]
 
 BUSES = ["gnd", "vin", "bleed", "bleed_b", "bleed_gate", "refb"]
@@ -99,7 +122,7 @@ def plate(drawing, net, x1, y1, x2, y2, strip=24.0, bar=8.0):
 
 
 def diffusion(drawing, x, y, width, fingers, strips):
-    """ng=1 nmos pcells chained in one diffusion with gate contacts above; end dummies tied to their strip."""
+    # ng=1 nmos pcells chained in one diffusion with gate contacts above; end dummies tied to their strip
     strip_x = [x + 0.15 + FINGER_PITCH * index for index in range(len(strips))]
     centres = []
     top = y + width
@@ -125,17 +148,17 @@ def stubs(drawing, y, strip_x, strips, drops):
         drawing.via("Via1", strip, level)
 
 
-def draw_array(drawing, risers):
-    """Sink fingers in rows of 100 between end dummies, each leg's reference finger at the left end of its middle row."""
-    straps = [(name, column, width) for name, *_, columns, width in LEGS for column in columns]
-    strap_x = {(name, column): FINGERS_X + UNIT_PITCH * column + UNIT_WIDTH / 2 for name, column, _ in straps}
+def draw_array(drawing, risers, straps):
+    # sink fingers in rows of 100 between end dummies, each reference finger at the left end of its leg's middle row
     strap_top = {}
     gate_lines = {}
     outline = (FINGERS_X - 0.6, ARRAY_Y - DRAIN_DROP - 0.6, FINGERS_X + FINGER_PITCH * (ROW_FINGERS + 2) + 1.0,
                ARRAY_Y + ROW_PITCH * 21 - TAP_DROP + 1.0)
     gaps = slits(outline[0], outline[2])
+    crossings = []
     row = 0
-    for name, count, gate, reference, *_ in LEGS:
+    for name in STACKING:
+        count, gate, reference = LEGS[name]
         source = f"{name}_sinksource"
         rows = max(1, count // ROW_FINGERS)
         for index in range(rows):
@@ -157,19 +180,21 @@ def draw_array(drawing, risers):
             drawing.link(line, risers[gate])
             gate_lines.setdefault(gate, line)
 
-            # source and drain tracks, sized for 1 mA at one end
-            drawing.box("Metal2", left, y - SOURCE_DROP - 0.3, right, y - SOURCE_DROP + 0.3)
+            # source and drain tracks; no stretch of either carries more than 0.2 mA
+            level = y - SOURCE_DROP
+            drawing.box("Metal2", left, level - 0.3, right, level + 0.3)
             drawing.box("Metal2", left, y - DRAIN_DROP - 0.3, right, y - DRAIN_DROP + 0.3)
-            for strap_name, column, width in straps:
-                if strap_name == name:
-                    x = strap_x[(name, column)]
-                    cuts(drawing, "Via2", x - width / 2, y - SOURCE_DROP - 0.3, x + width / 2, y - SOURCE_DROP + 0.3)
-                    strap_top[(name, column)] = y - SOURCE_DROP + 0.3
+            crossings.append(level)
+            for strap in straps:
+                if strap.leg == name:
+                    half = strap.width / 2
+                    cuts(drawing, "Via2", strap.x - half, level - 0.3, strap.x + half, level + 0.3)
+                    strap_top[strap] = level + 0.3
 
             # drain stacks to the vout plate, clear of every source strap
             x = left + 0.8
             while x < right - 0.8:
-                if all(abs(x - strap_x[(n, c)]) > w / 2 + 0.7 for n, c, w in straps) and clear(x, gaps):
+                if all(abs(x - strap.x) > strap.width / 2 + 0.7 for strap in straps) and clear(x, gaps):
                     climb(drawing, x - 0.4, y - DRAIN_DROP - 0.3, x + 0.4, y - DRAIN_DROP + 0.3, "Metal2", "Metal5")
                     x += 3.52
                 else:
@@ -193,7 +218,7 @@ def draw_array(drawing, risers):
 
     # vout plate over the array; 20 mA needs 10 um of Metal5 at 2 mA/um and 50 cuts of each via at 0.4 mA
     plate(drawing, "vout", *outline)
-    return strap_x, strap_top, straps
+    return strap_top, crossings
 
 
 def draw_reference(drawing, risers, name, reference, y):
@@ -214,67 +239,79 @@ def draw_reference(drawing, risers, name, reference, y):
     drawing.link(entry)
 
 
-def draw_resistors(drawing, risers, strap_x, strap_top, straps):
-    """Source resistors as parallel units under the array, each leg in its own columns; reference strings below."""
+def draw_resistors(drawing, risers, straps, strap_top, crossings):
+    # source resistors as parallel units under the array, the legs' columns interleaved to spread their straps
+    columns, _ = resistor_columns()
     units = {}
-    for name, count, *_, columns, _, _ in LEGS:
-        placed = 0
-        for row in range(RESISTOR_ROWS):
-            for column in columns:
-                if placed < count // 10:
-                    units.setdefault(row, []).append((column, name))
-                    placed += 1
-        assert placed == count // 10
+    for name, (count, *_) in LEGS.items():
+        own = [column for column, leg in enumerate(columns) if leg == name]
+        slots = [(row, column) for row in range(RESISTOR_ROWS) for column in own][:count // 10]
+        assert len(slots) == count // 10
+        for row, column in slots:
+            units[(row, column)] = name
 
     riser = risers["gnd"]
-    outline = (riser.x - 0.6, STRING_Y - 0.9, FINGERS_X + UNIT_PITCH * 52 + 0.4,
+    outline = (riser.x - 0.6, STRING_Y - 0.9, RESISTOR_X + UNIT_PITCH * len(columns) + 0.4,
                RESISTOR_Y + RESISTOR_PITCH * (RESISTOR_ROWS - 1) + UNIT_LENGTH + 1.2)
-    gaps = slits(outline[0], outline[2], 28.0)
+    gaps = slits(outline[0], outline[2], PLATE_STRIP)
     strap_bottom = {}
-    for row, members in units.items():
+    for row in range(RESISTOR_ROWS):
         y = RESISTOR_Y + RESISTOR_PITCH * (RESISTOR_ROWS - 1 - row)
-        for column, name in members:
-            x = FINGERS_X + UNIT_PITCH * column
+        head = y + UNIT_LENGTH + 0.13
+        used = sorted(column for (unit_row, column) in units if unit_row == row)
+        for column in used:
+            x = RESISTOR_X + UNIT_PITCH * column
             drawing.device("rppd", x, y, w=um(UNIT_WIDTH), l=um(UNIT_LENGTH), b="0")
-            drawing.via("Via1", x + UNIT_WIDTH / 2, y + UNIT_LENGTH + 0.28)
+            drawing.via("Via1", x + UNIT_WIDTH / 2, head + 0.15)
             drawing.via("Via1", x + UNIT_WIDTH / 2, y - 0.28)
+        crossings.append(head + 0.27)
 
-        # source bar of each leg over the unit heads, gnd bar under them
-        for name in dict.fromkeys(name for _, name in members):
-            used = [FINGERS_X + UNIT_PITCH * column for column, owner in members if owner == name]
-            head = y + UNIT_LENGTH + 0.13
-            drawing.box("Metal1", used[0] + 0.02, head, used[-1] + UNIT_WIDTH - 0.02, head + 0.3)
-            drawing.box("Metal2", used[0], head - 0.23, used[-1] + UNIT_WIDTH, head + 0.77)
-            for strap_name, column, width in straps:
-                x = strap_x[(strap_name, column)]
-                if strap_name == name and any(abs(x - (left + UNIT_WIDTH / 2)) < 0.01 for left in used):
-                    cuts(drawing, "Via2", x - width / 2, head - 0.23, x + width / 2, head + 0.77)
-                    strap_bottom[(name, column)] = head - 0.23
-        first = FINGERS_X + UNIT_PITCH * min(column for column, _ in members)
-        last = FINGERS_X + UNIT_PITCH * max(column for column, _ in members)
+        # source bar over each run of one leg's units, gnd bar under them all
+        runs = []
+        for column in used:
+            if runs and runs[-1][-1] == column - 1 and units[(row, column)] == units[(row, runs[-1][-1])]:
+                runs[-1].append(column)
+            else:
+                runs.append([column])
+        for run in runs:
+            name = units[(row, run[0])]
+            left = RESISTOR_X + UNIT_PITCH * run[0]
+            right = RESISTOR_X + UNIT_PITCH * run[-1] + UNIT_WIDTH
+            drawing.box("Metal1", left + 0.02, head, right - 0.02, head + 0.3)
+            drawing.box("Metal2", left, head - 0.23, right, head + 0.77)
+            for strap in straps:
+                if strap.leg == name and strap.column in run:
+                    cuts(drawing, "Via2", max(left, strap.x - strap.width / 2), head - 0.23,
+                         min(right, strap.x + strap.width / 2), head + 0.77)
+                    strap_bottom[strap] = head - 0.23
+        first = RESISTOR_X + UNIT_PITCH * used[0]
+        last = RESISTOR_X + UNIT_PITCH * used[-1]
         drawing.box("Metal1", first + 0.02, y - 0.43, last + UNIT_WIDTH - 0.02, y - 0.13)
         drawing.box("Metal2", first, y - 1.1, last + UNIT_WIDTH, y - 0.1)
 
         # gnd stacks between units, clear of the straps
         x = first + UNIT_WIDTH + 0.44
         while x < last:
-            if all(abs(x - strap_x[(n, c)]) > w / 2 + 0.7 for n, c, w in straps) and clear(x, gaps):
+            if all(abs(x - strap.x) > strap.width / 2 + 0.7 for strap in straps) and clear(x, gaps):
                 climb(drawing, x - 0.4, y - 1.0, x + 0.4, y - 0.2, "Metal2", "Metal5")
                 x += 2 * UNIT_PITCH
             else:
                 x += UNIT_PITCH
 
-    # source straps from the array rows down to the resistor bars
-    for key, top in strap_top.items():
-        width = next(w for n, c, w in straps if (n, c) == key)
-        x = strap_x[key]
-        drawing.box("Metal3", x - width / 2, strap_bottom[key], x + width / 2, top)
+    # source straps from the array rows down to the resistor bars, on metal3 and metal4 together
+    for strap, top in strap_top.items():
+        bottom = strap_bottom[strap]
+        for layer in ("Metal3", "Metal4"):
+            drawing.box(layer, strap.x - strap.width / 2, bottom, strap.x + strap.width / 2, top)
+        for level in crossings:
+            if bottom < level - 0.3 and level + 0.3 < top + 0.01:
+                cuts(drawing, "Via3", strap.x - strap.width / 2, level - 0.3, strap.x + strap.width / 2, level + 0.3)
 
     # reference strings, ten units each in series from the bottom head of the first to the bottom head of the last
     y = STRING_Y
-    for position, (name, *_rest) in enumerate(LEGS):
+    for position, name in enumerate(LEGS):
         source = f"{name}_refsource"
-        base = FINGERS_X + UNIT_PITCH * 10 * position
+        base = RESISTOR_X + UNIT_PITCH * 10 * position
         for index in range(10):
             drawing.device("rppd", base + UNIT_PITCH * index, y, w=um(STRING_WIDTH), l=um(UNIT_LENGTH), b="0")
         for index in range(9):
@@ -298,11 +335,11 @@ def draw_resistors(drawing, risers, strap_x, strap_top, straps):
     riser.reach(joint)
     entry = drawing.track("gnd", joint, riser.x, "Metal4")
     drawing.link(entry)
-    plate(drawing, "gnd", *outline, strip=28.0)
+    plate(drawing, "gnd", *outline, strip=PLATE_STRIP)
 
 
 def serpentine(drawing, x, y, segments, length, ends, levels):
-    """A long rppd as series pcell segments, both ends at the bottom, each end to its net's metal4 level."""
+    # a long rppd as series pcell segments, both ends at the bottom, each end to its net's metal4 level
     for index in range(segments):
         drawing.device("rppd", x + RAMP_PITCH * index, y, w=um(RAMP_WIDTH), l=um(length), b="0")
     for index in range(segments - 1):
@@ -329,8 +366,8 @@ def draw_ramps(drawing):
 
 
 def narrow_pmos(drawing, x, y, ceiling, fingers, nets, gates, strips):
-    """A 0.15 um pmos with its diffusion necked under the gate. The kit's pcell leaves 0.07 um of neck
-    past the gate at this width, which fails Act.c and Gat.f, so the device is drawn here with 0.23 um."""
+    # a 0.15 um pmos drawn by hand with 0.23 um of necked diffusion past the gate. At this width the
+    # kit's pcell leaves only 0.07 um, which fails Act.c and Gat.f.
     (gate, length), = fingers
     poly = (x + 0.53, x + 0.53 + length)
     heads = (x, poly[1] + 0.23)
@@ -361,7 +398,7 @@ def narrow_pmos(drawing, x, y, ceiling, fingers, nets, gates, strips):
 
 
 def band(drawing, kind, x, top, devices, gap=2.0):
-    """Single devices side by side; every net keeps one track level across the band."""
+    # single devices side by side; every net keeps one track level across the band
     gates = list(dict.fromkeys(gate for _, fingers, _ in devices for gate, _ in fingers))
     strips = list(dict.fromkeys(net for _, _, nets in devices for net in nets))
     ceiling = max(width for width, _, _ in devices)
@@ -454,15 +491,16 @@ def main():
     drawing = Drawing("sinks", bus_x=BUS_X, bus_order=BUSES, port_y=PORT_Y)
 
     # risers between the logic and the array, the gnd riser nearest the array
-    names = ["gnd"] + [f"{name}_{part}" for name, *_ in LEGS for part in ("refsource",)]
-    names += [gate for _, _, gate, *_ in LEGS] + [reference for _, _, _, reference, *_ in LEGS]
+    names = ["gnd"] + [f"{name}_refsource" for name in LEGS]
+    names += [gate for _, gate, _ in LEGS.values()] + [reference for _, _, reference in LEGS.values()]
     risers = {net: Bus(net, REF_X - 0.6 - 0.6 * index) for index, net in enumerate(names)}
     risers["gnd"].x = REF_X - 0.2
     drawing.risers += risers.values()
 
     draw_logic(drawing)
-    strap_x, strap_top, straps = draw_array(drawing, risers)
-    draw_resistors(drawing, risers, strap_x, strap_top, straps)
+    _, straps = resistor_columns()
+    strap_top, crossings = draw_array(drawing, risers, straps)
+    draw_resistors(drawing, risers, straps, strap_top, crossings)
     draw_ramps(drawing)
     drawing.pins += PORTS
     drawing.finish()
