@@ -4,14 +4,14 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
 # the large arrays and the assembly are simulated with their parallel fingers folded into m,
 # which keeps each finger's model and every wire capacitance
-MERGED := build/merged/pass.spice build/merged/ldo.spice
+MERGED := build/merged/pass.spice build/merged/sinks.spice build/merged/ldo.spice
 LDO_PORTS := vin gnd vout vref iref test bleed en1 en4 en15 check uv ov
 
 .PHONY: layout layout-png
 
 layout: $(LAYOUTS) $(MERGED) build/lef/ldo.lef
 
-layout-png: doc/core_layout.png
+layout-png: doc/core_layout.png doc/regulator_layout.png
 
 # every block script may borrow the drawing helpers of core.py
 build/gds/%.gds: layout/%.py layout/core.py
@@ -36,3 +36,6 @@ build/lef/ldo.lef: build/gds/regulator.gds extract/lef.py
 
 doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 960 --height 480 $< $@
+
+doc/regulator_layout.png: build/gds/regulator.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py --width 900 --height 700 $< $@
