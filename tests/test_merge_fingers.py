@@ -26,7 +26,7 @@ class MergeFingers(unittest.TestCase):
         self.devices = devices(self.text)
 
     def test_parallel_fingers_become_one_multiplied_finger(self):
-        self.assertEqual((self.fingers, self.count), (4, 2))
+        self.assertEqual((self.fingers, self.count), (7, 4))
         merged = self.devices["X0"]
         self.assertEqual(merged[1:6], ["a", "b", "c", "vdd", "sg13_lv_pmos"])
         values = params(merged)
@@ -48,12 +48,24 @@ class MergeFingers(unittest.TestCase):
 
     def test_capacitors_on_one_pair_add_in_either_order(self):
         caps = {tuple(sorted(words[1:3])): float(words[3]) for words in self.devices.values() if words[0][0] == "C"}
-        self.assertAlmostEqual(caps[("a", "b")], 3.5e-15, delta=1e-20)
         self.assertAlmostEqual(caps[("a", "c")], 3e-15, delta=1e-20)
+
+        # 1 fF and 3 fF through the island add 0.75 fF in series to the 3.5 fF of a to b
+        self.assertAlmostEqual(caps[("a", "b")], 4.25e-15, delta=1e-20)
         self.assertEqual(len(caps), 2)
+
+    def test_island_goes_and_a_wired_float_stays(self):
+        self.assertEqual([line for line in self.text.splitlines() if "island" in line and line[0] != "*"], [])
+        self.assertIn("Rfloat1 c 0 1e15", self.text)
+
+    def test_parallel_resistor_units_fold(self):
+        units = [words for words in self.devices.values() if "rppd" in words]
+        self.assertEqual(sorted(params(words)["l"] + " " + params(words)["m"] for words in units),
+                         ["10u 1", "5.5u 2"])
 
     def test_other_devices_pass_through(self):
         self.assertEqual(self.devices["X4"], ["X4", "a", "c", "cap_cmim", "l=10u", "w=10u"])
+        self.assertNotIn("X6", self.devices)
         self.assertIn(".subckt cell a b c vdd", self.text)
 
     def test_garbled_input_fails(self):
@@ -62,6 +74,8 @@ class MergeFingers(unittest.TestCase):
                        CASE.replace("Cw2 a c 3e-15", "Cw2 a c"),
                        CASE.replace("w=5u l=0.3u", "w=5u l=0.3u m=2"),
                        CASE.replace("ad=1p pd=4u", "ad=1q pd=4u"),
+                       CASE.replace("l=10u w=0.97u b=0", "l=10u w=0.97u b=0 m=3"),
+                       CASE.replace("l=10u w=0.97u b=0", "l=10u w=0.97u 0"),
                        "+ w=1u\n" + CASE):
             with self.assertRaises(merge_fingers.NetlistError):
                 merge_fingers.merge(broken)
