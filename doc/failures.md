@@ -100,3 +100,5 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Window comparator slowed by its floorplan.** In the first floorplan both loads sat in one wide row and the sinks had end dummies on their drains, and the extracted comparator took up to 275 ns at slow against 112 to 144 ns for the schematic. Removing the wiring capacitance one net at a time pointed at the stage, mirror and rail nets. Fix: each input pair sits beside its own load, so its high-impedance nets stay short. The worst case is now 205 ns at slow.
 
 **Buried layer notched at the window's small well (NBL.a).** The kit's deck derives a buried layer from any well at least 3 um tall, and a 3.2 um well notched the one under its tap. Fix: that well is 2.9 um tall.
+
+**Regulator benches 15 times slower with the sinks and the divider drawn.** A load step of 4 us took 4 s with the sinks and the divider as schematics, 64 s with the folded sinks and 44 s with the divider extracted with wire resistance. Removing the sinks' capacitances brought it back to 6 s. The sinks' extraction holds about 300 pieces of metal that only capacitance touches, each tied to gnd through 1e15 Ohm, and these made ngspice take small steps. Fix: the folding script replaces each such island by the series capacitances between its neighbours, which is exact for a node with capacitors alone (8.9 s), and the regulator's rows take the divider's capacitance only. The divider's own row keeps its wire resistance.
