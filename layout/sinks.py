@@ -4,21 +4,24 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, TRACK, Bus, Drawing, Row, height, tap_band, um  # noqa: E402
+from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, depth, height, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 
 # floorplan, in um
 BUS_X = 20.0
 LOGIC_X = 22.0
-LOGIC_WIDTH = 46.0
+LOGIC_WIDTH = 27.0
+LOGIC_TOP = 160.0
+CAP_X = LOGIC_X + LOGIC_WIDTH + 2.0
 REF_X = 84.0
 FINGERS_X = REF_X + 5.0
 RESISTOR_X = FINGERS_X + 7.0
-RAMP_Y = 8.5
-STRING_Y = 55.0
+RAMP_X = 21.0
+RAMP_Y = 6.7
+STRING_Y = 4.5
 RESISTOR_Y = STRING_Y + 8.0
-ARRAY_Y = 105.5
+ARRAY_Y = 55.0
 PORT_Y = 0.3
 
 # sink finger row
@@ -39,9 +42,11 @@ RESISTOR_PITCH = 8.0
 RESISTOR_ROWS = 5
 PLATE_STRIP = 20.0
 
-# ramp resistors in series segments
+# ramp resistors in series segments, an even count each so both ends are at the bottom
 RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
+RISE = (10, 48.6)
+GENERATOR = (8, 51.25)
 
 # legs: fingers, gate and reference; array rows counted from the resistors up
 LEGS = {
@@ -355,14 +360,13 @@ def serpentine(drawing, x, y, segments, length, ends, levels):
     return x + RAMP_PITCH * (segments - 1) + RAMP_WIDTH
 
 
-def draw_ramps(drawing):
-    nets = ["gnd"] + [f"{leg}_{part}" for leg, *_ in RAMPED for part in ("drive", "gate", "gensource")]
-    levels = {net: RAMP_Y - 2.0 - 0.6 * index for index, net in enumerate(nets)}
-    x = FINGERS_X
-    for leg, *_ in RAMPED:
-        # 486 um rise resistor in 12 segments, 410 um generator resistor in 10
-        x = serpentine(drawing, x, RAMP_Y, 12, 40.5, [f"{leg}_drive", f"{leg}_gate"], levels) + 2.0
-        x = serpentine(drawing, x, RAMP_Y, 10, 41.0, [f"{leg}_gensource", "gnd"], levels) + 2.0
+def draw_ramps(drawing, legs, x, y):
+    nets = ["gnd"] + [f"{leg}_{part}" for leg in legs for part in ("drive", "gate", "gensource")]
+    levels = {net: y - 2.0 - 0.6 * index for index, net in enumerate(nets)}
+    for leg in legs:
+        x = serpentine(drawing, x, y, *RISE, [f"{leg}_drive", f"{leg}_gate"], levels) + 2.0
+        x = serpentine(drawing, x, y, *GENERATOR, [f"{leg}_gensource", "gnd"], levels) + 2.0
+    return x - 2.0, levels
 
 
 def narrow_pmos(drawing, x, y, ceiling, fingers, nets, gates, strips):
@@ -420,7 +424,7 @@ def band(drawing, kind, x, top, devices, gap=2.0):
 
 def draw_logic(drawing):
     right = LOGIC_X + LOGIC_WIDTH
-    cursor = ARRAY_Y + ROW_PITCH * 21
+    cursor = LOGIC_TOP
 
     def ptap():
         nonlocal cursor
@@ -473,14 +477,57 @@ def draw_logic(drawing):
         (0.6, [("bleed", 0.13)], ["bleed_b", "vin"]),
         (1.0, [("bleed_b", 0.13)], ["refb", "bleed_gate"]),
     ])
+    return cursor
 
-    # gate capacitors
-    nmos([
-        (17.5, [("one_gate", 17.5)], ["gnd", "gnd"]),
-        (15.7, [("four_gate", 15.7)], ["gnd", "gnd"]),
-        (6.0, [("fifteen_gate", 6.0)], ["gnd", "gnd"]),
-    ])
-    assert cursor > STRING_Y, cursor
+
+def draw_caps(drawing, risers, top):
+    # gate capacitors beside the logic, tied to the risers on their right so that no track of theirs crosses the
+    # logic; every step moves down until its metal2 clears the array's tracks to the risers
+    blocked = [track for track in drawing.tracks if track.layer == "Metal2" and track.left < REF_X]
+    groups = [[(17.5, "one_gate")], [(15.7, "four_gate"), (6.0, "fifteen_gate")]]
+    right = CAP_X + max(sum(width + 0.68 for width, _ in group) + 1.0 * (len(group) - 1) for group in groups)
+    gnd = risers["gnd"]
+
+    taps = [ARRAY_Y + ROW_PITCH * row - TAP_DROP for row in range(22)]
+
+    def clear(y, start, reach, half):
+        return all(track.left - 0.15 > reach + 0.21 or track.right + 0.15 < start - 0.21
+                   or abs(track.y - y) >= half + 0.35 for track in blocked)
+
+    def tap(cursor):
+        # the tap's metal1 runs on to the gnd riser, so it either joins an array tap band or keeps off it
+        y = cursor - 0.4
+        while not (clear(y, gnd.x - 0.15, gnd.x + 0.15, 0.3)
+                   and all(abs(y - other) > 1.0 or abs(y - other) < 0.001 for other in taps)):
+            y = round(y - 0.05, 3)
+        tap_band(drawing, "ptap1", "gnd", CAP_X, right, y, bus=gnd)
+        drawing.box("Metal1", right - 0.3, y - 0.15, gnd.x + 0.15, y + 0.15)
+        return y
+
+    strips = []
+    level = tap(top)
+    cursor = level - 1.2
+    for group in groups:
+        ceiling = max(width for width, _ in group)
+        y = cursor - height(ceiling, len(group))
+        while not all(clear(y + ceiling + 0.95 + TRACK * index, CAP_X, risers[gate].x + 0.15, WIRE / 2)
+                      for index, (_, gate) in enumerate(group)):
+            y = round(y - 0.05, 3)
+        x = CAP_X
+        for index, (width, gate) in enumerate(group):
+            above = [None] * index + [gate]
+            row = Row(drawing, "nmos", width, x, y, [(gate, width)], ["gnd", "gnd"], above=above, below=["gnd"],
+                      ceiling=ceiling, local=(gate, "gnd"))
+            drawing.link(row.above[gate], risers[gate])
+            x = row.right + 1.0
+            strips.append((row.strip_x[0], row.below["gnd"].y))
+        cursor = y - depth(1) - 0.4
+        level = tap(cursor)
+        for strip, track in strips:
+            drawing.box("Metal1", strip - 0.13, level, strip + 0.13, track)
+        strips.clear()
+        cursor = level - 1.2
+    return cursor
 
 
 def main():
@@ -497,11 +544,21 @@ def main():
     risers["gnd"].x = REF_X - 0.2
     drawing.risers += risers.values()
 
-    draw_logic(drawing)
     _, straps = resistor_columns()
     strap_top, crossings = draw_array(drawing, risers, straps)
     draw_resistors(drawing, risers, straps, strap_top, crossings)
-    draw_ramps(drawing)
+
+    # two legs' ramps under the logic, the third beside it over the gate capacitors
+    bottom_right, _ = draw_ramps(drawing, ["four", "fifteen"], RAMP_X, RAMP_Y)
+    floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
+    logic_bottom = draw_logic(drawing)
+    ramp_y = LOGIC_TOP - max(RISE[1], GENERATOR[1]) - 0.43
+    right, levels = draw_ramps(drawing, ["one"], CAP_X, ramp_y)
+    entries = [track.y for track in drawing.tracks if track.layer == "Metal4" and track.net not in levels]
+    assert all(abs(level - entry) > 0.55 for level in levels.values() for entry in entries)
+    assert max(bottom_right, right) < min(riser.x for riser in risers.values()) - 0.5
+    caps_bottom = draw_caps(drawing, risers, min(levels.values()) - 0.5)
+    assert min(logic_bottom, caps_bottom) > floor + 0.5, (logic_bottom, caps_bottom, floor)
     drawing.pins += PORTS
     drawing.finish()
     os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
