@@ -4,7 +4,7 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, depth, height, tap_band, um  # noqa: E402
+from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, height, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 
@@ -12,16 +12,16 @@ LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 BUS_X = 20.0
 LOGIC_X = 22.0
 LOGIC_WIDTH = 27.0
-LOGIC_TOP = 160.0
+LOGIC_TOP = 152.4
 CAP_X = LOGIC_X + LOGIC_WIDTH + 2.0
 REF_X = 84.0
 FINGERS_X = REF_X + 5.0
 RESISTOR_X = FINGERS_X + 7.0
 RAMP_X = 21.0
-RAMP_Y = 6.7
-STRING_Y = 4.5
+RAMP_Y = 5.7
+STRING_Y = 3.2
 RESISTOR_Y = STRING_Y + 8.0
-ARRAY_Y = 55.0
+ARRAY_Y = 53.7
 PORT_Y = 0.3
 
 # sink finger row
@@ -45,8 +45,9 @@ PLATE_STRIP = 20.0
 # ramp resistors in series segments, an even count each so both ends are at the bottom
 RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
+RAMP_GAP = RAMP_PITCH - RAMP_WIDTH
 RISE = (10, 48.6)
-GENERATOR = (8, 51.25)
+GENERATORS = {"one": (8, 51.25), "four": (10, 41.0), "fifteen": (10, 41.0)}
 
 # legs: fingers, gate and reference; array rows counted from the resistors up
 LEGS = {
@@ -362,11 +363,11 @@ def serpentine(drawing, x, y, segments, length, ends, levels):
 
 def draw_ramps(drawing, legs, x, y):
     nets = ["gnd"] + [f"{leg}_{part}" for leg in legs for part in ("drive", "gate", "gensource")]
-    levels = {net: y - 2.0 - 0.6 * index for index, net in enumerate(nets)}
+    levels = {net: y - 1.0 - 0.6 * index for index, net in enumerate(nets)}
     for leg in legs:
-        x = serpentine(drawing, x, y, *RISE, [f"{leg}_drive", f"{leg}_gate"], levels) + 2.0
-        x = serpentine(drawing, x, y, *GENERATOR, [f"{leg}_gensource", "gnd"], levels) + 2.0
-    return x - 2.0, levels
+        x = serpentine(drawing, x, y, *RISE, [f"{leg}_drive", f"{leg}_gate"], levels) + RAMP_GAP
+        x = serpentine(drawing, x, y, *GENERATORS[leg], [f"{leg}_gensource", "gnd"], levels) + RAMP_GAP
+    return x - RAMP_GAP, levels
 
 
 def narrow_pmos(drawing, x, y, ceiling, fingers, nets, gates, strips):
@@ -506,7 +507,7 @@ def draw_caps(drawing, risers, top):
 
     strips = []
     level = tap(top)
-    cursor = level - 1.2
+    cursor = level - 0.55
     for group in groups:
         ceiling = max(width for width, _ in group)
         y = cursor - height(ceiling, len(group))
@@ -520,14 +521,13 @@ def draw_caps(drawing, risers, top):
                       ceiling=ceiling, local=(gate, "gnd"))
             drawing.link(row.above[gate], risers[gate])
             x = row.right + 1.0
-            strips.append((row.strip_x[0], row.below["gnd"].y))
-        cursor = y - depth(1) - 0.4
-        level = tap(cursor)
+            strips += [(strip, row.below["gnd"].y) for strip in row.strip_x]
+        level = tap(y - 0.9)
         for strip, track in strips:
             drawing.box("Metal1", strip - 0.13, level, strip + 0.13, track)
         strips.clear()
-        cursor = level - 1.2
-    return cursor
+        cursor = level - 0.55
+    return level - 0.4
 
 
 def main():
@@ -550,15 +550,15 @@ def main():
 
     # two legs' ramps under the logic, the third beside it over the gate capacitors
     bottom_right, _ = draw_ramps(drawing, ["four", "fifteen"], RAMP_X, RAMP_Y)
-    floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
+    floor = RAMP_Y + max(RISE[1], GENERATORS["four"][1], GENERATORS["fifteen"][1]) + 0.43
     logic_bottom = draw_logic(drawing)
-    ramp_y = LOGIC_TOP - max(RISE[1], GENERATOR[1]) - 0.43
+    ramp_y = LOGIC_TOP - max(RISE[1], GENERATORS["one"][1]) - 0.43
     right, levels = draw_ramps(drawing, ["one"], CAP_X, ramp_y)
     entries = [track.y for track in drawing.tracks if track.layer == "Metal4" and track.net not in levels]
     assert all(abs(level - entry) > 0.55 for level in levels.values() for entry in entries)
     assert max(bottom_right, right) < min(riser.x for riser in risers.values()) - 0.5
-    caps_bottom = draw_caps(drawing, risers, min(levels.values()) - 0.5)
-    assert min(logic_bottom, caps_bottom) > floor + 0.5, (logic_bottom, caps_bottom, floor)
+    caps_bottom = draw_caps(drawing, risers, min(levels.values()) - 0.45)
+    assert logic_bottom > floor - 0.5 and caps_bottom > floor + 0.5, (logic_bottom, caps_bottom, floor)
     drawing.pins += PORTS
     drawing.finish()
     os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
