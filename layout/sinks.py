@@ -4,7 +4,7 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, height, tap_band, um  # noqa: E402
+from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, height, snap, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 
@@ -12,16 +12,16 @@ LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 BUS_X = 20.0
 LOGIC_X = 22.0
 LOGIC_WIDTH = 27.0
-LOGIC_TOP = 152.4
+LOGIC_TOP = 144.4
 CAP_X = LOGIC_X + LOGIC_WIDTH + 2.0
 REF_X = 84.0
 FINGERS_X = REF_X + 5.0
-RESISTOR_X = FINGERS_X + 7.0
-RAMP_X = 21.0
-RAMP_Y = 5.7
+RESISTOR_X = FINGERS_X - 0.2
+RAMP_X = 2.5
+RAMP_Y = 6.3
 STRING_Y = 3.2
 RESISTOR_Y = STRING_Y + 8.0
-ARRAY_Y = 53.7
+ARRAY_Y = 45.7
 PORT_Y = 0.3
 
 # sink finger row
@@ -39,15 +39,15 @@ UNIT_LENGTH = 5.5
 STRING_WIDTH = 1.0
 UNIT_PITCH = 1.85
 RESISTOR_PITCH = 8.0
-RESISTOR_ROWS = 5
+RESISTOR_ROWS = 4
 PLATE_STRIP = 20.0
 
 # ramp resistors in series segments, an even count each so both ends are at the bottom
 RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
 RAMP_GAP = RAMP_PITCH - RAMP_WIDTH
-RISE = (10, 48.6)
-GENERATORS = {"one": (8, 51.25), "four": (10, 41.0), "fifteen": (10, 41.0)}
+RISE = (12, 40.5)
+GENERATOR = (10, 41.0)
 
 # legs: fingers, gate and reference; array rows counted from the resistors up
 LEGS = {
@@ -61,7 +61,7 @@ STACKING = ["fifteen", "four", "one", "bleed"]
 # resistor columns in four groups, each strap over one of its leg's columns; widths for 2.5 mA or less on
 # metal3 and metal4 together at 2 mA/um each
 STRAP_WIDTH = {"bleed": 0.6, "one": 1.2, "four": 1.6, "fifteen": 2.4}
-GROUPS = [("bleed", 2, 7), ("one", 2, 8), (None, 2, 8), ("one", 2, 7)]
+GROUPS = [("bleed", 2, 9), ("one", 3, 10), ("one", 2, 9), ("one", 3, 10)]
 Strap = namedtuple("Strap", "leg column x width")
 
 
@@ -70,7 +70,7 @@ def resistor_columns():
     for first, fours, fifteens in GROUPS:
         columns += [(first, True)] if first else []
         columns += [("four", index == 1) for index in range(fours)]
-        columns += [("fifteen", index in (1, fifteens - 2)) for index in range(fifteens)]
+        columns += [("fifteen", index in (1, fifteens - 5)) for index in range(fifteens)]
     straps = [Strap(leg, column, RESISTOR_X + UNIT_PITCH * column + UNIT_WIDTH / 2, STRAP_WIDTH[leg])
               for column, (leg, strapped) in enumerate(columns) if strapped]
     return [leg for leg, _ in columns], straps
@@ -89,8 +89,8 @@ def cuts(drawing, layer, x1, y1, x2, y2):
     # via cuts of 0.19 um at 0.41 um pitch, centred in the box
     columns = max(1, int((x2 - x1 - 0.1 + 0.22) / 0.41))
     rows = max(1, int((y2 - y1 - 0.1 + 0.22) / 0.41))
-    left = (x1 + x2) / 2 - 0.41 * (columns - 1) / 2
-    bottom = (y1 + y2) / 2 - 0.41 * (rows - 1) / 2
+    left = snap((x1 + x2) / 2 - 0.41 * (columns - 1) / 2)
+    bottom = snap((y1 + y2) / 2 - 0.41 * (rows - 1) / 2)
     for column in range(columns):
         for row in range(rows):
             drawing.via(layer, left + 0.41 * column, bottom + 0.41 * row)
@@ -317,7 +317,7 @@ def draw_resistors(drawing, risers, straps, strap_top, crossings):
     y = STRING_Y
     for position, name in enumerate(LEGS):
         source = f"{name}_refsource"
-        base = RESISTOR_X + UNIT_PITCH * 10 * position
+        base = RESISTOR_X + UNIT_PITCH * 11 * position
         for index in range(10):
             drawing.device("rppd", base + UNIT_PITCH * index, y, w=um(STRING_WIDTH), l=um(UNIT_LENGTH), b="0")
         for index in range(9):
@@ -356,17 +356,22 @@ def serpentine(drawing, x, y, segments, length, ends, levels):
         centre = left + RAMP_WIDTH / 2
         level = levels[net]
         drawing.box("Metal1", centre - 0.14, level - 0.15, centre + 0.14, y - 0.13)
+        if centre < BUS_X + 0.6:
+            # under the bus column only metal2 can reach the bus
+            drawing.box("Metal1", centre - 0.2, level - 0.2, centre + 0.2, level + 0.2)
+            drawing.via("Via1", centre, level)
+            drawing.link(drawing.track(net, level, centre))
+            continue
         drawing.stack(centre, level)
         drawing.link(drawing.track(net, level, centre, "Metal4"))
     return x + RAMP_PITCH * (segments - 1) + RAMP_WIDTH
 
 
-def draw_ramps(drawing, legs, x, y):
-    nets = ["gnd"] + [f"{leg}_{part}" for leg in legs for part in ("drive", "gate", "gensource")]
+def draw_ramps(drawing, resistors, x, y):
+    nets = list(dict.fromkeys(net for _, ends in resistors for net in ends))
     levels = {net: y - 1.0 - 0.6 * index for index, net in enumerate(nets)}
-    for leg in legs:
-        x = serpentine(drawing, x, y, *RISE, [f"{leg}_drive", f"{leg}_gate"], levels) + RAMP_GAP
-        x = serpentine(drawing, x, y, *GENERATORS[leg], [f"{leg}_gensource", "gnd"], levels) + RAMP_GAP
+    for shape, ends in resistors:
+        x = serpentine(drawing, x, y, *shape, ends, levels) + RAMP_GAP
     return x - RAMP_GAP, levels
 
 
@@ -490,6 +495,12 @@ def draw_caps(drawing, risers, top):
     gnd = risers["gnd"]
 
     taps = [ARRAY_Y + ROW_PITCH * row - TAP_DROP for row in range(22)]
+    references = []
+    row = 0
+    for name in STACKING:
+        rows = max(1, LEGS[name][0] // ROW_FINGERS)
+        references.append(ARRAY_Y + ROW_PITCH * (row + rows // 2))
+        row += rows
 
     def clear(y, start, reach, half):
         return all(track.left - 0.15 > reach + 0.21 or track.right + 0.15 < start - 0.21
@@ -499,7 +510,8 @@ def draw_caps(drawing, risers, top):
         # the tap's metal1 runs on to the gnd riser, so it either joins an array tap band or keeps off it
         y = cursor - 0.4
         while not (clear(y, gnd.x - 0.15, gnd.x + 0.15, 0.3)
-                   and all(abs(y - other) > 1.0 or abs(y - other) < 0.001 for other in taps)):
+                   and all(abs(y - other) > 1.0 or abs(y - other) < 0.001 for other in taps)
+                   and all(y < other - 2.2 or y > other + 1.9 for other in references)):
             y = round(y - 0.05, 3)
         tap_band(drawing, "ptap1", "gnd", CAP_X, right, y, bus=gnd)
         drawing.box("Metal1", right - 0.3, y - 0.15, gnd.x + 0.15, y + 0.15)
@@ -548,12 +560,17 @@ def main():
     strap_top, crossings = draw_array(drawing, risers, straps)
     draw_resistors(drawing, risers, straps, strap_top, crossings)
 
-    # two legs' ramps under the logic, the third beside it over the gate capacitors
-    bottom_right, _ = draw_ramps(drawing, ["four", "fifteen"], RAMP_X, RAMP_Y)
-    floor = RAMP_Y + max(RISE[1], GENERATORS["four"][1], GENERATORS["fifteen"][1]) + 0.43
+    # the ramps under the logic and the bus column, but one rise resistor beside the logic over the gate capacitors
+    ramps = []
+    for leg in ("four", "fifteen", "one"):
+        if leg != "one":
+            ramps.append((RISE, (f"{leg}_drive", f"{leg}_gate")))
+        ramps.append((GENERATOR, (f"{leg}_gensource", "gnd")))
+    bottom_right, _ = draw_ramps(drawing, ramps, RAMP_X, RAMP_Y)
+    floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
     logic_bottom = draw_logic(drawing)
-    ramp_y = LOGIC_TOP - max(RISE[1], GENERATORS["one"][1]) - 0.43
-    right, levels = draw_ramps(drawing, ["one"], CAP_X, ramp_y)
+    ramp_y = LOGIC_TOP - RISE[1] - 0.43
+    right, levels = draw_ramps(drawing, [(RISE, ("one_drive", "one_gate"))], CAP_X, ramp_y)
     entries = [track.y for track in drawing.tracks if track.layer == "Metal4" and track.net not in levels]
     assert all(abs(level - entry) > 0.55 for level in levels.values() for entry in entries)
     assert max(bottom_right, right) < min(riser.x for riser in risers.values()) - 0.5
