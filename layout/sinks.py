@@ -70,6 +70,7 @@ def resistor_columns():
     for first, fours, fifteens in GROUPS:
         columns += [(first, True)] if first else []
         columns += [("four", index == 1) for index in range(fours)]
+        # the last group's second strap sits five columns in, so that it lands on the array's source tracks
         columns += [("fifteen", index in (1, fifteens - 5)) for index in range(fifteens)]
     straps = [Strap(leg, column, RESISTOR_X + UNIT_PITCH * column + UNIT_WIDTH / 2, STRAP_WIDTH[leg])
               for column, (leg, strapped) in enumerate(columns) if strapped]
@@ -317,6 +318,7 @@ def draw_resistors(drawing, risers, straps, strap_top, crossings):
     y = STRING_Y
     for position, name in enumerate(LEGS):
         source = f"{name}_refsource"
+        # a free column between strings keeps every end stack off the plate's slits
         base = RESISTOR_X + UNIT_PITCH * 11 * position
         for index in range(10):
             drawing.device("rppd", base + UNIT_PITCH * index, y, w=um(STRING_WIDTH), l=um(UNIT_LENGTH), b="0")
@@ -560,12 +562,14 @@ def main():
     strap_top, crossings = draw_array(drawing, risers, straps)
     draw_resistors(drawing, risers, straps, strap_top, crossings)
 
-    # the ramps under the logic and the bus column, but one rise resistor beside the logic over the gate capacitors
-    ramps = []
-    for leg in ("four", "fifteen", "one"):
-        if leg != "one":
-            ramps.append((RISE, (f"{leg}_drive", f"{leg}_gate")))
-        ramps.append((GENERATOR, (f"{leg}_gensource", "gnd")))
+    # ramps under the logic and the bus column, the 1 mA rise resistor beside the logic over the gate capacitors
+    ramps = [
+        (RISE, ("four_drive", "four_gate")),
+        (GENERATOR, ("four_gensource", "gnd")),
+        (RISE, ("fifteen_drive", "fifteen_gate")),
+        (GENERATOR, ("fifteen_gensource", "gnd")),
+        (GENERATOR, ("one_gensource", "gnd")),
+    ]
     bottom_right, _ = draw_ramps(drawing, ramps, RAMP_X, RAMP_Y)
     floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
     logic_bottom = draw_logic(drawing)
