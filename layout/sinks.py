@@ -4,21 +4,24 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, TRACK, Bus, Drawing, Row, height, tap_band, um  # noqa: E402
+from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, height, snap, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 
 # floorplan, in um
 BUS_X = 20.0
 LOGIC_X = 22.0
-LOGIC_WIDTH = 46.0
+LOGIC_WIDTH = 27.0
+LOGIC_TOP = 144.4
+CAP_X = LOGIC_X + LOGIC_WIDTH + 2.0
 REF_X = 84.0
 FINGERS_X = REF_X + 5.0
-RESISTOR_X = FINGERS_X + 7.0
-RAMP_Y = 8.5
-STRING_Y = 55.0
+RESISTOR_X = FINGERS_X - 0.2
+RAMP_X = 2.5
+RAMP_Y = 6.3
+STRING_Y = 3.2
 RESISTOR_Y = STRING_Y + 8.0
-ARRAY_Y = 105.5
+ARRAY_Y = 45.7
 PORT_Y = 0.3
 
 # sink finger row
@@ -36,12 +39,15 @@ UNIT_LENGTH = 5.5
 STRING_WIDTH = 1.0
 UNIT_PITCH = 1.85
 RESISTOR_PITCH = 8.0
-RESISTOR_ROWS = 5
+RESISTOR_ROWS = 4
 PLATE_STRIP = 20.0
 
-# ramp resistors in series segments
+# ramp resistors in series segments, an even count each so both ends are at the bottom
 RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
+RAMP_GAP = RAMP_PITCH - RAMP_WIDTH
+RISE = (12, 40.5)
+GENERATOR = (10, 41.0)
 
 # legs: fingers, gate and reference; array rows counted from the resistors up
 LEGS = {
@@ -55,7 +61,7 @@ STACKING = ["fifteen", "four", "one", "bleed"]
 # resistor columns in four groups, each strap over one of its leg's columns; widths for 2.5 mA or less on
 # metal3 and metal4 together at 2 mA/um each
 STRAP_WIDTH = {"bleed": 0.6, "one": 1.2, "four": 1.6, "fifteen": 2.4}
-GROUPS = [("bleed", 2, 7), ("one", 2, 8), (None, 2, 8), ("one", 2, 7)]
+GROUPS = [("bleed", 2, 9), ("one", 3, 10), ("one", 2, 9), ("one", 3, 10)]
 Strap = namedtuple("Strap", "leg column x width")
 
 
@@ -64,7 +70,8 @@ def resistor_columns():
     for first, fours, fifteens in GROUPS:
         columns += [(first, True)] if first else []
         columns += [("four", index == 1) for index in range(fours)]
-        columns += [("fifteen", index in (1, fifteens - 2)) for index in range(fifteens)]
+        # the last group's second strap sits five columns in, so that it lands on the array's source tracks
+        columns += [("fifteen", index in (1, fifteens - 5)) for index in range(fifteens)]
     straps = [Strap(leg, column, RESISTOR_X + UNIT_PITCH * column + UNIT_WIDTH / 2, STRAP_WIDTH[leg])
               for column, (leg, strapped) in enumerate(columns) if strapped]
     return [leg for leg, _ in columns], straps
@@ -83,8 +90,8 @@ def cuts(drawing, layer, x1, y1, x2, y2):
     # via cuts of 0.19 um at 0.41 um pitch, centred in the box
     columns = max(1, int((x2 - x1 - 0.1 + 0.22) / 0.41))
     rows = max(1, int((y2 - y1 - 0.1 + 0.22) / 0.41))
-    left = (x1 + x2) / 2 - 0.41 * (columns - 1) / 2
-    bottom = (y1 + y2) / 2 - 0.41 * (rows - 1) / 2
+    left = snap((x1 + x2) / 2 - 0.41 * (columns - 1) / 2)
+    bottom = snap((y1 + y2) / 2 - 0.41 * (rows - 1) / 2)
     for column in range(columns):
         for row in range(rows):
             drawing.via(layer, left + 0.41 * column, bottom + 0.41 * row)
@@ -311,7 +318,8 @@ def draw_resistors(drawing, risers, straps, strap_top, crossings):
     y = STRING_Y
     for position, name in enumerate(LEGS):
         source = f"{name}_refsource"
-        base = RESISTOR_X + UNIT_PITCH * 10 * position
+        # a free column between strings keeps every end stack off the plate's slits
+        base = RESISTOR_X + UNIT_PITCH * 11 * position
         for index in range(10):
             drawing.device("rppd", base + UNIT_PITCH * index, y, w=um(STRING_WIDTH), l=um(UNIT_LENGTH), b="0")
         for index in range(9):
@@ -350,19 +358,23 @@ def serpentine(drawing, x, y, segments, length, ends, levels):
         centre = left + RAMP_WIDTH / 2
         level = levels[net]
         drawing.box("Metal1", centre - 0.14, level - 0.15, centre + 0.14, y - 0.13)
+        if centre < BUS_X + 0.6:
+            # under the bus column only metal2 can reach the bus
+            drawing.box("Metal1", centre - 0.2, level - 0.2, centre + 0.2, level + 0.2)
+            drawing.via("Via1", centre, level)
+            drawing.link(drawing.track(net, level, centre))
+            continue
         drawing.stack(centre, level)
         drawing.link(drawing.track(net, level, centre, "Metal4"))
     return x + RAMP_PITCH * (segments - 1) + RAMP_WIDTH
 
 
-def draw_ramps(drawing):
-    nets = ["gnd"] + [f"{leg}_{part}" for leg, *_ in RAMPED for part in ("drive", "gate", "gensource")]
-    levels = {net: RAMP_Y - 2.0 - 0.6 * index for index, net in enumerate(nets)}
-    x = FINGERS_X
-    for leg, *_ in RAMPED:
-        # 486 um rise resistor in 12 segments, 410 um generator resistor in 10
-        x = serpentine(drawing, x, RAMP_Y, 12, 40.5, [f"{leg}_drive", f"{leg}_gate"], levels) + 2.0
-        x = serpentine(drawing, x, RAMP_Y, 10, 41.0, [f"{leg}_gensource", "gnd"], levels) + 2.0
+def draw_ramps(drawing, resistors, x, y):
+    nets = list(dict.fromkeys(net for _, ends in resistors for net in ends))
+    levels = {net: y - 1.0 - 0.6 * index for index, net in enumerate(nets)}
+    for shape, ends in resistors:
+        x = serpentine(drawing, x, y, *shape, ends, levels) + RAMP_GAP
+    return x - RAMP_GAP, levels
 
 
 def narrow_pmos(drawing, x, y, ceiling, fingers, nets, gates, strips):
@@ -420,7 +432,7 @@ def band(drawing, kind, x, top, devices, gap=2.0):
 
 def draw_logic(drawing):
     right = LOGIC_X + LOGIC_WIDTH
-    cursor = ARRAY_Y + ROW_PITCH * 21
+    cursor = LOGIC_TOP
 
     def ptap():
         nonlocal cursor
@@ -473,14 +485,63 @@ def draw_logic(drawing):
         (0.6, [("bleed", 0.13)], ["bleed_b", "vin"]),
         (1.0, [("bleed_b", 0.13)], ["refb", "bleed_gate"]),
     ])
+    return cursor
 
-    # gate capacitors
-    nmos([
-        (17.5, [("one_gate", 17.5)], ["gnd", "gnd"]),
-        (15.7, [("four_gate", 15.7)], ["gnd", "gnd"]),
-        (6.0, [("fifteen_gate", 6.0)], ["gnd", "gnd"]),
-    ])
-    assert cursor > STRING_Y, cursor
+
+def draw_caps(drawing, risers, top):
+    # gate capacitors beside the logic, tied to the risers on their right so that no track of theirs crosses the
+    # logic; every step moves down until its metal2 clears the array's tracks to the risers
+    blocked = [track for track in drawing.tracks if track.layer == "Metal2" and track.left < REF_X]
+    groups = [[(17.5, "one_gate")], [(15.7, "four_gate"), (6.0, "fifteen_gate")]]
+    right = CAP_X + max(sum(width + 0.68 for width, _ in group) + 1.0 * (len(group) - 1) for group in groups)
+    gnd = risers["gnd"]
+
+    taps = [ARRAY_Y + ROW_PITCH * row - TAP_DROP for row in range(22)]
+    references = []
+    row = 0
+    for name in STACKING:
+        rows = max(1, LEGS[name][0] // ROW_FINGERS)
+        references.append(ARRAY_Y + ROW_PITCH * (row + rows // 2))
+        row += rows
+
+    def clear(y, start, reach, half):
+        return all(track.left - 0.15 > reach + 0.21 or track.right + 0.15 < start - 0.21
+                   or abs(track.y - y) >= half + 0.35 for track in blocked)
+
+    def tap(cursor):
+        # the tap's metal1 runs on to the gnd riser, so it either joins an array tap band or keeps off it
+        y = cursor - 0.4
+        while not (clear(y, gnd.x - 0.15, gnd.x + 0.15, 0.3)
+                   and all(abs(y - other) > 1.0 or abs(y - other) < 0.001 for other in taps)
+                   and all(y < other - 2.2 or y > other + 1.9 for other in references)):
+            y = round(y - 0.05, 3)
+        tap_band(drawing, "ptap1", "gnd", CAP_X, right, y, bus=gnd)
+        drawing.box("Metal1", right - 0.3, y - 0.15, gnd.x + 0.15, y + 0.15)
+        return y
+
+    strips = []
+    level = tap(top)
+    cursor = level - 0.55
+    for group in groups:
+        ceiling = max(width for width, _ in group)
+        y = cursor - height(ceiling, len(group))
+        while not all(clear(y + ceiling + 0.95 + TRACK * index, CAP_X, risers[gate].x + 0.15, WIRE / 2)
+                      for index, (_, gate) in enumerate(group)):
+            y = round(y - 0.05, 3)
+        x = CAP_X
+        for index, (width, gate) in enumerate(group):
+            above = [None] * index + [gate]
+            row = Row(drawing, "nmos", width, x, y, [(gate, width)], ["gnd", "gnd"], above=above, below=["gnd"],
+                      ceiling=ceiling, local=(gate, "gnd"))
+            drawing.link(row.above[gate], risers[gate])
+            x = row.right + 1.0
+            strips += [(strip, row.below["gnd"].y) for strip in row.strip_x]
+        level = tap(y - 0.9)
+        for strip, track in strips:
+            drawing.box("Metal1", strip - 0.13, level, strip + 0.13, track)
+        strips.clear()
+        cursor = level - 0.55
+    return level - 0.4
 
 
 def main():
@@ -497,11 +558,28 @@ def main():
     risers["gnd"].x = REF_X - 0.2
     drawing.risers += risers.values()
 
-    draw_logic(drawing)
     _, straps = resistor_columns()
     strap_top, crossings = draw_array(drawing, risers, straps)
     draw_resistors(drawing, risers, straps, strap_top, crossings)
-    draw_ramps(drawing)
+
+    # ramps under the logic and the bus column, the 1 mA rise resistor beside the logic over the gate capacitors
+    ramps = [
+        (RISE, ("four_drive", "four_gate")),
+        (GENERATOR, ("four_gensource", "gnd")),
+        (RISE, ("fifteen_drive", "fifteen_gate")),
+        (GENERATOR, ("fifteen_gensource", "gnd")),
+        (GENERATOR, ("one_gensource", "gnd")),
+    ]
+    bottom_right, _ = draw_ramps(drawing, ramps, RAMP_X, RAMP_Y)
+    floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
+    logic_bottom = draw_logic(drawing)
+    ramp_y = LOGIC_TOP - RISE[1] - 0.43
+    right, levels = draw_ramps(drawing, [(RISE, ("one_drive", "one_gate"))], CAP_X, ramp_y)
+    entries = [track.y for track in drawing.tracks if track.layer == "Metal4" and track.net not in levels]
+    assert all(abs(level - entry) > 0.55 for level in levels.values() for entry in entries)
+    assert max(bottom_right, right) < min(riser.x for riser in risers.values()) - 0.5
+    caps_bottom = draw_caps(drawing, risers, min(levels.values()) - 0.45)
+    assert logic_bottom > floor - 0.5 and caps_bottom > floor + 0.5, (logic_bottom, caps_bottom, floor)
     drawing.pins += PORTS
     drawing.finish()
     os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
