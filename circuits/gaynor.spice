@@ -14,24 +14,26 @@ xsinks sink_top gnd_sinks vin bleed en1 en4 en15 refb ref1 ref4 ref15 sinks
 * topvia1 at 4 ohm: 6 ohm a stack) give 0.25 ohm; three 3 um topmetal1 columns, about 30 um on average
 * from a row to the bus at 21 mohm/sq, 0.07 ohm; two via1 cuts on each of 440 strips, 0.02 ohm
 * the vout pin is the 10 um bus under the pass array, where the divider taps it 6 um away; the sinks reach
-* it over five stacks of four topvia1 cuts (0.2 ohm), 190 um of a 20 um topmetal1 strap (0.2 ohm) and
+* it over five stacks of four topvia1 cuts (0.2 ohm), 131 um of a 20 um topmetal1 strap (0.14 ohm) and
 * 322 um of the bus (0.68 ohm); their gnd over five stacks to topmetal2 (1.55 ohm each, 0.31 ohm) and
-* 123 um of a 20 um topmetal2 strap at 14.5 mohm/sq (0.09 ohm) onto the gnd pin's bus
+* 71 um of a 20 um topmetal2 strap at 14.5 mohm/sq (0.05 ohm) onto the gnd pin's bus
 rsource_line vin source 0.34
 rdrain_line drain vout 0.35
-rsink_line sink_top vout 1.08
-rsink_ground gnd_sinks gnd 0.40
+rsink_line sink_top vout 1.02
+rsink_ground gnd_sinks gnd 0.36
 
-* wire load estimates
-* gate runs 150 um along the pass array, vout 300 um to the sinks and the load, the rest under 100 um
-cwgate gate gnd 30f
-cwvout vout gnd 60f
-cwfb fb_ea gnd 8f
-cwrep rep gnd 10f
-cwuv uv_tap gnd 8f
+* wiring of the drawn assembly
+* each net's capacitance in the extracted regulator less that of the leaves' own extractions (make
+* layout, build/magic), coupling to other nets included and put to gnd
+cwgate gate gnd 3f
+cwvout vout gnd 160f
+cwfb fb_div gnd 18f
+cwrep rep gnd 11f
+cwuv uv_tap gnd 7f
 cwov ov_tap gnd 8f
-cwref vref gnd 15f
-cwcheck check gnd 10f
+cwref vref gnd 44f
+cwbias nbias gnd 44f
+cwcheck check gnd 66f
 .ends regulator_split
 
 * the benches of normal operation hold the window check off

@@ -2,9 +2,9 @@ PYTHON ?= python3
 LAYOUT_SCRIPTS := $(filter-out layout/snapshot.py,$(wildcard layout/*.py))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
-# the large arrays and the assembly are simulated with their parallel fingers folded into m,
-# which keeps each finger's model and every wire capacitance
-MERGED := build/merged/pass.spice build/merged/sinks.spice build/merged/ldo.spice
+# every drawn cell is simulated with its parallel fingers folded into m, which keeps each finger's
+# model, and with metal that only capacitance touches folded into series capacitance
+MERGED := $(foreach cell,core pass divider window sinks ldo,build/merged/$(cell).spice)
 LDO_PORTS := vin gnd vout vref iref test bleed en1 en4 en15 check uv ov
 
 .PHONY: layout layout-png
@@ -24,6 +24,11 @@ build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D netlist= --out build/signoff/extract-$* --to build/magic
 	@mkdir -p $(@D)
 	$(PYTHON) extract/merge_fingers.py build/magic/$*.spice $@
+
+build/merged/divider.spice: build/gds/divider.gds extract/merge_fingers.py
+	$(SIGNOFF) extract signoff/divider.toml divider -D parasitics=c --out build/signoff/extract-divider --to build/magic
+	@mkdir -p $(@D)
+	$(PYTHON) extract/merge_fingers.py build/magic/divider.spice $@
 
 build/merged/ldo.spice: build/gds/regulator.gds extract/merge_fingers.py
 	$(SIGNOFF) extract signoff/regulator.toml ldo -D netlist= --out build/signoff/extract-ldo --to build/magic
