@@ -471,6 +471,11 @@ def draw_miller(drawing):
 BLOCKS = {"ea_bias": draw_ea_and_bias, "miller": draw_miller}
 
 
+def save(drawing, output):
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    drawing.layout.write(output)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", default=",".join(BLOCKS))
@@ -482,8 +487,7 @@ def main():
     for block in arguments.blocks.split(","):
         BLOCKS[block](drawing)
     drawing.finish()
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

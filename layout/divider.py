@@ -1,15 +1,19 @@
 import argparse
+import importlib.util
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, Bus, Drawing, TRACK, um  # noqa: E402
+from core import Bus, Drawing, LAYERS, TRACK, save, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "EXTBlock": (111, 0)})
 
-# ladder, counted from gnd
-UNITS = 135
-TAPS = {97: "ov_tap", 105: "fb", 114: "uv_tap"}
+# ladder, counted from gnd, as the netlist's generator numbers it
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("ladder", os.path.join(ROOT, "circuits", "divider.py"))
+ladder = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ladder)
+UNITS, TAPS, node = ladder.UNITS, ladder.TAPS, ladder.node
 SEGMENTS = {"A": (0, 97), "B": (97, 105), "C": (105, 114), "D": (114, 135)}
 CAPACITOR = 36.5
 
@@ -39,14 +43,6 @@ PIECES = [
     (1, 14, 20, TOP),
     (3, 20, 14, BOTTOM),
 ]
-
-
-def node(index):
-    if index == 0:
-        return "gnd"
-    if index == UNITS:
-        return "vout"
-    return TAPS.get(index, f"n{index}")
 
 
 def place():
@@ -274,8 +270,7 @@ def main():
     drawing = Drawing("divider")
     draw(drawing)
     drawing.finish()
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, snap, um  # noqa: E402
+from core import Drawing, save, snap, um  # noqa: E402
 
 # finger of the pass device and the replica
 WIDTH = 5.0
@@ -189,8 +189,7 @@ def main():
 
     drawing = Drawing("pass")
     draw(drawing)
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

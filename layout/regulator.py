@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import LABELS, LAYERS, Drawing, db  # noqa: E402
+from core import Drawing, LABELS, LAYERS, db, save  # noqa: E402
 
 LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
 LABELS.update({"TopMetal2": (134, 25)})
@@ -247,8 +247,7 @@ def main():
     # the lower left corner to the origin, as the abstract and an integrator expect
     corner = drawing.top.dbbox()
     drawing.top.transform(db.DTrans(db.DVector(-corner.left, -corner.bottom)))
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import LAYERS, TRACK, WIRE, Bus, Drawing, Row, height, snap, tap_band, um  # noqa: E402
+from core import Bus, Drawing, LAYERS, Row, TRACK, WIRE, height, save, snap, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 
@@ -582,8 +582,7 @@ def main():
     assert logic_bottom > floor - 0.5 and caps_bottom > floor + 0.5, (logic_bottom, caps_bottom, floor)
     drawing.pins += PORTS
     drawing.finish()
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

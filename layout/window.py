@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, Row, height, tap_band, units  # noqa: E402
+from core import Drawing, Row, height, save, tap_band, units  # noqa: E402
 
 PORTS = ["vin", "gnd", "vref", "uv_tap", "ov_tap", "nbias", "check", "uv", "ov"]
 HALVES = ["uv", "ov"]
@@ -164,8 +164,7 @@ def main():
     drawing = Drawing("window", bus_x=BUS_X, bus_order=BUSES)
     draw_window(drawing)
     drawing.finish()
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
-    drawing.layout.write(arguments.output)
+    save(drawing, arguments.output)
 
 
 if __name__ == "__main__":

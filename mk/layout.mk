@@ -44,3 +44,16 @@ doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 
 doc/regulator_layout.png: build/gds/regulator.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 900 --height 700 $< $@
+
+# the rows that the drawing moves, on the schematics, for comparison with signoff's extracted run
+DRAWING_COST_BENCHES := loopgain loadreg loadstep
+
+.PHONY: drawing-cost
+
+drawing-cost: rtl
+	@mkdir -p build/char/schematic
+	@status=0; for bench in $(DRAWING_COST_BENCHES); do for corner in typ slow fast; do \
+		$(SIGNOFF) sim signoff/gaynor.toml $$bench --schematic --corner $$corner --samples 0 -j 2 \
+			--out build/char/schematic/$${bench}_$$corner > build/char/schematic/$${bench}_$$corner.txt 2>&1 || status=1; \
+		grep '^row' build/char/schematic/$${bench}_$$corner.txt; \
+	done; done; exit $$status
