@@ -45,7 +45,8 @@ doc/core_layout.png: build/gds/core.gds layout/snapshot.py
 doc/regulator_layout.png: build/gds/regulator.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py --width 900 --height 700 $< $@
 
-# the rows that the drawing moves, on the schematics, for comparison with signoff's extracted run
+# the rows that the drawing moves, on the schematics, for comparison with signoff's extracted run;
+# a row missed on the schematics is recorded like any other, and only a run without figures fails
 DRAWING_COST_BENCHES := loopgain loadreg loadstep
 
 .PHONY: drawing-cost
@@ -53,7 +54,9 @@ DRAWING_COST_BENCHES := loopgain loadreg loadstep
 drawing-cost: rtl
 	@mkdir -p build/char/schematic
 	@status=0; for bench in $(DRAWING_COST_BENCHES); do for corner in typ slow fast; do \
+		record=build/char/schematic/$${bench}_$$corner.txt; \
 		$(SIGNOFF) sim signoff/gaynor.toml $$bench --schematic --corner $$corner --samples 0 -j 2 \
-			--out build/char/schematic/$${bench}_$$corner > build/char/schematic/$${bench}_$$corner.txt 2>&1 || status=1; \
-		grep '^row' build/char/schematic/$${bench}_$$corner.txt; \
+			--out build/char/schematic/$${bench}_$$corner > $$record 2>&1; \
+		grep '^row' $$record || { echo "$$bench $$corner: no row figure, see $$record" >&2; status=1; }; \
+		! grep -Eq 'no value|ERROR' $$record || { echo "$$bench $$corner: a run gave no value, see $$record" >&2; status=1; }; \
 	done; done; exit $$status
