@@ -19,41 +19,51 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
 
 ## Results
 
-The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 91afff1 on a clean clone with an empty HOME, which took 17 minutes on 8 cores. The later revisions change documents only. The Source column says what each figure was simulated on. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads, as the specification asks of the extracted rows. signoff's table labels these rows "on the schematic" because part of the circuit is schematic, and its log names the cells that are simulated from SPICE. Each figure is the worst over typ, slow and fast unless a corner is named. The core alone passes `signoff run signoff/core.toml` (DRC, LVS and its own row).
+The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef on a clean clone with an empty HOME, which took 24 minutes on 8 cores. The Source column says what each figure was simulated on. "Extracted" means every block of the regulator (error amplifier, Miller network and bias, pass device, divider, window comparator and sinks) from its extracted layout, with only the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly, and the sequencer as RTL or standard cells. signoff's table labels these rows "on the schematic" because the standard cells that stand in for the sequencer's input cells come from SPICE, and its log names them. Each figure is the worst over typ, slow and fast unless a corner is named.
 
 | Row | Specification | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.40 mV | slow | extracted |
-| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.6 deg | fast, 0.1 mA, 100 pF | extracted |
-| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 98.1 mV | fast, 100 pF | extracted |
-| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 116.3 mV | fast, 0 pF | extracted |
-| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.018 mV/mA | fast, 1.2 V | extracted |
-| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | seed 7 | extracted |
+| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.56 mV | slow | extracted |
+| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.0 deg | fast, 0.1 mA, 100 pF | extracted |
+| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 95.0 mV | fast, 100 pF | extracted |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 111.3 mV | fast, 0 pF | extracted |
+| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.023 mV/mA | fast, 1.2 V | extracted |
+| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | seed 6 | extracted |
 | start-up time to 1% | under 20 us | 9.4 us | slow | extracted |
 | start-up peak | under 1.0 V | 0.900 V | typ | extracted |
 | quiescent current, typ, 1.2 V, no load | under 60 uA | 28.4 uA | typ | extracted |
-| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 36.1 dB, met | slow | extracted |
+| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 35.4 dB, met | slow | extracted |
 | quiescent current (stretch) | under 30 uA | 28.4 uA, met | typ | extracted |
 | self-test of the whole circuit, no external load | passes | passes | every corner | extracted |
-| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 30.3 mV | slow, 0.1 mA | extracted |
-| phase margin, 0.1 mA, 100 pF, iref 0.8 and 1.2 uA (project rows) | at least 45 deg | 73.3 deg | fast, 1.2 uA | extracted |
-| load step with 300 ns edges, undershoot (project row) | under 150 mV | 151.1 mV, missed | fast, 100 pF | extracted |
-| load step with 300 ns edges, overshoot (project row) | under 150 mV | 159.7 mV, missed | fast, 0 pF | extracted |
-| no-load step 0 to 0.1 mA and back, 100 ns edges (project row) | under 150 mV | 83.1 mV | typ, 0 pF | extracted |
-| ringing 2 to 5 us after each no-load edge (project row) | under 2 mV | 1.01 mV | typ, 100 pF | extracted |
+| line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 30.0 mV | slow | extracted |
+| phase margin, 0.1 mA, 100 pF, iref 0.8 and 1.2 uA (project rows) | at least 45 deg | 72.7 deg | fast, 1.2 uA | extracted |
+| load step with 300 ns edges, undershoot (project row) | under 150 mV | 145.2 mV | fast, 100 pF | extracted |
+| load step with 300 ns edges, overshoot (project row) | under 150 mV | 151.8 mV, missed | fast, 0 pF | extracted |
+| no-load step 0 to 0.1 mA and back, 100 ns edges (project row) | under 150 mV | 81.5 mV | typ | extracted |
+| ringing 2 to 5 us after each no-load edge (project row) | under 2 mV | 1.06 mV | typ | extracted |
 | no-load ripple, divider only, 0 and 100 pF (project row) | at most 2 mV | under 0.001 mV | every corner | extracted |
-| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 83.4 deg | seed 7 | extracted |
-| window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.08 to -7.81% and 8.10 to 8.57% | slow | schematic (divider and window alone) |
-| enables with rst_n open (project row) | under 10% of vin | 0.003% | slow | extracted |
-| Rz at 0.1 mA over Rz at 20 mA, core alone (core row) | at least 3 | 42.3 | fast | extracted core alone |
+| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 81.8 deg | seed 20 | extracted |
+| window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.21 to -7.84% and 8.09 to 8.56% | slow | extracted |
+| enables with rst_n open (project row) | under 10% of vin | 0.017% | typ | extracted |
 
-The two rows with 300 ns edges are the only ones missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"), and they stand in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Four planted faults are caught. The nulling PMOS stuck off (netlist and layout) fails the phase-margin row with 20.0 deg at slow, 0.1 mA and 100 pF, and the feed-forward capacitor wired to gnd fails it with 24.6 deg at typ, 20 mA and 100 pF. The well of Mz and MD strapped to the wrong track fails LVS of the core, and a sample window one count short in the sequencer fails its bench.
+The overshoot with 300 ns edges is the only row missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"). It stands in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The undershoot with 300 ns edges, pending before the blocks were drawn at 151.1 mV, now meets its row with 145.2 mV. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Five planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd (netlist and layout) fail the phase-margin row, the well of Mz and MD strapped to the wrong track fails LVS of the core, the replica's fingers drawn 20 nm short fail LVS of the pass cell, and a sample window one count short in the sequencer fails its bench.
 
-The real-number model (model/regulator.sv) takes its parameters from block runs at each corner, with the extracted core. In the same CI run its load-step undershoot differed from the transistors' by 4.3% (typ), 3.6% (slow) and 15.1% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The run on `signoff/core.toml` ends SIGNOFF PASS. The core measures 199.9 um by 91.4 um (18,256 um2), and the whole IP about 0.061 mm2 with the other blocks estimated (datasheet). Only the core is drawn; the pass device, divider, window comparator and sinks are schematics.
+Each drawn block has its own configuration, which ends SIGNOFF PASS with DRC, LVS and one row on the block alone (extracted, worst of the three corners, same CI run):
 
-![Drawn core](doc/core_layout.png)
+| Configuration | Row | Limit | Worst |
+| --- | --- | --- | --- |
+| core | Rz at 0.1 mA over Rz at 20 mA | at least 3 | 42.3 |
+| pass | pass-to-replica current ratio against 440, 0.1 to 20 mA, drains equal | within 1% | under 0.001% |
+| divider | taps against their unit counts, with wire resistance | within 0.3% | 0.104% |
+| window | trip points against vref | within 2 mV | 0.37 mV |
+| sinks | 1, 4 and 15 mA legs, each alone, 10 uA references | within 10% | 4.46% |
+| regulator | phase margin of the whole extracted regulator, six load and capacitance cases | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) |
 
-The layout picture is written by `make layout-png` (layout/snapshot.py) from build/gds/core.gds. The amplifier, bias and replica rows are on the left under the 5 pF soft-start capacitor, and the Miller network is on the right, with the two plates of Cc above Mz, MD and rz1.
+The regulator configuration also checks the assembly's abstract (build/lef/ldo.lef). The real-number model (model/regulator.sv) takes its parameters from block runs at each corner on the extracted blocks. In the same CI run its load-step undershoot differed from the transistors' by 4.6% (typ), 4.3% (slow) and 14.7% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The whole IP measures about 0.109 mm2, the drawn assembly 93,226 um2 and the sequencer's die 15,568 um2 (datasheet, Area). What the drawing costs against the schematics is in the characterisation notes (Drawing cost).
+
+![Drawn regulator](doc/regulator_layout.png)
+
+Every block of the regulator is drawn, and the picture shows the assembly (build/gds/regulator.gds, 388.8 um by 239.8 um, `make layout-png`). The core is at the upper left, with the two plates of Cc and the soft-start capacitor, and the sinks at the upper right. Below the channel of signal tracks are the pass array, under the Miller network so that its replica is 70.5 um from MD, the divider with its feed-forward capacitor and the window comparator. The output buses run along the bottom, vout on TopMetal1 and gnd on TopMetal2. Each block has a configuration of its own with DRC, LVS and one row on the block alone, and the assembly's configuration adds the abstract and the phase margin of the whole extracted regulator.
 
 ## Datasheet
 
@@ -65,10 +75,10 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 
 ## Commands
 
-    make typical    # the whole circuit with its sequencer at the typical corner, about 7 minutes on a fresh clone
-    make test       # unit tests, the drawn core, the co-simulation smoke test, and signoff run on each configuration
+    make typical    # the whole circuit with its sequencer at the typical corner, on a fresh clone
+    make test       # unit tests, the drawn blocks, the co-simulation smoke test, and signoff run on each configuration
 
-`.ci/run` installs what the tests use and calls `make test`. `make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` redraws the committed picture. Characterisation runs outside CI, and each writes build/char/:
+`.ci/run` installs what the tests use and calls `make test`. `make layout` draws every block and the assembly into build/gds/, extracts each with `signoff extract`, folds the extractions into the netlists that the benches simulate (build/merged/) and writes the assembly's abstract (build/lef/ldo.lef). `make layout-png` redraws the committed pictures. Characterisation runs outside CI, and each writes build/char/:
 
 | Target | Run |
 | --- | --- |
@@ -87,6 +97,7 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 | `make seq-flow` | the sequencer through the kit's OpenROAD flow, about 90 s |
 | `make seq-bench` | the sequencer's bench around the model and its reset test, about 90 s on two cores |
 | `make start-up` | the start-up bench at typ, slow and fast, for the datasheet's curve |
+| `make drawing-cost` | phase margin, load regulation and the load steps at typ, slow and fast with every block as schematic, to set against signoff's extracted run |
 | `make plots` | the datasheet's curves from the model records, the model bench at typ and the start-up runs |
 
 ## Files
@@ -95,12 +106,13 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block; gaynor.spice wires them; divider.spice is generated by divider.py |
 | benches/ | ngspice decks, measure.py, which turns what they write into figures, and the command scripts of the model, the flow and the sequencer's bench, whose testbenches around the model are sequencer_tb.sv and sequencer_reset_tb.sv |
-| layout/ | core.py, the klayout.db script of the drawn core, and snapshot.py, which draws its picture |
+| layout/ | one klayout.db script a drawn block (core.py, pass.py, divider.py, window.py, sinks.py), regulator.py, which places them and draws the straps between them, and snapshot.py, which draws the pictures |
+| extract/ | merge_fingers.py, which folds an extracted netlist for simulation, and lef.py, which writes the assembly's abstract |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model, its parameter extraction and the records run on it |
 | flow/ | the OpenROAD configuration and SDC of the sequencer |
-| signoff/ | the copied lock, gaynor.toml, core.toml and the pending list |
+| signoff/ | the copied lock, gaynor.toml, one configuration for each drawn block and regulator.toml for the assembly, and the pending list |
 | char/ | configurations and patched variants of the characterisation runs |
 | mk/ | make rules of the sequencer build, the layout and the characterisation runs |
 | doc/ | datasheet and its curves (plots.py), design review table, design failures, characterisation notes, model records, pass device table |
-| tests/ | tests of measure.py; tests/cases holds their decks and the co-simulation smoke test; tests/faults holds the planted faults |
+| tests/ | tests of measure.py, of the folding, the abstract and the probe split; tests/cases holds their inputs and the co-simulation smoke test; tests/faults holds the planted faults |

@@ -157,3 +157,30 @@ At fast the output still ends near 0.9 V and at typ near 0.48 V, each held by a 
 Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 4.8% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.61 to 0.67 mA drawn on average and vout at most 0.959 V after the phase.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.
+
+## Drawing cost
+
+The rows that the layout moves most were run with every block as schematic (`make drawing-cost` at e824ce4) and set against the same rows of signoff's run, where every block is extracted (CI run of 6fc9eef). Both use the top-level deck with the drawn assembly's wiring and strap resistance, so the difference is the blocks' own layout. Each figure is the worst of its row at the corner.
+
+| Row | Corner | Schematic | Extracted | Cost |
+| --- | --- | --- | --- | --- |
+| phase margin (deg) | typ | 80.5 | 79.1 | -1.4 |
+| | slow | 84.6 | 84.2 | -0.4 |
+| | fast | 75.4 | 74.0 | -1.4 |
+| load regulation (mV/mA) | typ | 0.010 | 0.010 | 0 |
+| | slow | 0.016 | 0.016 | 0 |
+| | fast | 0.023 | 0.023 | 0 |
+| load-step undershoot, 1 us edges (mV) | typ | 80.2 | 81.3 | +1.1 |
+| | slow | 63.1 | 64.1 | +1.0 |
+| | fast | 94.4 | 95.0 | +0.5 |
+| load-step overshoot, 1 us edges (mV) | typ | 101.0 | 98.1 | -2.9 |
+| | slow | 82.6 | 80.8 | -1.8 |
+| | fast | 114.5 | 111.3 | -3.1 |
+| load-step undershoot, 300 ns edges (mV) | typ | 122.5 | 127.4 | +4.9 |
+| | slow | 99.2 | 104.3 | +5.1 |
+| | fast | 142.1 | 145.2 | +3.1 |
+| load-step overshoot, 300 ns edges (mV) | typ | 138.7 | 132.7 | -6.0 |
+| | slow | 114.8 | 110.1 | -4.7 |
+| | fast | 158.7 | 151.8 | -6.8 |
+
+The drawing costs about 1.4 degrees of margin and nothing in load regulation. The undershoot grows by up to 5 mV and the overshoot shrinks by up to 7 mV. The extracted pass gate carries more capacitance than the schematic's single instance with ng = 880: 0.88 pF more from the fingers modelled one by one (4.87 against 3.99 pF at 0.5 V, the folding note in the design failures) and 0.27 pF of gate wiring to vin and vout. A slower gate is the likely cause of both shifts, but it was not tested on its own. On the whole extracted regulator the phase margin is 73.8 degrees (fast, 0.1 mA, 100 pF, `signoff run signoff/regulator.toml`), 0.2 degrees below the rows that join the extracted blocks in the top-level deck.

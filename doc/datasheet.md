@@ -38,41 +38,42 @@ The tester launches test_key and rst_n on the falling edge of clk. test_key is s
 
 ## Performance
 
-Each figure gives its source. "Extracted" means the drawn core (error amplifier, Miller network and bias) from its extracted layout, with the pass device, divider, window comparator, sinks and sequencer as schematic with estimated wire loads. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of 91afff1 on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
+Each figure gives its source. "Extracted" means every block of the regulator (error amplifier, Miller network and bias, pass device, divider, window comparator and sinks) from its extracted layout, folded for simulation, with the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly. "Extracted core" marks older runs in which only the core was drawn. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
 
 | Parameter | Condition | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- | --- |
-| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.40 mV (slow) | extracted | signoff, dropout |
-| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.6 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
-| phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 73.3 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
-| unity-gain frequency | 0.1 mA and 20 mA | | 1.2 to 1.3 MHz and 10.9 to 12.3 MHz | extracted | `make loop-margins` |
-| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 98.1 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot | the same step back | under 150 mV | 116.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
-| load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 151.1 mV (fast, 100 pF), missed | extracted | signoff, loadstep |
-| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 159.7 mV (fast, 0 pF), missed | extracted | signoff, loadstep |
-| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.018 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
+| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.56 mV (slow) | extracted | signoff, dropout |
+| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.0 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
+| phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 72.7 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
+| unity-gain frequency | 0.1 mA and 20 mA | | 1.2 to 1.3 MHz and 10.9 to 12.3 MHz | extracted core | `make loop-margins` |
+| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 95.0 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 111.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
+| load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 145.2 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 151.8 mV (fast, 0 pF), missed | extracted | signoff, loadstep |
+| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.023 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
 | output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | extracted | signoff, accuracy |
 | start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.4 us (slow) | extracted | signoff, startup |
 | start-up peak | the same | under 1.0 V | 0.900 V (typ) | extracted | signoff, startup |
 | quiescent current | typ, 1.2 V, no load | under 60 uA | 28.4 uA | extracted | signoff, quiescent |
 | quiescent current (stretch) | the same | under 30 uA | 28.4 uA | extracted | signoff, quiescent |
-| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 36.1 dB (slow), 39.9 dB (typ), 40.8 dB (fast) | extracted | signoff, psr |
-| line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 30.3 mV (slow, 0.1 mA) | extracted | signoff, linestep |
-| no-load step | 0 to 0.1 mA and back, 100 ns edges, 0 and 100 pF | under 150 mV (project row) | 83.1 mV (typ, 0 pF) | extracted | signoff, noload |
-| no-load ringing | 2 to 5 us after each edge | under 2 mV (project row) | 1.01 mV (typ, 100 pF) | extracted | signoff, noload |
-| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 83.4 deg | extracted | signoff, loopgain |
-| window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.08 to -7.81% and 8.10 to 8.57% | schematic | signoff, window_trip |
+| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 35.4 dB (slow), 40.0 dB (typ), 41.0 dB (fast) | extracted | signoff, psr |
+| line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 30.0 mV (slow) | extracted | signoff, linestep |
+| no-load step | 0 to 0.1 mA and back, 100 ns edges, 0 and 100 pF | under 150 mV (project row) | 81.5 mV (typ) | extracted | signoff, noload |
+| no-load ringing | 2 to 5 us after each edge | under 2 mV (project row) | 1.06 mV (typ) | extracted | signoff, noload |
+| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 81.8 deg | extracted | signoff, loopgain |
+| window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.21 to -7.84% and 8.09 to 8.56% | extracted | signoff, window_trip |
 | pass device drive | VSG 0.65 V, VSD 0.2 V, ss, -20 C | at least 25 mA (plan) | 27.8 mA | schematic | `make pass-corners` |
 | pass device leakage | VSG 30 mV, VSD 0.42 V, ff, 85 C | under 50 uA (plan) | 9.0 uA | schematic | `make pass-corners` |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
-| self-test of the whole circuit | no external load | passes | passes, every step within 5.8% of its sinks (fast) | extracted | signoff, system |
+| self-test of the whole circuit | no external load | passes | passes, every step within 6.5% of its sinks (fast) | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 42.3 (fast) | extracted | `signoff run signoff/core.toml` |
-| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | 4.3% (typ), 3.6% (slow), 15.1% (fast) | model and extracted | signoff, model |
+| phase margin of the whole regulator | 0.1 to 20 mA, 0 and 100 pF, Tian probe at the amplifier input | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) | extracted assembly | `signoff run signoff/regulator.toml` |
+| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | 4.6% (typ), 4.3% (slow), 14.7% (fast) | model and extracted | signoff, model |
 | sequencer's bench around the model | 18 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
 | sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.70 ns, hold 0.122 ns | routed layout | signoff, seq_flow |
 | sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
 
-The 300 ns rows are the project's own and stay in signoff/pending after three recorded attempts (see known limits). Every row of the specification is met.
+The 300 ns rows are the project's own. The overshoot stays in signoff/pending after three recorded attempts (see known limits), and the undershoot is met since every block was drawn. Every row of the specification is met.
 
 ## Curves
 
@@ -95,6 +96,10 @@ Supply rejection at 20 mA and 100 pF from the model (`make model-records`). The 
 ![Drawn core](core_layout.png)
 
 The drawn core from build/gds/core.gds (`make layout-png`): the amplifier, bias and replica rows on the left under the 5 pF soft-start capacitor, and the Miller network on the right, with the two plates of Cc above Mz, MD and rz1.
+
+![Drawn regulator](regulator_layout.png)
+
+The whole regulator from build/gds/regulator.gds (`make layout-png`), described under Area. The curves above come from runs made before the other blocks were drawn, as their captions say, and were not run again.
 
 ## Normal operation
 
@@ -169,35 +174,52 @@ The first failure sets the code, so a part that fails a step and the check phase
 
 In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off under its reference while test and the bleed stay on. A sink still on when test falls would be parked at once and step vout, so en1 falls at the start of the phase rather than at the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
 
-The figures below come from `signoff sim signoff/gaynor.toml system` at typ, slow and fast, with the core extracted and the pass device, divider, window comparator, sinks and sequencer as schematic. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
+The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
 
 | Corner | Supply current, mean (mA) | Supply current, peak (mA) | vout peak in the phase (V) | vout peak after it (V) | uv and ov high after check rises (ns) |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.630 | 1.50 | 0.905 | 0.962 | 42.5 and 37.1 |
-| slow | 0.682 | 1.35 | 0.905 | 0.962 | 43.6 and 38.4 |
-| fast | 0.609 | 2.19 | 0.902 | 0.944 | 41.2 and 38.1 |
+| typ | 0.641 | 1.52 | 0.905 | 0.960 | 66.6 and 61.5 |
+| slow | 0.692 | 1.34 | 0.905 | 0.956 | 71.1 and 71.2 |
+| fast | 0.619 | 2.22 | 0.901 | 0.943 | 64.1 and 61.9 |
 
-The system bench (benches/system.sp) runs the whole test on transistors at every corner with nothing forced on vout, from power-up through the key, settle, the four steps and the check phase to the result. It reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 5.8% of its sinks, the most at fast). It requires uv and ov to read high inside the part from 0.7 us after check rises until check falls, and test_pass = 1 and fail_step = 0 at the result. A comparator stuck low has not been simulated on transistors, nor has the check phase with mismatch in the comparators or at the four crossings. The sequencer's bench around the model holds uv or ov low between the model and the sequencer and gets fail_step 5 and 6. It also gives 5 for a uv flag that reaches the sequencer one clock too late for the first sample of the phase and a pass for one a clock earlier, 6 for an ov flag that drops for the last sample alone, and 3 for a part that fails step 3 with uv stuck low. The same bench checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop gives fail_step 2. Neither bench forces vout below the window in settle, which reaches fail_step 7 through the same gate. With Mz stuck off, the system bench passed with every step within 2% of its sinks in a run made before the check phase was added. The check phase does not depend on Mz, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+The system bench (benches/system.sp) runs the whole test on transistors at every corner with nothing forced on vout, from power-up through the key, settle, the four steps and the check phase to the result. It reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 6.5% of its sinks, the most at fast). It requires uv and ov to read high inside the part from 0.7 us after check rises until check falls, and test_pass = 1 and fail_step = 0 at the result. A comparator stuck low has not been simulated on transistors, nor has the check phase with mismatch in the comparators or at the four crossings. The sequencer's bench around the model holds uv or ov low between the model and the sequencer and gets fail_step 5 and 6. It also gives 5 for a uv flag that reaches the sequencer one clock too late for the first sample of the phase and a pass for one a clock earlier, 6 for an ov flag that drops for the last sample alone, and 3 for a part that fails step 3 with uv stuck low. The same bench checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop gives fail_step 2. Neither bench forces vout below the window in settle, which reaches fail_step 7 through the same gate. With Mz stuck off, the system bench passed with every step within 2% of its sinks in a run made before the check phase was added. The check phase does not depend on Mz, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
 
 ## Area
 
-The drawn core measures 199.9 um by 91.4 um (18,256 um2), with the soft-start capacitor drawn over the amplifier (`signoff run signoff/core.toml`). The other blocks are not drawn. Their area is estimated from their netlists as the sum of device areas (gates at a 0.48 um finger pitch, rppd bodies with 1 um heads, MIM plates with a 1 um border) times 2.16, the ratio of the earlier drawn core's area to the same sum for its own devices (18,906 and 8,765 um2). The ratio was not measured again on the present core. The sequencer's figure is the die of the OpenROAD flow.
+Every block of the regulator is drawn, and layout/regulator.py places them around one channel of signal tracks (`signoff run signoff/regulator.toml`, DRC, LVS and the abstract). The core and the sinks sit above the channel with their pins facing down. The pass device sits below it under the Miller network, so that the replica inside the pass array is 70.5 um from MD (39.4 um across, 58.4 um down). The divider, turned so that the plate of its feed-forward capacitor meets the output bus beside the pass array, and the mirrored window comparator follow it. The areas are the bounding boxes that signoff's LVS reports, and the sequencer's figure is the die of the OpenROAD flow.
 
-| Block | Device area (um2) | Area (um2) | Source |
-| --- | --- | --- | --- |
-| core: amplifier, Miller network, bias | | 18,256 | drawn |
-| pass device and replica | 2,785 | 6,000 | estimate |
-| divider with the 2 pF feed-forward capacitor | 2,486 | 5,400 | estimate |
-| window comparator with its check switches | 720 | 1,600 | estimate |
-| sinks with their references and fall generators | 6,620 | 14,300 | estimate |
-| sequencer | | 15,568 (7,762 core) | routed layout, seq_flow |
-| total | | about 61,100 | |
+| Block | Size (um) | Area (um2) |
+| --- | --- | --- |
+| core: amplifier, Miller network, bias | 199.9 by 91.4 | 18,256 |
+| pass device, replica and gate pull-up | 63.1 by 71.2 | 4,491 |
+| divider with the 2 pF feed-forward capacitor | 81.9 by 38.3 | 3,133 |
+| window comparator with its check switches | 91.3 by 56.9 | 5,198 |
+| sinks with their references and fall generators | 183.1 by 144.4 | 26,445 |
+| regulator assembly (the blocks above, the channel and the output straps) | 388.8 by 239.8 | 93,226 |
+| sequencer | 124.8 by 124.7 | 15,568 (7,762 core) |
+| whole IP, assembly and sequencer side by side | | 108,794 |
 
-The total is about 0.061 mm2, against the plan's 0.06 mm2.
+The whole IP takes about 0.109 mm2, against the plan's 0.06 mm2. The blocks themselves take 57,523 um2. The rest is the channel, the output buses below the row of small blocks and a strip of 200 um by 53 um above the core, where the sinks are taller than the core. The sinks alone are 1.8 times their earlier estimate of 14,300 um2, because their ramp resistors, gate capacitors and source resistor rows take as much room as the 2,010 sink fingers.
+
+## Abstract
+
+build/lef/ldo.lef is written from the drawn assembly by extract/lef.py (`make layout`) and judged by signoff's lef check. The macro ldo is a block with its lower left corner at the origin. Each port's pin is the rectangle of metal under its label, and every other piece of metal on a pin's layer is listed under OBS. Layers without a pin are blocked whole.
+
+| Pin | Layer | Place |
+| --- | --- | --- |
+| vin | TopMetal1 | the 5 um bus over the top of the pass array |
+| vout | TopMetal1 | the 10 um bus along the bottom edge, from the pass array to the right edge |
+| gnd | TopMetal2 | the 10 um bus at the lower right |
+| vref, iref, test, check, uv, ov, bleed, en1, en4, en15 | Metal2 | channel tracks ending at the left edge |
+
+The load is meant to connect to vout beside the pass array, where the divider taps the bus. The sinks reach the same bus from the right over about 1 Ohm of strap and bus, which only their own test current crosses.
 
 ## Known limits
 
-- A 0.1 to 20 mA load step with 300 ns edges undershoots by 151.1 mV at fast and 100 pF and overshoots by 159.7 mV at fast and 0 pF, against 150 mV (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 116.3 mV.
+- A 0.1 to 20 mA load step with 300 ns edges overshoots by 151.8 mV at fast and 0 pF, against 150 mV, and undershoots by 145.2 mV at fast and 100 pF (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 111.3 mV.
+- The line step with 100 ns edges and the unity-gain frequencies come from runs with the core alone drawn, and were not run again with every block drawn.
+- The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
+- The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance, which lowered each leg by about 2% at typ in a run outside CI.
 - A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
 - The real-number model's phase margins run 10 to 15 deg above the transistors' at 20 mA, and it does not show the pole that a large fixed Rz forms with the pass gate. It stands in for the load step (model row) but not for the loop gain.
 - The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C.

@@ -102,3 +102,9 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Buried layer notched at the window's small well (NBL.a).** The kit's deck derives a buried layer from any well at least 3 um tall, and a 3.2 um well notched the one under its tap. Fix: that well is 2.9 um tall.
 
 **Regulator benches 15 times slower with the sinks and the divider drawn.** A load step of 4 us took 4 s with the sinks and the divider as schematics, 64 s with the folded sinks and 44 s with the divider extracted with wire resistance. Removing the sinks' capacitances brought it back to 6 s. The sinks' extraction holds about 300 pieces of metal that only capacitance touches, each tied to gnd through 1e15 Ohm, and these made ngspice take small steps. Fix: the folding script replaces each such island by the series capacitances between its neighbours, which is exact for a node with capacitors alone (8.9 s), and the regulator's rows take the divider's capacitance only. The divider's own row keeps its wire resistance.
+
+**Sink legs 3.3% low from their source wiring.** With wire resistance extracted, the first sink layout gave 0.981, 3.911 and 14.50 mA at typ, because the straps of the 1 and 4 mA legs all left at one end of the rows. Fix: the 15 mA rows sit nearest the resistors, the resistor columns of the legs are interleaved across four groups, and the source straps run on Metal3 and Metal4 together. The legs are now 0.3 to 0.7% low at typ with wire resistance.
+
+**Sink plates refused for their width (DRC Slt.c.M5) and the long thin PMOS refused (Act.c, Gat.f, Gat.d).** Metal5 wider than 30 um needs slits, and the kit's PCell leaves only 0.07 um of diffusion past the gate of a 0.15 um by 10 um PMOS. Fix: the plates are strips of 17 to 22 um joined by 8 um bars, with the via stacks kept off the slits, and that PMOS is drawn by hand with 0.23 um of diffusion, which LVS still reads as w = 0.15 um.
+
+**Sinks twice their estimated area.** The first sink layout measured 180.9 um by 204.1 um, 2.6 times the estimate, with an empty area under the logic, and it set the height of the assembly. Fix: the logic column narrowed to its widest band, the ramp resistors and gate capacitors moved beside and under it, and the source resistors went to four rows of 52 columns. The sinks now measure 183.1 um by 144.4 um, and the assembly 93,226 um2 instead of about 116,000 um2.
