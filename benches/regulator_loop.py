@@ -5,12 +5,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[0:0] = [str(ROOT / "benches"), str(ROOT / "extract")]
 
 from measure import MeasureError, phase_margin, read_ac, read_raw, regulating, tian_loop_gain  # noqa: E402
+from merge_fingers import MOS, NetlistError, logical_lines  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 CASES = [(iload, cload) for iload in (1e-4, 1e-3, 2e-2) for cload in (0.0, 1e-10)]
 
 DECK = """regulator loop gain by tian probe at the amplifier's input
@@ -43,20 +43,13 @@ wrdata tian_current.txt i(vprobe)
 """
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
 # the assembly joins the divider tap and the amplifier input in metal, so the gates on fb move to a
 # new net fb_ea and the probe goes between the two, where the top-level variant of the decks puts it
 def split_feedback(text, cell="ldo", net="fb", split="ldo_split"):
-    lines = logical_lines(text)
+    try:
+        lines = logical_lines(text)
+    except NetlistError as error:
+        raise MeasureError(str(error)) from error
     opened = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
     if len(opened) != 1:
         raise MeasureError(f"the netlist holds {len(opened)} definitions of {cell}")

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, LABELS, LAYERS, db, save  # noqa: E402
+from core import Drawing, LABELS, LAYERS, db, draw_ea_and_bias, draw_miller, save  # noqa: E402
 
 LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
 LABELS.update({"TopMetal2": (134, 25)})
@@ -221,8 +221,10 @@ def draw(drawing):
 
     # the replica against md, both drawn again in scratch layouts for their centres
     scratch = Drawing("core")
-    for step in ("draw_ea_and_bias", "draw_miller"):
-        getattr(importlib.import_module("core"), step)(scratch)
+    draw_ea_and_bias(scratch)
+    draw_miller(scratch)
+
+    # pass is a python keyword, so its script is loaded by name
     replica = importlib.import_module("pass").draw(Drawing("pass"))
     md = core.trans * db.DPoint(*scratch.md)
     replica = passing.trans * db.DPoint(*replica)

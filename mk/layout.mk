@@ -20,20 +20,21 @@ build/gds/%.gds: layout/%.py layout/core.py
 # the assembly reads the leaves' gds
 build/gds/regulator.gds: $(filter-out build/gds/regulator.gds,$(LAYOUTS))
 
-build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $* -D netlist= --out build/signoff/extract-$* --to build/magic
+# magic's extraction of a cell by its configuration, then folded: $(call fold,configuration,cell,variables)
+define fold
+	$(SIGNOFF) extract signoff/$(1).toml $(2) $(3) --out build/signoff/extract-$(2) --to build/magic
 	@mkdir -p $(@D)
-	$(PYTHON) extract/merge_fingers.py build/magic/$*.spice $@
+	$(PYTHON) extract/merge_fingers.py build/magic/$(2).spice $@
+endef
+
+build/merged/%.spice: build/gds/%.gds extract/merge_fingers.py
+	$(call fold,$*,$*,-D netlist=)
 
 build/merged/divider.spice: build/gds/divider.gds extract/merge_fingers.py
-	$(SIGNOFF) extract signoff/divider.toml divider -D parasitics=c --out build/signoff/extract-divider --to build/magic
-	@mkdir -p $(@D)
-	$(PYTHON) extract/merge_fingers.py build/magic/divider.spice $@
+	$(call fold,divider,divider,-D parasitics=c)
 
 build/merged/ldo.spice: build/gds/regulator.gds extract/merge_fingers.py
-	$(SIGNOFF) extract signoff/regulator.toml ldo -D netlist= --out build/signoff/extract-ldo --to build/magic
-	@mkdir -p $(@D)
-	$(PYTHON) extract/merge_fingers.py build/magic/ldo.spice $@
+	$(call fold,regulator,ldo,-D netlist=)
 
 build/lef/ldo.lef: build/gds/regulator.gds extract/lef.py
 	@mkdir -p $(@D)
