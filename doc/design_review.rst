@@ -136,27 +136,27 @@ The plan was reviewed against the specification before the circuits were built, 
      - a fixed 6.5 kOhm resistor in place of Mz held every case as well as the adaptive network (56.9 degrees worst against 56.4), because the floor current set Rz below 2 mA and the loop (Cc 5.5 pF, 3 to 6 MHz) was slow enough that a large Rz cost nothing at 20 mA
      - serious
      - an amplifier tail that copies four times the replica current on eight bias units, Cc of 10 pF, Mz of 30 fingers in parallel with the 53 kOhm rz1 (R_C = R_VAR in parallel with R_C1), no floor current; the unity-gain frequency rises to 11 to 12 MHz at 20 mA
-     - row phase_margin at every corner (74.6 degrees at worst, extracted, CI run of 91afff1); ``make fixed-rz``: nine fixed values from 0.5 to 70 kOhm each miss the margin (44.5 degrees or less from 5.92 kOhm up) or the no-load ringing row (8.9 to 17.2 mV up to 5.92 kOhm), while Mz meets both
+     - row phase_margin at every corner (74.6 degrees at worst with the core alone drawn, CI run of 91afff1; 74.0 degrees with every block drawn and extracted, CI run of 6fc9eef; 73.8 degrees on the whole extracted regulator, row regulator_phase_margin of ``signoff run signoff/regulator.toml``, same run); ``make fixed-rz``: nine fixed values from 0.5 to 70 kOhm each miss the margin (44.5 degrees or less from 5.92 kOhm up) or the no-load ringing row (8.9 to 17.2 mV up to 5.92 kOhm), while Mz meets both
    * - G2
      - a 0.1 to 20 mA step with 300 ns edges overshot by 197 mV
      - moderate
      - the faster loop of G1
-     - the project's rows load_step_fast_undershoot and load_step_fast_overshoot at every corner, 0 and 100 pF; still missed after three recorded attempts (151.1 mV under at fast and 100 pF, 159.7 mV over at fast and 0 pF, extracted, CI run of 91afff1) and listed in signoff/pending
+     - the project's rows load_step_fast_undershoot and load_step_fast_overshoot at every corner, 0 and 100 pF; missed after three recorded attempts with the core alone drawn (151.1 mV under at fast and 100 pF, 159.7 mV over at fast and 0 pF, CI run of 91afff1); with every block drawn and extracted the undershoot meets its row (145.2 mV) and the overshoot misses it (151.8 mV at fast and 0 pF, CI run of 6fc9eef) and is listed in signoff/pending
    * - G3
      - at no load the loop was stable but rang (9 degrees at 100 pF), and the noload bench applied no stimulus, so its row could not fail
      - serious
      - rz1 places the zero near the output pole at no load; the divider draws 11 uA; the noload bench steps 0.1 mA on and off with 100 ns edges
-     - the project's rows no_load_step (under 150 mV), no_load_ringing (2 to 5 us after each edge, under 2 mV) and no_load_ripple at every corner, 0 and 100 pF: 83.1 mV and 1.01 mV at worst, extracted, CI run of 91afff1
+     - the project's rows no_load_step (under 150 mV), no_load_ringing (2 to 5 us after each edge, under 2 mV) and no_load_ripple at every corner, 0 and 100 pF: 83.1 mV and 1.01 mV at worst with the core alone drawn (CI run of 91afff1), 81.5 mV and 1.06 mV with every block drawn and extracted (CI run of 6fc9eef)
    * - G4
      - step 5 of the production test forced vout low through 2 Ohm, a short of 0.3 to 0.4 A, and its release lifted vout to vin
      - serious
      - a check phase of 32 clocks at the end of the test: a test bit swaps the divider taps at the comparators' inputs, both must assert, and a comparator stuck low gives fail_step 5 (uv) or 6 (ov); nothing forces vout
-     - row selftest at every corner (system bench, extracted core, CI run of 91afff1: 0.61 to 0.68 mA drawn on average during the check, vout at most 0.962 V after it); row sequencer_bench (cases with uv and ov dead)
+     - row selftest at every corner (system bench, extracted core, CI run of 91afff1: 0.61 to 0.68 mA drawn on average during the check, vout at most 0.962 V after it; every block extracted, CI run of 6fc9eef: 0.62 to 0.69 mA, vout at most 0.960 V); row sequencer_bench (cases with uv and ov dead)
    * - G5
      - at light load Rz and the amplifier's gm both follow iref, and no run varied iref
      - moderate
      - iref's tolerance of plus and minus 20% in the datasheet; the bias reference takes a scale factor in the benches; with the floor current gone (G1) MD carries the replica current alone, so Rz no longer follows iref
-     - the project's rows phase_margin_iref_low and phase_margin_iref_high (0.1 mA, 100 pF, iref at 0.8 and 1.2 uA) at every corner: 76.0 and 73.3 degrees at worst (fast, extracted, CI run of 91afff1)
+     - the project's rows phase_margin_iref_low and phase_margin_iref_high (0.1 mA, 100 pF, iref at 0.8 and 1.2 uA) at every corner: 76.0 and 73.3 degrees at worst (fast, core alone drawn, CI run of 91afff1), 75.4 and 72.7 degrees with every block drawn and extracted (CI run of 6fc9eef)
    * - G6
      - ``make typical`` failed on a fresh clone because it did not build the layout it simulates
      - minor

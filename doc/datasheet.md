@@ -186,7 +186,7 @@ The system bench (benches/system.sp) runs the whole test on transistors at every
 
 ## Area
 
-Every block of the regulator is drawn, and layout/regulator.py places them around one channel of signal tracks (`signoff run signoff/regulator.toml`, DRC, LVS and the abstract). The core and the sinks sit above the channel with their pins facing down. The pass device sits below it under the Miller network, so that the replica inside the pass array is 70.5 um from MD (39.4 um across, 58.4 um down). The divider, turned so that the plate of its feed-forward capacitor meets the output bus beside the pass array, and the mirrored window comparator follow it. The areas are the bounding boxes that signoff's LVS reports, and the sequencer's figure is the die of the OpenROAD flow.
+Every block of the regulator is drawn, and layout/regulator.py places them around one channel of signal tracks (`signoff run signoff/regulator.toml`, DRC, LVS and the abstract). The core and the sinks sit above the channel with their pins facing down. The pass device sits below it under the Miller network, so that the replica inside the pass array is 70.5 um from MD (39.4 um across, 58.4 um down). The divider, turned so that the plate of its feed-forward capacitor meets the output bus beside the pass array, and the mirrored window comparator follow it. The areas are the bounding boxes that signoff's LVS reports for each configuration in the CI run of 6fc9eef, the distance is printed by layout/regulator.py (`make layout`), and the sequencer's figure is the die of the OpenROAD flow.
 
 | Block | Size (um) | Area (um2) |
 | --- | --- | --- |
@@ -219,7 +219,10 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 - A 0.1 to 20 mA load step with 300 ns edges overshoots by 151.8 mV at fast and 0 pF, against 150 mV, and undershoots by 145.2 mV at fast and 100 pF (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 111.3 mV.
 - The line step with 100 ns edges and the unity-gain frequencies come from runs with the core alone drawn, and were not run again with every block drawn.
 - The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
-- The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance, which lowered each leg by about 2% at typ in a run outside CI.
+- The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance. A run of the sinks' configuration with wire resistance at 54123ff, at typ only and outside CI, lowered each leg by about 2% (0.73% worst error against 1.63%). The slow corner with wire resistance did not finish in 30 minutes and was not run again.
+- The window's row holds the comparators' offset without mismatch. Twenty mismatch seeds of the extracted window at typ, in a run outside CI, gave a sigma of 0.74 mV (uv) and 0.40 mV (ov) and one seed at 2.09 mV, beyond the row's 2 mV; the window trip rows with 40 seeds hold the thresholds (-8.21 to -7.84% and 8.09 to 8.56%).
+- The pass cell's row compares the pass and replica currents with both drains at 0.9 V, where identical fingers give 440 exactly; it checks the drawn finger count and sizes, not a gradient, which extraction does not model.
+- Not drawn: a shield line beside fb in the divider, end dummies on the window's bias-unit row and on the sinks' resistor rows. The window's thin PMOS sit in a second well of their own, tied to vin.
 - A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
 - The real-number model's phase margins run 10 to 15 deg above the transistors' at 20 mA, and it does not show the pole that a large fixed Rz forms with the pass gate. It stands in for the load step (model row) but not for the loop gain.
 - The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C.

@@ -108,3 +108,11 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Sink plates refused for their width (DRC Slt.c.M5) and the long thin PMOS refused (Act.c, Gat.f, Gat.d).** Metal5 wider than 30 um needs slits, and the kit's PCell leaves only 0.07 um of diffusion past the gate of a 0.15 um by 10 um PMOS. Fix: the plates are strips of 17 to 22 um joined by 8 um bars, with the via stacks kept off the slits, and that PMOS is drawn by hand with 0.23 um of diffusion, which LVS still reads as w = 0.15 um.
 
 **Sinks twice their estimated area.** The first sink layout measured 180.9 um by 204.1 um, 2.6 times the estimate, with an empty area under the logic, and it set the height of the assembly. Fix: the logic column narrowed to its widest band, the ramp resistors and gate capacitors moved beside and under it, and the source resistors went to four rows of 52 columns. The sinks now measure 183.1 um by 144.4 um, and the assembly 93,226 um2 instead of about 116,000 um2.
+
+**First pass cell refused by DRC.** A single-cut via stack to the pull-up's gate left Metal2 to Metal4 pads under the minimum area (M2.d, M3.d, M4.d), the replica's via stack had a Metal1 pad too wide for the 0.53 um strip pitch (M1.b), and an added TopMetal1 box left a notch of less than 1.64 um beside a column (TM1.b). Fix: two-by-two cuts at the pull-up, a via1 with a narrow pad under a Metal2 to Metal4 stack at the replica, and the pull-up placed under a vout column so that no extra TopMetal1 is drawn.
+
+**First assembly refused by DRC.** The divider's gnd stack left a small Metal2 pad (M2.d), the 2 um channel tracks sat 0.22 um from their neighbours where wide metal needs 0.24 um (M2.e), and the via stacks on the sinks' gnd plate left TopMetal1 pads 0.14 um apart (TM1.b). Fix: a Metal2 box at the divider's stack, 0.25 um between every track, and one TopMetal1 box over the row of stacks.
+
+**Planted circuit faults stopped working once their blocks were drawn.** In the first CI run with every block drawn, the feed-forward fault no longer applied to the regenerated divider netlist, and the stuck-off Mz fault gave no figures, because signoff found the folded core netlist no longer an extraction of the patched schematic. Fix: the feed-forward fault also wires the capacitor's plate to gnd in the drawn divider, and both faults rebuild their block's folded netlist. The phase-margin row catches them with 23.7 and 18.9 degrees.
+
+**Sink gate capacitors joined to gnd only through the substrate (LVS).** After compaction the capacitors' tap band had its riser on the right, and the borrowed tap-band helper, which assumes its bus on the left, stopped its Metal1 short of the via. Fix: a Metal1 box out to the riser.
