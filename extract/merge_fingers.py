@@ -74,7 +74,7 @@ def merge(text):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("no .ends line")
 
-    groups, order, others, capacitors, resistors, floating = {}, [], [], {}, {}, {}
+    groups, others, capacitors, resistors, floating = {}, [], {}, {}, {}
     for line in lines:
         words = line.split()
         if words and words[0].lower().startswith("rfloat") and len(words) == 4:
@@ -105,7 +105,6 @@ def merge(text):
                 key = (device["model"], device["gate"], device["bulk"], ends, value(params["w"]), value(params["l"]))
                 if key not in groups:
                     groups[key] = []
-                    order.append(key)
                     others.append(("mos", key))
                 groups[key].append(device)
                 continue
