@@ -145,16 +145,16 @@ At fast the output still ends near 0.9 V and at typ near 0.48 V, each held by a 
 
 ## Crossings
 
-`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF, each with iref at 0.8, 1 and 1.2 uA), load step (1 us and 300 ns edges), start-up, no load and the self-test at four crossings, with the extracted core (build/char/crossings_*.txt). Every row that these benches carry is met at each crossing except the two rows with 300 ns edges, which are also missed at the sign-off corners (signoff/pending).
+`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF, each with iref at 0.8, 1 and 1.2 uA), load step (1 us and 300 ns edges), start-up, no load and the self-test at four crossings, with every block of the regulator from its extraction as in signoff's rows (run at 0d303af, build/char/crossings_*.txt). Every row that these benches carry is met at each crossing except the overshoot with 300 ns edges at ff, 85 C, 1.32 V with wcs passives, the row that is also missed at the fast corner (signoff/pending).
 
 | Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot, 1 us | Overshoot, 1 us | Undershoot, 300 ns | Overshoot, 300 ns | Start-up, settle and peak | No-load excursion and ringing | Self-test |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, 85 C, 1.1 V, bcs | 0.06 mV | 71.9 deg | 80.5 deg | 97.6 mV | 112.6 mV | 150.6 mV | 148.9 mV | 3.9 us, 0.897 V | 56.9 mV, 0.03 mV | passes |
-| ss, -20 C, 1.32 V, wcs | -0.40 mV | 86.8 deg | 84.8 deg | 65.9 mV | 82.3 mV | 105.6 mV | 113.7 mV | 9.4 us, 0.900 V | 71.2 mV, 0.91 mV | passes |
-| ff, 85 C, 1.32 V, wcs | 0.00 mV | 79.2 deg | 83.6 deg | 96.9 mV | 119.5 mV | 150.1 mV | 161.8 mV | 7.4 us, 0.894 V | 60.5 mV, 0.08 mV | passes |
-| ss, -20 C, 1.1 V, bcs | -0.39 mV | 79.0 deg | 81.9 deg | 67.0 mV | 81.7 mV | 108.7 mV | 113.7 mV | 4.9 us, 0.900 V | 61.1 mV, 0.25 mV | passes |
+| ff, 85 C, 1.1 V, bcs | -0.08 mV | 71.2 deg | 79.9 deg | 94.5 mV | 108.5 mV | 144.7 mV | 143.8 mV | 3.9 us, 0.897 V | 54.4 mV, 0.03 mV | passes |
+| ss, -20 C, 1.32 V, wcs | -0.56 mV | 86.0 deg | 85.6 deg | 63.5 mV | 79.3 mV | 101.8 mV | 108.1 mV | 9.4 us, 0.900 V | 69.3 mV, 0.90 mV | passes |
+| ff, 85 C, 1.32 V, wcs | -0.15 mV | 78.4 deg | 83.5 deg | 94.1 mV | 114.6 mV | 144.5 mV | 154.2 mV | 7.4 us, 0.894 V | 57.8 mV, 0.09 mV | passes |
+| ss, -20 C, 1.1 V, bcs | -0.56 mV | 78.3 deg | 82.3 deg | 64.4 mV | 78.6 mV | 104.2 mV | 108.5 mV | 4.9 us, 0.900 V | 60.1 mV, 0.27 mV | passes |
 
-Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 4.8% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.61 to 0.67 mA drawn on average and vout at most 0.959 V after the phase.
+Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 5.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.62 to 0.68 mA drawn on average and vout at most 0.957 V after the phase. Against the earlier run with only the core drawn (91afff1), the drawn blocks lower the margin at 0.1 mA by 0.7 to 0.8 degrees at each crossing, and they move the 300 ns figures as at the sign-off corners (Drawing cost): the undershoot at ff, 85 C, 1.1 V falls from 150.6 to 144.7 mV and the overshoot at ff, 85 C, 1.32 V from 161.8 to 154.2 mV.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.
 
