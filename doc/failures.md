@@ -47,7 +47,7 @@ Each entry gives the symptom, its cause and the fix that was taken.
 2. The present loop: 142.6 mV under at fast and 100 pF and 158.4 mV over at fast and 0 pF (schematic), so the overshoot row is still missed.
 3. A tail of six replica units and Cc of 8 pF: 123 mV at worst, but at slow and 20 mA the input pair left saturation, and the no-load ringing rose to 2.19 mV, above its 2 mV row. The attempt was not kept.
 
-The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.1 mV under at fast and 100 pF and 159.7 mV over at fast and 0 pF (132.0 and 139.4 mV at typ, CI run of 91afff1), so extraction also takes the undershoot 1.1 mV past its row. After three attempts the rows load_step_fast_undershoot and load_step_fast_overshoot stay in `signoff/pending` with these figures.
+The overshoot at 0 pF is set by how fast the amplifier can lift the gate once the load falls, while only the wiring capacitance holds vout. On the extracted core the present loop gives 151.1 mV under at fast and 100 pF and 159.7 mV over at fast and 0 pF (132.0 and 139.4 mV at typ, CI run of 91afff1), so extraction also takes the undershoot 1.1 mV past its row. After three attempts both rows stood in `signoff/pending` with these figures. With every block drawn and extracted (CI run of 6fc9eef) the undershoot is 145.2 mV at fast and 100 pF and meets its row, and the overshoot is 151.8 mV at fast and 0 pF (132.7 mV at typ), so only load_step_fast_overshoot stays pending.
 
 **Line step with 100 ns edges doubled at light load.** With the present loop a 1.1 to 1.32 V step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, against 71 to 96 mV with the earlier loop (extracted, `make line-fast-edges`). At 0.1 mA the unity-gain frequency is now 1.2 MHz, where the earlier loop had 3 to 6 MHz at every load. Not fixed: the line-step row holds 1 us edges (30.3 mV at worst), and the 100 ns edge lies outside the specification. It is a known limit in the datasheet.
 
