@@ -46,7 +46,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - the nulling ratio contradicts the zero placement
      - minor
      - superseded by G1: Mz of 30 fingers beside MD's two, in parallel with the 53 kOhm rz1, and no floor current; Rz is measured in every loop-gain run
-     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg; Rz is 3.1 to 4.3 kOhm at 0.1 mA and 108 to 112 Ohm at 20 mA on the extracted core (``make loop-margins``)
+     - row phase_margin; the loopgain bench prints rz_ohm beside pm_deg; Rz is 3.1 to 4.3 kOhm at 0.1 mA and 108 to 112 Ohm at 20 mA on the extracted core (``make loop-margins``, sources of f1b3646) and with every block extracted (CI run of 6fc9eef)
    * - R8
      - the 15 mA sink starves a shared mirror node at turn-on
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - an rppd pull-up takes a quarter of the area
      - minor
      - long PMOS pull-up with its gate on vout
-     - ``make no-iref``: without iref the output ends near 0.89 V at typ and fast on leakage, and falls to 0 V at slow; recorded in the characterisation notes
+     - ``make no-iref``: without iref the output ends near 0.48 V at typ and 0.90 V at fast on leakage, and falls to 0 V at slow (extracted core, sources of 91afff1); recorded in the characterisation notes
    * - R11
      - budget arithmetic
      - minor
@@ -136,7 +136,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - a fixed 6.5 kOhm resistor in place of Mz held every case as well as the adaptive network (56.9 degrees worst against 56.4), because the floor current set Rz below 2 mA and the loop (Cc 5.5 pF, 3 to 6 MHz) was slow enough that a large Rz cost nothing at 20 mA
      - serious
      - an amplifier tail that copies four times the replica current on eight bias units, Cc of 10 pF, Mz of 30 fingers in parallel with the 53 kOhm rz1 (R_C = R_VAR in parallel with R_C1), no floor current; the unity-gain frequency rises to 11 to 12 MHz at 20 mA
-     - row phase_margin at every corner (74.6 degrees at worst with the core alone drawn, CI run of 91afff1; 74.0 degrees with every block drawn and extracted, CI run of 6fc9eef; 73.8 degrees on the whole extracted regulator, row regulator_phase_margin of ``signoff run signoff/regulator.toml``, same run); ``make fixed-rz``: nine fixed values from 0.5 to 70 kOhm each miss the margin (44.5 degrees or less from 5.92 kOhm up) or the no-load ringing row (8.9 to 17.2 mV up to 5.92 kOhm), while Mz meets both
+     - row phase_margin at every corner (74.6 degrees at worst with the core alone drawn, CI run of 91afff1; 74.0 degrees with every block drawn and extracted, CI run of 6fc9eef; 73.8 degrees on the whole extracted regulator, row regulator_phase_margin of ``signoff run signoff/regulator.toml``, same run); ``make fixed-rz`` (schematic, sources of f1b3646): nine fixed values from 0.5 to 70 kOhm each miss the margin (44.5 degrees or less from 5.92 kOhm up) or the no-load ringing row (8.9 to 17.2 mV up to 5.92 kOhm), while Mz meets both
    * - G2
      - a 0.1 to 20 mA step with 300 ns edges overshot by 197 mV
      - moderate

@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device figures are from `make pass-corners` on the schematic of an earlier revision, whose pass device is unchanged, and the sink figures from `make sink-currents sink-leakage` on the schematic of the revision whose sinks' fall path is described below. The loop-gain, fixed-resistor, feed-forward and no-load figures are from `make loop-margins fixed-rz no-feedforward` on the sources of f1b3646, whose loop is the present one, before the window comparator gained its check switches, which add under 10 fF to the divider's taps and nothing at fb. The window comparator, line-step, no-iref and crossing figures are from `make window-response line-fast-edges no-iref crossings` on the present sources, except the crossings' loop, dc and transient records, which were run on f1b3646 beside the others. The sinks are disabled in all of those benches except the self-test. Where the core takes part, each says whether it is the extracted layout or the schematic.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device figures are from `make pass-corners` on the schematic of an earlier revision, whose pass device is unchanged, and the sink figures from `make sink-currents sink-leakage` on the schematic of the revision whose sinks' fall path is described below. The loop-gain, fixed-resistor, feed-forward and no-load figures are from `make loop-margins fixed-rz no-feedforward` on the sources of f1b3646, whose loop is the present one, before the window comparator gained its check switches, which add under 10 fF to the divider's taps and nothing at fb. The window comparator, line-step and no-iref figures are from `make window-response line-fast-edges no-iref` on the sources of 91afff1, when only the core was drawn. The crossing figures are from `make crossings` on the sources of 0d303af, with every block drawn and extracted. The sinks are disabled in all of those benches except the self-test. Where the core takes part, each says whether it is the extracted layout or the schematic; "the extracted core" means the core alone drawn, with the other blocks as schematic.
 
 ## Pass device
 
@@ -154,7 +154,7 @@ At fast the output still ends near 0.9 V and at typ near 0.48 V, each held by a 
 | ff, 85 C, 1.32 V, wcs | -0.15 mV | 78.4 deg | 83.5 deg | 94.1 mV | 114.6 mV | 144.5 mV | 154.2 mV | 7.4 us, 0.894 V | 57.8 mV, 0.09 mV | passes |
 | ss, -20 C, 1.1 V, bcs | -0.56 mV | 78.3 deg | 82.3 deg | 64.4 mV | 78.6 mV | 104.2 mV | 108.5 mV | 4.9 us, 0.900 V | 60.1 mV, 0.27 mV | passes |
 
-Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 5.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.62 to 0.68 mA drawn on average and vout at most 0.957 V after the phase. Against the earlier run with only the core drawn (91afff1), the drawn blocks lower the margin at 0.1 mA by 0.7 to 0.8 degrees at each crossing, and they move the 300 ns figures as at the sign-off corners (Drawing cost): the undershoot at ff, 85 C, 1.1 V falls from 150.6 to 144.7 mV and the overshoot at ff, 85 C, 1.32 V from 161.8 to 154.2 mV.
+Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 5.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.62 to 0.68 mA drawn on average and vout at most 0.957 V after the phase. Against the earlier crossing run with only the core drawn (sources of f1b3646), the drawn blocks lower the margin at 0.1 mA by 0.7 to 0.8 degrees at each crossing, and they move the 300 ns figures as at the sign-off corners (Drawing cost): the undershoot at ff, 85 C, 1.1 V falls from 150.6 to 144.7 mV and the overshoot at ff, 85 C, 1.32 V from 161.8 to 154.2 mV.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.
 

@@ -45,7 +45,7 @@ Each figure gives its source. "Extracted" means every block of the regulator (er
 | output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.56 mV (slow) | extracted | signoff, dropout |
 | phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.0 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
 | phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 72.7 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
-| unity-gain frequency | 0.1 mA and 20 mA | | 1.2 to 1.3 MHz and 10.9 to 12.3 MHz | extracted core | `make loop-margins` |
+| unity-gain frequency | 0.1 mA and 20 mA, 0 and 100 pF | | 1.20 to 1.30 MHz and 10.6 to 11.9 MHz | extracted | signoff, loopgain |
 | load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 95.0 mV (fast, 100 pF) | extracted | signoff, loadstep |
 | load-step overshoot | the same step back | under 150 mV | 111.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
 | load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 145.2 mV (fast, 100 pF) | extracted | signoff, loadstep |
@@ -105,16 +105,16 @@ The whole regulator from build/gds/regulator.gds (`make layout-png`), described 
 
 vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout), which draws 11 uA. The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (10 pF) from the pass gate to vout places the dominant pole at the gate. In series with Cc the nulling resistance is a PMOS Mz (30 fingers) in parallel with a 53 kOhm rhigh resistor rz1, the split R_C = R_VAR in parallel with R_C1 of the book on internally compensated LDO regulators (Sect. 3.4). Mz's gate is held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries the replica current of the pass device and nothing else: 0.6 uA at 0.1 mA and 54 uA at 20 mA, about 1/185 and 1/370 of the pass current (operating point of the loop-gain bench at typ, extracted core, CI run of 91afff1).
 
-What sets Rz depends on the load (extracted, `make loop-margins`, characterisation notes):
+What sets Rz depends on the load. The loaded rows are the rz_ohm figure of signoff's loopgain bench with every block extracted (CI run of 6fc9eef); the no-load row comes from `make loop-margins` with the core alone drawn (extracted core, sources of f1b3646, characterisation notes):
 
 | Load | Rz, typ | Rz, slow | Rz, fast | Set by |
 | --- | --- | --- | --- | --- |
 | none | 19.8 kOhm | 26.5 kOhm | 7.8 kOhm | rz1, with Mz in weak inversion beside it |
-| 0.1 mA | 3.90 kOhm | 4.29 kOhm | 3.13 kOhm | Mz, rz1 carries under 8% |
+| 0.1 mA | 3.91 kOhm | 4.29 kOhm | 3.13 kOhm | Mz, rz1 carries under 8% |
 | 1 mA | 750 Ohm | 785 Ohm | 718 Ohm | Mz |
-| 20 mA | 111 Ohm | 112 Ohm | 108 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
+| 20 mA | 110 Ohm | 112 Ohm | 108 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
 
-The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz`) finds every value either ringing 8.9 to 17.2 mV at no load or losing the margin to 44.5 deg or less at 1 or 20 mA. The unity-gain frequency rises with the load from 0.6 to 1.2 MHz at light load to 11 to 12 MHz at 20 mA, because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward`).
+The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz` on the sources of f1b3646, schematic) finds every value either ringing 8.9 to 17.2 mV at no load or losing the margin to 44.5 deg or less at 1 or 20 mA. The unity-gain frequency rises with the load, from 0.6 to 3.6 MHz at no load (extracted core, `make loop-margins`) and 1.2 to 1.3 MHz at 0.1 mA to 10.6 to 11.9 MHz at 20 mA (signoff, loopgain), because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward` on the sources of f1b3646).
 
 ## Error amplifier
 
@@ -217,13 +217,13 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 ## Known limits
 
 - A 0.1 to 20 mA load step with 300 ns edges overshoots by 151.8 mV at fast and 0 pF, against 150 mV, and undershoots by 145.2 mV at fast and 100 pF (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 111.3 mV.
-- The line step with 100 ns edges and the unity-gain frequencies come from runs with the core alone drawn, and were not run again with every block drawn.
+- The line step with 100 ns edges, Rz and the unity-gain frequency at no load, the fixed-resistor sweep and the run without Cff come from runs with the core alone drawn (sources of f1b3646 and 91afff1), and were not run again with every block drawn.
 - The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
 - The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance. A run of the sinks' configuration with wire resistance at 54123ff, at typ only and outside CI, lowered each leg by about 2% (0.73% worst error against 1.63%). The slow corner with wire resistance did not finish in 30 minutes and was not run again.
 - The window's row holds the comparators' offset without mismatch. Twenty mismatch seeds of the extracted window at typ, in a run outside CI, gave a sigma of 0.74 mV (uv) and 0.40 mV (ov) and one seed at 2.09 mV, beyond the row's 2 mV; the window trip rows with 40 seeds hold the thresholds (-8.21 to -7.84% and 8.09 to 8.56%).
 - The pass cell's row compares the pass and replica currents with both drains at 0.9 V, where identical fingers give 440 exactly; it checks the drawn finger count and sizes, not a gradient, which extraction does not model.
 - Not drawn: a shield line beside fb in the divider, end dummies on the window's bias-unit row and on the sinks' resistor rows. The window's thin PMOS sit in a second well of their own, tied to vin.
-- A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted, `make line-fast-edges`). The line-step row holds 1 us edges.
+- A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted core, `make line-fast-edges` on the sources of 91afff1). The line-step row holds 1 us edges.
 - The real-number model's phase margins run 10 to 15 deg above the transistors' at 20 mA, and it does not show the pole that a large fixed Rz forms with the pass gate. It stands in for the load step (model row) but not for the loop gain.
 - The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C.
 - Noise is not characterised.
