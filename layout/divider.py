@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import Bus, Drawing, LAYERS, TRACK, save, um  # noqa: E402
+from drawing import Bus, Drawing, LAYERS, TRACK, save, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "EXTBlock": (111, 0)})
 

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, save, snap, um  # noqa: E402
+from drawing import Drawing, save, snap, um  # noqa: E402
 
 # finger of the pass device and the replica
 WIDTH = 5.0

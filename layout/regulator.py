@@ -6,7 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, LABELS, LAYERS, db, draw_ea_and_bias, draw_miller, save  # noqa: E402
+from core import BUSES, BUS_X, PORT_Y, draw_ea_and_bias, draw_miller  # noqa: E402
+from drawing import Drawing, LABELS, LAYERS, db, save  # noqa: E402
 
 LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
 LABELS.update({"TopMetal2": (134, 25)})
@@ -220,7 +221,7 @@ def draw(drawing):
         drawing.box("TopMetal1", left, y - 2.0, left + STRAP, y + 2.0)
 
     # the replica against md, both drawn again in scratch layouts for their centres
-    scratch = Drawing("core")
+    scratch = Drawing("core", bus_x=BUS_X, bus_order=BUSES, port_y=PORT_Y)
     draw_ea_and_bias(scratch)
     draw_miller(scratch)
 

@@ -4,7 +4,7 @@ import sys
 from collections import namedtuple
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import Bus, Drawing, LAYERS, Row, TRACK, WIRE, height, save, snap, tap_band, um  # noqa: E402
+from drawing import Bus, Drawing, LAYERS, Row, TRACK, WIRE, height, save, snap, tap_band, um  # noqa: E402
 
 LAYERS.update({"pSD": (14, 0), "HeatTrans": (51, 0)})
 

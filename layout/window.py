@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import Drawing, Row, height, save, tap_band, units  # noqa: E402
+from drawing import Drawing, Row, height, save, tap_band, units  # noqa: E402
 
 PORTS = ["vin", "gnd", "vref", "uv_tap", "ov_tap", "nbias", "check", "uv", "ov"]
 HALVES = ["uv", "ov"]

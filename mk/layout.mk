@@ -1,5 +1,5 @@
 PYTHON ?= python3
-LAYOUT_SCRIPTS := $(filter-out layout/snapshot.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/drawing.py layout/snapshot.py,$(wildcard layout/*.py))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
 # every drawn cell is simulated with its parallel fingers folded into m, which keeps each finger's
@@ -13,12 +13,12 @@ layout: $(LAYOUTS) $(MERGED) build/lef/ldo.lef
 
 layout-png: doc/core_layout.png doc/regulator_layout.png
 
-# every block script may borrow the drawing helpers of core.py
-build/gds/%.gds: layout/%.py layout/core.py
+# every block script draws with the helpers of drawing.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON) layout/$*.py --output $@
 
-# the assembly reads the leaves' gds
-build/gds/regulator.gds: $(filter-out build/gds/regulator.gds,$(LAYOUTS))
+# the assembly reads the leaves' gds, and draws the core's blocks again for md's centre
+build/gds/regulator.gds: $(filter-out build/gds/regulator.gds,$(LAYOUTS)) layout/core.py
 
 # magic's extraction of a cell by its configuration, then folded: $(call fold,configuration,cell,variables)
 define fold
