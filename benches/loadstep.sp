@@ -1,11 +1,11 @@
-load step 0.1 to 20 mA and back, 1 us edges unless edge is set
+load step from light to 20 mA and back; light is 0.1 mA and the edges 1 us unless set
 .include sources.inc
 .include controls.inc
 .include ../circuits/gaynor.spice
-.param edge=1u
+.param edge=1u light=1e-4
 vin vin 0 {vdd}
 xdut vin 0 vout vref iref test bleed en1 en4 en15 uv ov regulator
-iload vout 0 pwl(0 1e-4 20u 1e-4 {20u+edge} 20e-3 40u 20e-3 {40u+edge} 1e-4 60u 1e-4)
+iload vout 0 pwl(0 {light} 20u {light} {20u+edge} 20e-3 40u 20e-3 {40u+edge} {light} 60u {light})
 cload vout 0 {cload}
 .control
 set num_threads=1
