@@ -1,22 +1,35 @@
 * overshoot limiter: a discharge device on vout, fired by an ac-coupled gain stage
 .subckt limiter vin gnd vout pbias mirror
 
+* a release to no load ends with the pass device in weak inversion, where the loop cannot lift the
+* gate as fast as the load falls, and at 0 pf vout rises 100 mv in 10 ns. the gain stage fires on
+* the slow rise before that spike and the dump then holds for about a microsecond, while the loop
+* catches up. a dump that followed vout directly rang against the output's few pf.
+
 * bias
-xlsource vb pbias vin vin sg13_lv_pmos w=0.5u l=8u
-xldiode vb vb gnd gnd sg13_lv_nmos w=2u l=4u
-xlload sense pbias vin vin sg13_lv_pmos w=1u l=8u
+xlsource vb pbias vin vin sg13_lv_pmos w=0.5u l=8u     ; 0.15 uA, a sixteenth of the cascode bias diode
+xldiode vb vb gnd gnd sg13_lv_nmos w=2u l=4u           ; same geometry as the gain device, 8 um2 for 2 mv of offset
+xlload sense pbias vin vin sg13_lv_pmos w=1u l=8u      ; twice the diode current, so kick trips about 40 mv above vb
 
 * coupling
-xlres vb kick gnd rhigh w=0.5u l=300u
-xlcap vout kick cap_cmim w=20u l=20u
+* 0.6 us with the capacitor; a longer one held the dump on through start-up
+xlres vb kick gnd rhigh w=0.5u l=300u                  ; about 1 mohm
+xlcap vout kick cap_cmim w=20u l=20u                   ; 0.6 pf, ten times the gain device's gate
 
-* gain stage and driver
+* gain stage
 xlgain sense kick armed gnd sg13_lv_nmos w=2u l=4u
-xlarm armed mirror gnd gnd sg13_lv_nmos w=6u l=1u
-xlattack fire sense vin vin sg13_lv_pmos w=1u l=0.13u
-xldecay fire vb gnd gnd sg13_lv_nmos w=2u l=4u
-xlhold fire gnd cap_cmim w=13u l=13u
 
-* discharge
-xldump vout fire gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1
+* arm
+* the gain stage can pull sense down only while the replica says the pass device carries a few ma.
+* a 0.1 ma step at no load then cannot fire the dump, whose release rang there. half this width let
+* the release at slow pass 140 mv, twice it fired on the no-load step
+xlarm armed mirror gnd gnd sg13_lv_nmos w=6u l=1u      ; one and a half times the replica diode
+
+* driver
+xlattack fire sense vin vin sg13_lv_pmos w=1u l=0.13u   ; charges the hold in about 3 ns
+xldecay fire vb gnd gnd sg13_lv_nmos w=2u l=4u          ; copy of the diode, 0.15 uA
+xlhold fire gnd cap_cmim w=13u l=13u                    ; 0.25 pf, the dump fades over about 1.5 us
+
+* dump
+xldump vout fire gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 ; 2 to 4 ma with fire at vin
 .ends limiter
