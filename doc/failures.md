@@ -51,6 +51,17 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 
 **Line step with 100 ns edges doubled at light load.** With the present loop a 1.1 to 1.32 V step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, against 71 to 96 mV with the earlier loop (extracted, `make line-fast-edges`). At 0.1 mA the unity-gain frequency is now 1.2 MHz, where the earlier loop had 3 to 6 MHz at every load. Not fixed: the line-step row holds 1 us edges (30.3 mV at worst), and the 100 ns edge lies outside the specification. It is a known limit in the datasheet.
 
+## Transitions
+
+**Release to no load overshot 182 mV.** A release from 20 mA to the divider alone with 1 us edges overshot 181.9 mV at typ and 0 pF, and 215.6 mV with 300 ns edges (schematic). The adaptive tail copies the replica, so it collapses with the load, and the last milliamperes leave the pass device in weak inversion, where the gate must move fastest. At 0 pF only a few pF hold vout, so vout then rises 100 mV in about 10 ns. Four attempts were made, on the schematic:
+
+1. A boost of the tail driven by the error: a small copy of each input device fed its own diode, and a current comparator added tail current once the fb side carried three times the other. The overshoot rose to 254 mV (typ, 0 pF, 1 us), because the copies carried a share of the collapsing tail and the comparator switched only after fb was 100 mV high.
+2. A hold on half the adaptive tail (1 MOhm and 1 pF on its mirror gate). It lowered the overshoot at 100 pF from 115 to 72 mV and the 0.1 to 20 mA step with 300 ns edges at fast from 158 to 120 mV, but raised the 0 pF release to 233 mV. The held tail slewed the gate 0.38 V in 50 ns, and at 0 pF that swing reached vout through Cc and the pass device's gate-drain capacitance.
+3. The overshoot limiter of the book on internally compensated LDO regulators (Sect. 5.3.1): a discharge NMOS on vout, driven through an inverter from a gain stage that is ac-coupled to vout. The overshoot fell to 134 mV at typ and 146 mV at fast (300 ns, 0 pF), but vout rang from 0.83 to 1.01 V with a period near 40 ns, because the dump followed vout within a few ns against a few pF.
+4. The present limiter. The inverter became a fast attack and a slow decay on a 0.25 pF hold, so a firing dumps 2 to 4 mA for about a microsecond while the loop catches up, and the gain stage trips at about 25 mV of kick. The release overshoots 39 to 58 mV (schematic). With this limiter a 0.1 mA step at no load fired the dump, and its release rang 24 mV (typ, 100 pF), against the no-load ringing row's 2 mV. A trip at 42 mV stopped the ringing but fired too late for the release (195 mV at fast, 300 ns). Fix: the gain stage is armed through a device that mirrors the replica, so it cannot fire while the pass device carries under a few mA. Arms of 3 to 12 um gave 149 to 45 mV at slow (1 us, 0 pF), and the 12 um arm fired on the no-load step, so the arm is 6 um.
+
+**Start-up peak of 0.992 V from a 7 us vin ramp at fast.** With a slower ramp the soft-start has finished before vin can support the output, so vout follows vin until the amplifier can lift the gate, which it can do only once vin is near 1.0 V at fast (schematic, 0.990 V with a 10 us ramp). In dropout the replica sees 0.6 V more drain voltage than the pass device and carries about 1 mA, and the adaptive tail copies it four times, so the input pair leaves saturation while vin is low. Fix: a 3.9 kOhm rppd between the replica's drain and its mirror diode. It drops 0.2 V at 20 mA, where it changes Rz by under 4%, and bounds the replica near 90 uA in dropout. The peak is now 0.961 V (fast, 7 us, schematic), in one attempt.
+
 ## Bias and test mode
 
 **Sink currents 15% high in the whole-circuit test.** The 10 uA copies of iref in the test branch followed vin through the NMOS Early voltage (10.2 uA at ss, 1.1 V to 12.7 uA at ff, 1.32 V), and the self-test read every step 15% high at typ. Fix: a cascode on the reference diode and on the test mirror, which holds the copy within 2% over corners and input voltage.
