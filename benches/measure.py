@@ -300,6 +300,36 @@ def bench_loadstep(folder):
     return {"undershoot_mv": under, "overshoot_mv": over}
 
 
+def fall_time(time, signal, start, high, low):
+    """Seconds from the first fall through 90% of the way from high to low, after start, to the first through 10%."""
+    if not high > low:
+        raise MeasureError("the signal has no swing to fall through")
+    moments = []
+    for share in (0.9, 0.1):
+        level = low + share * (high - low)
+        _, falls = crossings(time, signal, [level] * len(time), start)
+        if not falls:
+            raise MeasureError(f"the signal never falls through {share:.0%} of its swing")
+        moments.append(falls[0])
+    return moments[1] - moments[0]
+
+
+def bench_abort(folder):
+    raw = read_raw(folder / "run.log")
+    edge, settle = need(raw, "edge", "settle_window")
+    time, (vout, sink) = read_transient(folder / "abort.txt", 2)
+    overshoot = excursion(time, vout, edge, time[-1], settle, +1)
+
+    # the sink current as the drop on the sinks' vout strap, before the edge and at the end of the record
+    high = average(time, sink, edge - settle, edge)
+    low = average(time, sink, time[-1] - settle, time[-1])
+    if not high > 0:
+        raise MeasureError("no sink current before the edge")
+    if not abs(low) < 0.1 * high:
+        raise MeasureError(f"the sinks still carry {low / high:.0%} of their current at the end of the record")
+    return {"overshoot_mv": overshoot, "sink_fall_us": fall_time(time, sink, edge, high, low) * 1e6}
+
+
 def bench_linestep(folder):
     raw = read_raw(folder / "run.log")
     rise, fall, settle = need(raw, "rise_start", "fall_start", "settle_window")
@@ -489,6 +519,7 @@ BENCHES = {
     "accuracy": bench_accuracy,
     "loopgain": bench_loopgain,
     "loadstep": bench_loadstep,
+    "abort": bench_abort,
     "linestep": bench_linestep,
     "startup": bench_startup,
     "quiescent": bench_quiescent,

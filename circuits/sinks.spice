@@ -25,11 +25,12 @@ xbleed_sink vout bleed_gate bleed_sinksource gnd sg13_lv_nmos w=10u l=0.5u ng=10
 xbleed_rs bleed_sinksource gnd gnd rppd w=0.97u l=5.5u $ one unit
 
 * 1 mA
-* on disable the gate is ramped down by a current copied from the reference. the generator
-* runs at about a ninth of the reference finger's current density, so the drop on its
-* resistor follows the gate swing of the sink's 10 to 90% edge, and the fall time is set by
-* that resistor and the gate capacitor alone. with the references off the park switch
-* holds the gate at gnd instead.
+* on disable the gate discharges through the rise resistor and a fall resistor into a replica of
+* the reference finger that carries no current of its own, so the fall mirrors the rise and
+* needs neither the reference nor test. if test falls first, the gate discharges the same way
+* into its own unfed reference until the enable falls. once the replica's current has nearly
+* stopped, the park switch shorts the replica, so the rest of the charge leaves through both
+* resistors without a step and the idle gate is held at gnd.
 xone_invn one_b en1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xone_invp one_b en1 vin vin sg13_lv_pmos w=0.6u l=0.13u
 xone_ref ref1 ref1 one_refsource gnd sg13_lv_nmos w=1u l=0.5u ng=1
@@ -46,16 +47,13 @@ xone_r10 one_r9 gnd gnd rppd w=1u l=5.5u
 xone_passn ref1 en1 one_drive gnd sg13_lv_nmos w=1u l=0.13u
 xone_passp ref1 one_b one_drive vin sg13_lv_pmos w=1u l=0.13u
 xone_rise one_drive one_gate gnd rppd w=0.5u l=486u $ 250 kohm rise
-xone_off one_gate one_b one_tail gnd sg13_lv_nmos w=0.5u l=0.13u
-xone_tail one_tail one_bias gnd gnd sg13_lv_nmos w=1u l=2u $ low density, saturated down to the gate's 10% level at ff
-xone_bias one_bias one_bias gnd gnd sg13_lv_nmos w=1u l=2u $ same as the tail
-xone_copy one_bias one_mirror vin vin sg13_lv_pmos w=0.5u l=2u $ a quarter of the generator current
-xone_mirror one_mirror one_mirror vin vin sg13_lv_pmos w=2u l=2u $ long for matching at 1.4 uA
-xone_gen one_mirror ref1 one_gensource gnd sg13_lv_nmos w=1.15u l=0.5u $ finger length, a ninth of its current density
-xone_genr one_gensource gnd gnd rppd w=0.5u l=410u $ about 210 kohm, sets the fall time
-xone_sense one_park ref1 gnd gnd sg13_lv_nmos w=0.5u l=0.5u $ outruns the pull-up many times over
-xone_parkload one_park gnd one_b vin sg13_lv_pmos w=0.15u l=10u $ long, so it draws little in test mode
-xone_park one_gate one_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate
+xone_off one_drive one_b one_fall gnd sg13_lv_nmos w=0.5u l=0.13u
+xone_fallr one_fall one_replica gnd rppd w=0.5u l=140u $ about 72 kohm, brings the fall near the rise at every corner
+xone_replica one_replica one_replica gnd gnd sg13_lv_nmos w=1u l=0.5u $ the reference finger, so the gate settles where the sink stops
+xone_sense one_park one_replica gnd gnd sg13_lv_nmos w=4u l=0.5u ng=4 $ four replicas, so the park waits until about 5% of the sink is left
+xone_parkoff one_park en1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ minimum, it holds the park off while enabled
+xone_parkload one_park gnd one_b vin sg13_lv_pmos w=0.15u l=10u $ long, so a trickle into the replica still holds the park off
+xone_park one_replica one_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate through both resistors
 xone_cap gnd one_gate gnd gnd sg13_lv_nmos w=17.5u l=17.5u ng=1 $ gate capacitor for a 2.5 us edge
 xone_sink vout one_gate one_sinksource gnd sg13_lv_nmos w=100u l=0.5u ng=100 $ 100 fingers
 xone_rs one_sinksource gnd gnd rppd w=9.7u l=5.5u $ ten units wide
@@ -77,16 +75,13 @@ xfour_r10 four_r9 gnd gnd rppd w=1u l=5.5u
 xfour_passn ref4 en4 four_drive gnd sg13_lv_nmos w=1u l=0.13u
 xfour_passp ref4 four_b four_drive vin sg13_lv_pmos w=1u l=0.13u
 xfour_rise four_drive four_gate gnd rppd w=0.5u l=486u
-xfour_off four_gate four_b four_tail gnd sg13_lv_nmos w=0.5u l=0.13u
-xfour_tail four_tail four_bias gnd gnd sg13_lv_nmos w=1u l=2u $ low density, saturated down to the gate's 10% level at ff
-xfour_bias four_bias four_bias gnd gnd sg13_lv_nmos w=1u l=2u $ same as the tail
-xfour_copy four_bias four_mirror vin vin sg13_lv_pmos w=0.5u l=2u $ a quarter of the generator current
-xfour_mirror four_mirror four_mirror vin vin sg13_lv_pmos w=2u l=2u $ long for matching at 1.4 uA
-xfour_gen four_mirror ref4 four_gensource gnd sg13_lv_nmos w=1.15u l=0.5u $ finger length, a ninth of its current density
-xfour_genr four_gensource gnd gnd rppd w=0.5u l=410u $ about 210 kohm, sets the fall time
-xfour_sense four_park ref4 gnd gnd sg13_lv_nmos w=0.5u l=0.5u $ outruns the pull-up many times over
-xfour_parkload four_park gnd four_b vin sg13_lv_pmos w=0.15u l=10u $ long, so it draws little in test mode
-xfour_park four_gate four_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate
+xfour_off four_drive four_b four_fall gnd sg13_lv_nmos w=0.5u l=0.13u
+xfour_fallr four_fall four_replica gnd rppd w=0.5u l=140u $ about 72 kohm, brings the fall near the rise at every corner
+xfour_replica four_replica four_replica gnd gnd sg13_lv_nmos w=1u l=0.5u $ the reference finger, so the gate settles where the sink stops
+xfour_sense four_park four_replica gnd gnd sg13_lv_nmos w=4u l=0.5u ng=4 $ four replicas, so the park waits until about 5% of the sink is left
+xfour_parkoff four_park en4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ minimum, it holds the park off while enabled
+xfour_parkload four_park gnd four_b vin sg13_lv_pmos w=0.15u l=10u $ long, so a trickle into the replica still holds the park off
+xfour_park four_replica four_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate through both resistors
 xfour_cap gnd four_gate gnd gnd sg13_lv_nmos w=15.7u l=15.7u ng=1 $ less added, the sink gate is larger
 xfour_sink vout four_gate four_sinksource gnd sg13_lv_nmos w=400u l=0.5u ng=400 $ 400 fingers
 xfour_rs four_sinksource gnd gnd rppd w=38.8u l=5.5u $ 40 units wide
@@ -108,16 +103,13 @@ xfifteen_r10 fifteen_r9 gnd gnd rppd w=1u l=5.5u
 xfifteen_passn ref15 en15 fifteen_drive gnd sg13_lv_nmos w=1u l=0.13u
 xfifteen_passp ref15 fifteen_b fifteen_drive vin sg13_lv_pmos w=1u l=0.13u
 xfifteen_rise fifteen_drive fifteen_gate gnd rppd w=0.5u l=486u
-xfifteen_off fifteen_gate fifteen_b fifteen_tail gnd sg13_lv_nmos w=0.5u l=0.13u
-xfifteen_tail fifteen_tail fifteen_bias gnd gnd sg13_lv_nmos w=1u l=2u $ low density, saturated down to the gate's 10% level at ff
-xfifteen_bias fifteen_bias fifteen_bias gnd gnd sg13_lv_nmos w=1u l=2u $ same as the tail
-xfifteen_copy fifteen_bias fifteen_mirror vin vin sg13_lv_pmos w=0.5u l=2u $ a quarter of the generator current
-xfifteen_mirror fifteen_mirror fifteen_mirror vin vin sg13_lv_pmos w=2u l=2u $ long for matching at 1.4 uA
-xfifteen_gen fifteen_mirror ref15 fifteen_gensource gnd sg13_lv_nmos w=1.15u l=0.5u $ finger length, a ninth of its current density
-xfifteen_genr fifteen_gensource gnd gnd rppd w=0.5u l=410u $ about 210 kohm, sets the fall time
-xfifteen_sense fifteen_park ref15 gnd gnd sg13_lv_nmos w=0.5u l=0.5u $ outruns the pull-up many times over
-xfifteen_parkload fifteen_park gnd fifteen_b vin sg13_lv_pmos w=0.15u l=10u $ long, so it draws little in test mode
-xfifteen_park fifteen_gate fifteen_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate
+xfifteen_off fifteen_drive fifteen_b fifteen_fall gnd sg13_lv_nmos w=0.5u l=0.13u
+xfifteen_fallr fifteen_fall fifteen_replica gnd rppd w=0.5u l=140u $ about 72 kohm, brings the fall near the rise at every corner
+xfifteen_replica fifteen_replica fifteen_replica gnd gnd sg13_lv_nmos w=1u l=0.5u $ the reference finger, so the gate settles where the sink stops
+xfifteen_sense fifteen_park fifteen_replica gnd gnd sg13_lv_nmos w=4u l=0.5u ng=4 $ four replicas, so the park waits until about 5% of the sink is left
+xfifteen_parkoff fifteen_park en15 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ minimum, it holds the park off while enabled
+xfifteen_parkload fifteen_park gnd fifteen_b vin sg13_lv_pmos w=0.15u l=10u $ long, so a trickle into the replica still holds the park off
+xfifteen_park fifteen_replica fifteen_park gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum, it holds an idle gate through both resistors
 xfifteen_cap gnd fifteen_gate gnd gnd sg13_lv_nmos w=6u l=6u ng=1 $ trim only, the sink gate does most
 xfifteen_sink vout fifteen_gate fifteen_sinksource gnd sg13_lv_nmos w=1500u l=0.5u ng=1500 $ 1500 fingers
 xfifteen_rs fifteen_sinksource gnd gnd rppd w=145.5u l=5.5u $ 150 units wide

@@ -47,7 +47,7 @@ RAMP_WIDTH = 0.5
 RAMP_PITCH = 1.35
 RAMP_GAP = RAMP_PITCH - RAMP_WIDTH
 RISE = (12, 40.5)
-GENERATOR = (10, 41.0)
+FALL = (4, 35.0)
 
 # legs: fingers, gate and reference; array rows counted from the resistors up
 LEGS = {
@@ -81,8 +81,8 @@ RAMPED = [("one", "en1", "ref1"), ("four", "en4", "ref4"), ("fifteen", "en15", "
 
 BUSES = ["gnd", "vin", "bleed", "bleed_b", "bleed_gate", "refb"]
 for _leg, _enable, _reference in RAMPED:
-    BUSES += [_enable, f"{_leg}_b", _reference, f"{_leg}_drive", f"{_leg}_gate", f"{_leg}_tail", f"{_leg}_bias",
-              f"{_leg}_mirror", f"{_leg}_gensource", f"{_leg}_park"]
+    BUSES += [_enable, f"{_leg}_b", _reference, f"{_leg}_drive", f"{_leg}_gate", f"{_leg}_fall", f"{_leg}_replica",
+              f"{_leg}_park"]
 PORTS = ["vin", "bleed", "en1", "en4", "en15", "refb", "ref1", "ref4", "ref15"]
 
 
@@ -456,23 +456,19 @@ def draw_logic(drawing):
         cursor = bottom - 1.2
 
     for leg, enable, reference in reversed(RAMPED):
-        b, gate, tail, bias, mirror = (f"{leg}_{part}" for part in ("b", "gate", "tail", "bias", "mirror"))
-        drive, gensource, park = f"{leg}_drive", f"{leg}_gensource", f"{leg}_park"
+        b, drive, fall, replica, park = (f"{leg}_{part}" for part in ("b", "drive", "fall", "replica", "park"))
         nmos([
             (0.3, [(enable, 0.13)], [b, "gnd"]),
             (1.0, [(enable, 0.13)], [reference, drive]),
-            (0.5, [(b, 0.13)], [gate, tail]),
-            (1.0, [(bias, 2.0)], [tail, "gnd"]),
-            (1.0, [(bias, 2.0)], [bias, "gnd"]),
-            (1.15, [(reference, 0.5)], [mirror, gensource]),
-            (0.5, [(reference, 0.5)], [park, "gnd"]),
-            (0.5, [(park, 0.13)], [gate, "gnd"]),
+            (0.5, [(b, 0.13)], [drive, fall]),
+            (1.0, [(replica, 0.5)], [replica, "gnd"]),
+            (1.0, [(replica, 0.5)] * 4, ["gnd", park, "gnd", park, "gnd"]),
+            (0.3, [(enable, 0.13)], [park, "gnd"]),
+            (0.5, [(park, 0.13)], [replica, "gnd"]),
         ])
         pmos([
             (0.6, [(enable, 0.13)], [b, "vin"]),
             (1.0, [(b, 0.13)], [reference, drive]),
-            (0.5, [(mirror, 2.0)], [bias, "vin"]),
-            (2.0, [(mirror, 2.0)], [mirror, "vin"]),
             (0.15, [("gnd", 10.0)], [park, b]),
         ])
 
@@ -562,19 +558,19 @@ def main():
     strap_top, crossings = draw_array(drawing, risers, straps)
     draw_resistors(drawing, risers, straps, strap_top, crossings)
 
-    # ramps under the logic and the bus column, the 1 mA rise resistor beside the logic over the gate capacitors
+    # ramps under the logic and the bus column, the 1 mA pair beside the logic over the gate capacitors
     ramps = [
         (RISE, ("four_drive", "four_gate")),
-        (GENERATOR, ("four_gensource", "gnd")),
+        (FALL, ("four_fall", "four_replica")),
         (RISE, ("fifteen_drive", "fifteen_gate")),
-        (GENERATOR, ("fifteen_gensource", "gnd")),
-        (GENERATOR, ("one_gensource", "gnd")),
+        (FALL, ("fifteen_fall", "fifteen_replica")),
     ]
     bottom_right, _ = draw_ramps(drawing, ramps, RAMP_X, RAMP_Y)
-    floor = RAMP_Y + max(RISE[1], GENERATOR[1]) + 0.43
+    floor = RAMP_Y + max(RISE[1], FALL[1]) + 0.43
     logic_bottom = draw_logic(drawing)
     ramp_y = LOGIC_TOP - RISE[1] - 0.43
-    right, levels = draw_ramps(drawing, [(RISE, ("one_drive", "one_gate"))], CAP_X, ramp_y)
+    right, levels = draw_ramps(drawing, [(RISE, ("one_drive", "one_gate")), (FALL, ("one_fall", "one_replica"))],
+                               CAP_X, ramp_y)
     entries = [track.y for track in drawing.tracks if track.layer == "Metal4" and track.net not in levels]
     assert all(abs(level - entry) > 0.55 for level in levels.values() for entry in entries)
     assert max(bottom_right, right) < min(riser.x for riser in risers.values()) - 0.5

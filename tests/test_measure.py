@@ -147,6 +147,68 @@ class LoadStep(Folder):
             run_bench("loadstep", self.folder)
 
 
+class Abort(Folder):
+    def record(self, level=0.900, dip=0.0, peak=0.0, ramp=2.5e-6, strap=20.4e-3):
+        """vout at level until 10 us, then a dip and a later peak; the strap drop falls linearly over ramp."""
+        time = [index * 1e-8 for index in range(2001)]
+        vout, drop = [], []
+        for t in time:
+            after = t > 10e-6
+            vout.append(level + after * (-dip * math.exp(-((t - 10.3e-6) / 0.1e-6) ** 2)
+                                         + peak * math.exp(-((t - 12e-6) / 0.5e-6) ** 2)))
+            drop.append(strap * min(1.0, max(0.0, 1 - (t - 10e-6) / ramp)))
+        write_transient(self.folder / "abort.txt", time, vout, drop)
+        write_log(self.folder, edge=10e-6, settle_window=2e-6)
+
+    def test_known_overshoot_and_fall(self):
+        self.record(peak=0.120)
+        figures = run_bench("abort", self.folder)
+        # the ramp crosses 90% and 10% of its swing 0.8 ramps apart
+        self.assertAlmostEqual(figures["overshoot_mv"], 120.0, delta=0.05)
+        self.assertAlmostEqual(figures["sink_fall_us"], 2.0, delta=0.005)
+
+    def test_twice_the_ramp_gives_twice_the_fall(self):
+        self.record(peak=0.120, ramp=5e-6)
+        self.assertAlmostEqual(run_bench("abort", self.folder)["sink_fall_us"], 4.0, delta=0.005)
+
+    def test_dip_is_not_an_overshoot(self):
+        self.record(dip=0.080, peak=0.010)
+        self.assertAlmostEqual(run_bench("abort", self.folder)["overshoot_mv"], 10.0, delta=0.05)
+
+    def test_overshoot_is_taken_from_the_level_before_the_edge(self):
+        self.record(level=0.905, peak=0.050)
+        self.assertAlmostEqual(run_bench("abort", self.folder)["overshoot_mv"], 50.0, delta=0.05)
+
+    def test_sink_that_never_falls_fails(self):
+        self.record(peak=0.050, ramp=1.0)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("abort", self.folder)
+
+    def test_sink_that_rises_fails(self):
+        self.record(peak=0.050, strap=-20.4e-3)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("abort", self.folder)
+
+    def test_missing_edge_fails(self):
+        self.record(peak=0.050)
+        write_log(self.folder, settle_window=2e-6)
+        with self.assertRaises(measure.MeasureError):
+            run_bench("abort", self.folder)
+
+    def test_record_without_the_strap_column_fails(self):
+        self.record(peak=0.050)
+        rows = (self.folder / "abort.txt").read_text().splitlines()
+        (self.folder / "abort.txt").write_text("\n".join(" ".join(row.split()[:2]) for row in rows) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("abort", self.folder)
+
+    def test_garbled_edge_fails(self):
+        self.record(peak=0.050)
+        (self.folder / "run.log").write_text("raw_edge = 1e-5e\nraw_settle_window = 2e-6\n")
+        with self.assertRaises(measure.MeasureError):
+            run_bench("abort", self.folder)
+
+
 class LineStep(Folder):
     def record(self, rise, fall):
         two_edge_record(self.folder, "linestep.txt", 0.901, rise, -fall)

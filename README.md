@@ -45,8 +45,9 @@ The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 6f
 | phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 81.8 deg | seed 20 | extracted |
 | window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.21 to -7.84% and 8.09 to 8.56% | slow | extracted |
 | enables with rst_n open (project row) | under 10% of vin | 0.017% | typ | extracted |
+| test abort, every enable, the bleed and test falling from 20 mA of sinks, 0 and 100 pF (project row) | under 150 mV | 30.2 mV | slow, 100 pF | extracted |
 
-The overshoot with 300 ns edges is the only row missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"). It stands in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The undershoot with 300 ns edges, pending before the blocks were drawn at 151.1 mV, now meets its row with 145.2 mV. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Five planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd (netlist and layout) fail the phase-margin row, the well of Mz and MD strapped to the wrong track fails LVS of the core, the replica's fingers drawn 20 nm short fail LVS of the pass cell, and a sample window one count short in the sequencer fails its bench.
+The overshoot with 300 ns edges is the only row missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"). It stands in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The undershoot with 300 ns edges, pending before the blocks were drawn at 151.1 mV, now meets its row with 145.2 mV. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Five planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd (netlist and layout) fail the phase-margin row, the well of Mz and MD strapped to the wrong track fails LVS of the core, the replica's fingers drawn 20 nm short fail LVS of the pass cell, and a sample window one count short in the sequencer fails its bench. The abort row and a sixth fault came after that run, and their figures are from `signoff sim` on the extracted blocks. The fault wires each sink's park switch across its gate with its sense on the reference (netlist and layout), which drops the sinks in under 0.1 us, and the abort then overshoots by 174.0 to 227.1 mV at 0 pF, against 150 mV.
 
 Each drawn block has its own configuration, which ends SIGNOFF PASS with DRC, LVS and one row on the block alone (extracted, worst of the three corners, same CI run):
 
@@ -56,7 +57,7 @@ Each drawn block has its own configuration, which ends SIGNOFF PASS with DRC, LV
 | pass | pass-to-replica current ratio against 440, 0.1 to 20 mA, drains equal | within 1% | under 0.001% |
 | divider | taps against their unit counts, with wire resistance | within 0.3% | 0.104% |
 | window | trip points against vref | within 2 mV | 0.37 mV |
-| sinks | 1, 4 and 15 mA legs, each alone, 10 uA references | within 10% | 4.46% |
+| sinks | 1, 4 and 15 mA legs, each alone, 10 uA references | within 10% | 4.56% (4.46% in that run, before the replica fall path) |
 | regulator | phase margin of the whole extracted regulator, six load and capacitance cases | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) |
 
 The regulator configuration also checks the assembly's abstract (build/lef/ldo.lef). The real-number model (model/regulator.sv) takes its parameters from block runs at each corner on the extracted blocks. In the same CI run its load-step undershoot differed from the transistors' by 4.6% (typ), 4.3% (slow) and 14.7% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The whole IP measures about 0.109 mm2, the drawn assembly 93,226 um2 and the sequencer's die 15,568 um2 (datasheet, Area). What the drawing costs against the schematics is in the characterisation notes (Drawing cost).

@@ -20,17 +20,44 @@ These runs lie outside the signoff rows. They are make targets, and each writes 
 
 | Corner | bleed (mA) | 1 mA sink | 4 mA sink | 15 mA sink | Rise (us) | Fall (us) | Reference headroom (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 0.101 to 0.103 | 0.995 to 1.019 | 3.980 to 4.076 | 14.94 to 15.30 | 2.46 to 2.53 | 2.44 to 2.48 | 524 |
-| slow | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.55 to 2.77 | 2.71 to 2.86 | 343 |
-| fast | 0.102 to 0.105 | 1.003 to 1.029 | 4.017 to 4.118 | 15.13 to 15.52 | 2.28 to 2.43 | 2.14 to 2.33 | 735 |
-| ff, 85 C, 1.1 V, bcs | 0.102 to 0.105 | 1.003 to 1.029 | 4.016 to 4.118 | 15.13 to 15.52 | 2.30 to 2.46 | 2.20 to 2.40 | 521 |
-| ss, -20 C, 1.32 V, wcs | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.53 to 2.74 | 2.55 to 2.69 | 555 |
-| ff, 85 C, 1.32 V, wcs | 0.101 to 0.104 | 0.989 to 1.012 | 3.962 to 4.055 | 14.96 to 15.32 | 2.71 to 2.79 | 2.51 to 2.63 | 703 |
-| ss, -20 C, 1.1 V, bcs | 0.100 to 0.102 | 0.991 to 1.016 | 3.962 to 4.061 | 14.86 to 15.23 | 2.30 to 2.38 | 2.38 to 2.41 | 376 |
+| typ | 0.101 to 0.103 | 0.995 to 1.019 | 3.980 to 4.076 | 14.94 to 15.30 | 2.44 to 2.53 | 2.31 to 2.38 | 524 |
+| slow | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.54 to 2.76 | 2.47 to 2.61 | 343 |
+| fast | 0.102 to 0.105 | 1.004 to 1.030 | 4.020 to 4.122 | 15.14 to 15.53 | 2.27 to 2.42 | 2.16 to 2.38 | 734 |
+| ff, 85 C, 1.1 V, bcs | 0.102 to 0.105 | 1.004 to 1.029 | 4.020 to 4.121 | 15.14 to 15.53 | 2.30 to 2.44 | 2.17 to 2.38 | 518 |
+| ss, -20 C, 1.32 V, wcs | 0.099 to 0.101 | 0.983 to 1.006 | 3.931 to 4.021 | 14.74 to 15.08 | 2.51 to 2.74 | 2.40 to 2.54 | 553 |
+| ff, 85 C, 1.32 V, wcs | 0.101 to 0.104 | 0.990 to 1.013 | 3.966 to 4.059 | 14.98 to 15.33 | 2.70 to 2.78 | 2.58 to 2.72 | 702 |
+| ss, -20 C, 1.1 V, bcs | 0.100 to 0.102 | 0.991 to 1.016 | 3.962 to 4.061 | 14.86 to 15.23 | 2.29 to 2.38 | 2.12 to 2.18 | 376 |
 
-Every sink is within 3.5% of its value, and every edge is within 2 to 3 us. The fall is set by a discharge current that each sink's own reference generates, so it no longer follows the sink's threshold. The largest move of one sink while another switches reads 0, because this bench holds vout, vin and gnd with ideal sources. Coupling through the supplies is seen only in the whole-circuit test, where the supply current of every step was within 6% of its sinks at all three corners.
+Every sink is within 3.5% of its value, and every edge is within 2.1 to 2.8 us. On disable each gate discharges through its 250 kOhm rise resistor and a 72 kOhm fall resistor into a replica of the reference finger that carries no current. The fall is therefore the rise run backwards, with the same threshold and the same rppd corner, and it needs neither the reference nor test. The largest move of one sink while another switches reads 0, because this bench holds vout, vin and gnd with ideal sources. Coupling through the supplies is seen only in the whole-circuit test, where the supply current of every step was within 6% of its sinks at all three corners.
 
-`make sink-leakage` leaves every sink disabled at the hot corners (build/char/sink_leakage_CORNER.txt). At ff and 85 C the disabled sinks draw 21.6 to 23.2 uA from vout at 0.9 to 1.0 V, with the test references on or off. With the references on, each gate rests below 0.9 mV and the fall generators and park switches add 8 uA to the vin current (48.2 uA in all at fast). With them off, every gate is below 10 uV.
+`make sink-leakage` leaves every sink disabled at the hot corners (build/char/sink_leakage_CORNER.txt). At ff and 85 C the disabled sinks draw 22.1 to 23.7 uA from vout at 0.9 to 1.0 V, with the test references on or off, against 21.6 to 23.2 uA with the earlier fall generators. The park switch now shorts the replica, so an idle gate is held at gnd through both resistors, and the gate's own leakage lifts it by 0.07 mV (1 mA sink) to 1.9 mV (15 mA sink, fast_wcs). A park switch across the gate held it within 10 uV. The sinks draw 0.18 uA from vin with the references off, the leakage of the park senses, and 0.19 uA with them on, where the fall generators and park switches drew 8 uA (the bench's own references take the other 40 uA).
+
+### Test abort
+
+The project's row abort_overshoot runs the regulator with the 1, 4 and 15 mA sinks, the bleed and test on, and then drops every enable, the bleed and test within 1 ns (benches/abort.sp). The pins are driven as the sequencer drives them, from sources through 1 kOhm and a kit buffer each, and nothing but the divider is left on vout after the edge. The sink current is read as the drop on the sinks' vout strap, and its fall is taken from 90% to 10% of the level before the edge. Before the replica fall path, the sinks dropped in 12 ns (schematic) and the same bench gave the figures in the last column.
+
+| Corner | Schematic, 0 and 100 pF (mV) | Extracted, 0 and 100 pF (mV) | Earlier sinks, extracted, 0 and 100 pF (mV) |
+| --- | --- | --- | --- |
+| typ | 31.4 and 31.8 | 24.3 and 24.6 | 251.6 and 192.1 |
+| slow | 35.8 and 36.2 | 29.8 and 30.2 | 193.2 and 175.8 |
+| fast | 16.7 and 16.7 | 12.9 and 13.0 | 249.3 and 199.1 |
+
+The ramp itself lifts vout by under 5 mV. Most of the overshoot follows 3 to 5 us after the edge, when the parks short the replicas with about 5% of the current left and that rest leaves through both resistors in a few hundred nanoseconds.
+
+The bench's parameter lag delays the fall of test after the enables', or leads it when negative. With test first, each gate discharges into its own unfed reference until the enable falls, without the fall resistor, so that order is the fastest. Falls are in us at 0 pF.
+
+| Corner | test 3 us first | test 0.5 us first | together | enables 0.5 us first | enables 3 us first |
+| --- | --- | --- | --- | --- | --- |
+| typ, schematic | 2.06 | 2.31 | 2.38 | 2.38 | 2.38 |
+| slow, schematic | 2.13 | 2.42 | 2.52 | 2.52 | 2.52 |
+| fast, schematic | 2.04 | 2.27 | 2.34 | 2.34 | 2.34 |
+| typ, extracted | 2.38 | 2.67 | 2.75 | 2.74 | 2.76 |
+| slow, extracted | 2.47 | 2.82 | 2.92 | 2.91 | 2.89 |
+| fast, extracted | 2.35 | 2.62 | 2.69 | 2.68 | 2.69 |
+
+The overshoot stays within 37.9 mV in every order (schematic, slow, test 3 us first). The extracted edges are slower than the schematic's because of the gate wiring, which slows the rise as much. The 15 mA sink's rise on the extracted cell, with the references as ideal 10 uA sources (benches/sinks_time.sp at vout = 0.9 V, outside the make targets), is 2.93 us at typ, 3.06 us at slow and 3.24 us at ff with wcs passives, and it was the same before this fall path. Its fall now follows it at 2.81, 2.96 and 3.21 us, against 2.95, 3.27 and 3.11 us with the fall generators.
+
+The planted fault sink_park_on_gate wires each park switch across its gate with its sense on the reference, as before the replica fall path. On a patched copy (extracted, `signoff sim`) the sinks then drop in 72 to 103 ns, and the abort overshoots by 227.1 and 167.9 mV at typ, 174.0 and 139.2 mV at slow and 225.3 and 179.9 mV at fast, at 0 and 100 pF.
 
 ## Window comparator
 

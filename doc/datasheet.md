@@ -65,6 +65,7 @@ Each figure gives its source. "Extracted" means every block of the regulator (er
 | pass device drive | VSG 0.65 V, VSD 0.2 V, ss, -20 C | at least 25 mA (plan) | 27.8 mA | schematic | `make pass-corners` |
 | pass device leakage | VSG 30 mV, VSD 0.42 V, ff, 85 C | under 50 uA (plan) | 9.0 uA | schematic | `make pass-corners` |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
+| test abort | every sink enable, the bleed and test fall within 1 ns from 20 mA of sinks, no load left, 0 and 100 pF | under 150 mV (project row) | 30.2 mV (slow, 100 pF) | extracted | abort bench, `signoff sim` |
 | self-test of the whole circuit | no external load | passes | passes, every step within 6.5% of its sinks (fast) | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 42.3 (fast) | extracted | `signoff run signoff/core.toml` |
 | phase margin of the whole regulator | 0.1 to 20 mA, 0 and 100 pF, Tian probe at the amplifier input | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) | extracted assembly | `signoff run signoff/regulator.toml` |
@@ -150,7 +151,7 @@ The test runs from the tester's clock. Apart from the digital pins, the tester n
 | check | 32 | 1 mA sink ramping off, check high: the divider taps are swapped at the comparators, and uv and ov must both assert |
 | result | until rst_n falls | sinks and bleed off, test_done high, test_pass and fail_step valid |
 
-A good part whose output is already settled finishes 456 clocks (45.6 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.9 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 103 to 156 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, a wrong key leaves the part idle, and an output that leaves the window early in settle is waited for (signoff, seq_bench).
+A good part whose output is already settled finishes 456 clocks (45.6 us) after the first bit of the key, and the settle phase can add up to 480 more. Each sink ramps on and off in 2.1 to 2.8 us at the sign-off corners and the four crossings (schematic, `make sink-currents`). A sink ramps off whether its enable or test falls first, so a reset in any step, a tester abort or a glitch on rst_n ramps the sinks off like a normal step (2.0 to 2.5 us schematic, 2.3 to 2.9 us extracted, characterisation notes). uv and ov pass through two synchronising flip-flops and are sampled on counts 4 to 95 of every step, so an excursion from the start of a sink ramp to the step's last clock is seen. The window comparator answers in 103 to 156 ns at 20 mV overdrive (schematic, `make window-response`). A key resent after a corrupted one is accepted without a reset, a wrong key leaves the part idle, and an output that leaves the window early in settle is waited for (signoff, seq_bench).
 
 ## Production test procedure
 
@@ -172,7 +173,7 @@ The pass bit alone cannot see a dead sink, because a part whose sinks draw nothi
 
 The first failure sets the code, so a part that fails a step and the check phase reports the step, and a part with both comparators stuck low reports 5. With the check phase, a good part whose output is already settled finishes 456 clocks (45.6 us) after the first bit of the key.
 
-In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off under its reference while test and the bleed stay on. A sink still on when test falls would be parked at once and step vout, so en1 falls at the start of the phase rather than at the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
+In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off while test and the bleed stay on, so its ramp is over before the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
 
 The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
 
@@ -194,7 +195,7 @@ Every block of the regulator is drawn, and layout/regulator.py places them aroun
 | pass device, replica and gate pull-up | 63.1 by 71.2 | 4,491 |
 | divider with the 2 pF feed-forward capacitor | 81.9 by 38.3 | 3,133 |
 | window comparator with its check switches | 91.3 by 56.9 | 5,198 |
-| sinks with their references and fall generators | 183.1 by 144.4 | 26,445 |
+| sinks with their references and ramps | 183.1 by 144.4 | 26,445 |
 | regulator assembly (the blocks above, the channel and the output straps) | 388.8 by 239.8 | 93,226 |
 | sequencer | 124.8 by 124.7 | 15,568 (7,762 core) |
 | whole IP, assembly and sequencer side by side | | 108,794 |

@@ -67,6 +67,12 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 
 **Sink fall outside 2 to 3 us at two crossings.** With passives against the transistors the fall edge was 3.8 to 4.0 us at ff with wcs passives and 1.65 us at ss with bcs passives. The gate decayed through a resistor towards gnd, so the time from 90% to 10% of the current depended on the threshold (a low one stretches it) and on the rppd corner, and at those two crossings both moved the same way. A constant discharge current copied from the reference removed both, but the gate's swing between 10 and 90% still differs by 1.3 times between the crossings, and its tail dropped out of saturation below the gate's 10% level at ff, so the falls spread from 1.12 to 1.73 us. Fix: the discharge current comes from a generator at a ninth of the reference finger's current density over its own rppd, so the drop on that resistor follows the sink's own 10 to 90% gate swing, and an unresistored NMOS tail saturates down to 0.15 V. A park switch holds each gate at gnd while the references are off. Every edge is now within 2 to 3 us at the sign-off corners and the four crossings. The disabled sinks' gates now rest at gnd rather than 2.8 mV above it at fast (85 C), so they leak less and load vout with less conductance. The loop's gain at 0.1 mA rose by 1 dB there, and the margin at fast, 0.1 mA and 100 pF fell from 58.2 to 55.8 degrees (loopgain bench, extracted core). The 0 pF overshoot at fast rose from 109.2 to 115.7 mV. Both still meet the specification's rows.
 
+**Test abort dropped the sinks in 12 ns.** With every enable, the bleed and test falling together from 20.4 mA of sinks, vout rose by 251.6 mV at typ and 0 pF (extracted, abort bench) and by 193.2 to 251.6 mV at every corner. With test low the bias cell turns every sink reference off, which stopped each fall generator and let the park switches, which watched the references, pull the gates to gnd at once. Fix: on disable each gate discharges through its rise resistor and a 72 kOhm fall resistor into an unfed replica of the reference finger, so the fall needs neither the reference nor test, and the fall generators are gone. If test falls first, the gate discharges the same way into its own unfed reference. The sinks now fall in 2.0 to 2.9 us in every order, and the abort overshoots by 30.2 mV at worst (extracted).
+
+**First abort fix fell in 1.55 us and hung on a level detector.** The first attempt kept the fall generators and added a switch that joined the drive node to the reference once a detector saw the reference's 10 uA gone, so the gate discharged into its own unfed reference. The generator's mirror went on biasing the tail while it decayed, which cut the fall from 2.0 to 1.65 us at fast. A clamp on the tail's gate restored 2.0 us, but the detector had to sit between the 1.2 uA of the discharge and the reference's 10 uA less what the open switch draws at test entry, a margin of about 1.3 at ss and 1.32 V with iref at 0.8 uA (estimated from a DC sweep of the detector). Fix: the replica fall path above, which needs no detector and seven fewer devices a leg.
+
+**Park step of 42 mV after the ramp.** With the park switch across the gate, it engaged once the replica's current had nearly stopped, 4.8 us after the edge with about 2% of the sink current left, and removed that rest in 50 ns. The loop at light load answered with 42 mV while the ramp itself gave 3.6 mV (typ, 0 pF, schematic, 0.1 mA load). Fix: the park shorts the replica instead, so the rest leaves through both resistors in a few hundred nanoseconds, and the sense is four replica fingers wide, enough to wait until about 5% is left. Eight fingers would wait longer but leak more at 85 C, 0.55 uA from vin at fast against 0.18 uA. Under the same load the bump fell to 18.5 mV, and with the divider alone it is 31.4 mV.
+
 ## Sequencer co-simulation
 
 **vlnggen wrote a hidden library.** It names its output after the first argument ending in .v and exits 0 when the build fails. Fix: the wrapper is passed through a link with a .v name, and the make rule removes the old library and checks that the new one exists.
