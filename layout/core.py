@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Bus, Drawing, Row, TRACK, depth, height, save, tap_band, um, units  # noqa: E402
 
 # floorplan
-BUS_X = 11.5
+BUS_X = 12.0
 STACK_X = 13.0
 STACK_TOP = 91.0
 SOFT_START_X = 14.0
@@ -16,12 +16,17 @@ PORT_Y = 0.3
 PORTS = ["vin", "gnd", "vref", "iref", "nbias", "fb", "gate", "rep", "test", "refb", "ref1", "ref4", "ref15"]
 
 # buses from the stack outwards; gnd keeps fb away from gate
-BUSES = ["vin", "d1", "gate", "gnd", "fb", "vss", "vref", "reset", "tail", "vcas", "rep", "rzg", "pbias", "nbias",
-         "iref", "tn", "tc", "ptest", "test", "refb", "ref1", "ref4", "ref15"]
+BUSES = ["mirror", "vin", "d1", "gate", "gnd", "fb", "vss", "vref", "reset", "tail", "vcas", "rep", "rzg", "pbias",
+         "nbias", "iref", "tn", "tc", "ptest", "test", "refb", "ref1", "ref4", "ref15"]
 
 # the miller block's region, and where its nets enter it on Metal4; gnd runs between gate and rzg
 MILLER = (80.0, 0.0, 201.0, 91.0)
 MILLER_ENTRIES = {"gate": 1.8, "gnd": 1.2, "rzg": 0.6}
+
+# the limiter's corner under cc, right of the soft-start resistor, and its entries on metal2 below
+# the stack; gnd and vin keep pbias off mirror, which swings with the load
+LIMITER = (121.5, 0.0, 200.2, 25.5)
+LIMITER_ENTRIES = {"mirror": 0.6, "gnd": 1.2, "vin": 1.8, "pbias": 2.4}
 
 
 def draw_ea_and_bias(drawing):
@@ -99,10 +104,22 @@ def draw_ea_and_bias(drawing):
     # replica diode and its copy to md at the ends, the adaptive tail between them
     tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
     cursor -= 1.6
-    fingers = [("rep", 1)] * 7 + [("rzg", 1)]
-    strips = ["rep", "rep", "gnd", "tail", "gnd", "tail", "gnd", "rzg", "rzg"]
-    rows["replica"] = Row(drawing, "nmos", 4, STACK_X, cursor - height(4, 1), fingers, strips, above=["rep"])
+    fingers = [("mirror", 1)] * 7 + [("rzg", 1)]
+    strips = ["mirror", "mirror", "gnd", "tail", "gnd", "tail", "gnd", "rzg", "rzg"]
+    rows["replica"] = Row(drawing, "nmos", 4, STACK_X, cursor - height(4, 1), fingers, strips, above=["mirror"])
     cursor = rows["replica"].bottom_edge - 0.4
+
+    # replica bound turned to lie along the row, mirror at its left end and rep on metal4 from its right end
+    bound_length = 15.0
+    mirror = rows["replica"].above["mirror"]
+    x = rows["replica"].right + 3.0
+    y = mirror.y - 2.5
+    drawing.device("rppd", x, y + 0.5, turn=3, w="1u", l=um(bound_length), b="0")
+    drawing.box("Metal1", x - 0.42, y, x - 0.14, mirror.y + 0.15)
+    drawing.via("Via1", x - 0.28, mirror.y)
+    mirror.reach(x - 0.28)
+    drawing.stack(x + bound_length + 0.28, y)
+    drawing.link(drawing.track("rep", y, x + bound_length + 0.28, "Metal4"))
 
     tap_band(drawing, "ptap1", "gnd", STACK_X, right, cursor - 0.4)
     cursor -= 1.6
@@ -250,6 +267,7 @@ def draw_miller(drawing):
     drawing.box("Metal1", resistor_x + 0.11, vout.y - 0.15, resistor_x + 0.39, foot - 0.15)
     drawing.via("Via1", resistor_x + 0.25, vout.y)
     vout.reach(resistor_x + 0.25)
+    drawing.entries["vout"] = vout
     head = foot + resistor_length + 0.28
     drawing.box("Metal1", resistor_x + 0.11, head - 0.13, resistor_x + 0.39, head + 1.2)
     drawing.device("via_stack", resistor_x + 0.25, head + 1.0, b_layer="Metal1", t_layer="Metal5")
@@ -259,7 +277,109 @@ def draw_miller(drawing):
     assert head + 2.0 < plate_y and plate_x + 2 * plate + 1.8 < right
 
 
-BLOCKS = {"ea_bias": draw_ea_and_bias, "miller": draw_miller}
+def draw_limiter(drawing):
+    left, bottom, right, top = LIMITER
+    segment_length, segment_pitch = 20.0, 2.0
+    resistor_bottom = bottom + 4.0
+
+    # resistor in fifteen series segments, vb at the first foot and kick at the last head
+    segments = [left + segment_pitch * index for index in range(15)]
+    resistor_top = resistor_bottom + segment_length
+    for x in segments:
+        drawing.device("rhigh", x, resistor_bottom, w="0.5u", l=um(segment_length), b="0")
+    for index, (first, second) in enumerate(zip(segments, segments[1:])):
+        pad = resistor_top + 0.28 if index % 2 == 0 else resistor_bottom - 0.28
+        drawing.box("Metal1", first + 0.02, pad - 0.13, second + 0.48, pad + 0.13)
+    ends = {"vb": (segments[0] + 0.25, resistor_bottom - 1.0), "kick": (segments[-1] + 0.25, resistor_top + 1.0)}
+    for net, (x, y) in ends.items():
+        edge = resistor_bottom - 0.15 if y < resistor_bottom else resistor_top + 0.15
+        drawing.box("Metal1", x - 0.14, y, x + 0.14, edge)
+        drawing.stack(x, y)
+
+    # risers on metal3 right of the resistor; vout comes first, since its track arrives from the miller
+    riser_x = segments[-1] + 1.5
+    nets = ["vout", "vin", "gnd", "pbias", "mirror", "vb", "kick", "fire", "armed"]
+    risers = {net: Bus(net, riser_x + TRACK * index) for index, net in enumerate(nets)}
+    drawing.risers += risers.values()
+    for net, y in LIMITER_ENTRIES.items():
+        entry = drawing.track(net, y, riser_x)
+        drawing.link(entry)
+        drawing.link(entry, risers[net])
+    drawing.link(drawing.entries["vout"], risers["vout"])
+    for net, (x, y) in ends.items():
+        drawing.link(drawing.track(net, y, x, "Metal4"), risers[net])
+
+    # each band gives every net one track height; the lower band is placed so that its vout
+    # track continues the miller's
+    band_x = riser_x + TRACK * len(nets) + 0.5
+    lower = ["gnd", "vout", "armed", "fire", "vb"]
+    upper = ["vin", "fire", "vb", "armed"]
+    rows = {}
+
+    def place(name, kind, width, x, y, fingers, strips, band, above, ceiling):
+        below = [net if net in strips else None for net in band]
+        rows[name] = Row(drawing, kind, width, x, y, fingers, strips, above=above, below=below, ceiling=ceiling,
+                         local=nets, unrouted=("sense",))
+        return rows[name].right
+
+    # lower band: arm, bias diode with the hold's decay copy, dump
+    y = drawing.entries["vout"].y + 0.7 + TRACK * lower.index("vout")
+    x = place("arm", "nmos", 6, band_x, y, [("mirror", 1)], ["armed", "gnd"], lower, [None, "mirror"], 6) + 2.0
+    x = place("diode_decay", "nmos", 2, x, y, [("vb", 4), ("vb", 4)], ["vb", "gnd", "fire"], lower, ["vb"], 6) + 2.0
+    x = place("dump", "nmos", 3, x, y, [("fire", 0.13)], ["vout", "gnd"], lower, [None, None, "fire"], 6)
+    tap_band(drawing, "ptap1", "gnd", band_x, x, min(row.bottom_edge for row in rows.values()) - 0.8,
+             bus=risers["gnd"])
+
+    # upper band: the gain device, then attack, load and source in one well
+    y = max(row.top_edge for row in rows.values()) + 0.4 + depth(len(upper))
+    x = place("gain", "nmos", 2, band_x, y, [("kick", 4)], ["armed", "sense"], upper, ["kick"], 2) + 2.0
+    well_left = x - 0.6
+    x = place("attack", "pmos", 1, x, y, [("sense", 0.13)], ["fire", "vin"], upper, None, 1) + 1.0
+    x = place("load", "pmos", 1, x, y, [("pbias", 8)], ["sense", "vin"], upper, ["pbias"], 1) + 1.2
+    drawing.device("ntap1", x, y, w="1u", l="1u")
+    vin = rows["load"].below["vin"]
+    drawing.box("Metal1", x + 0.36, vin.y - 0.15, x + 0.64, y + 0.5)
+    drawing.via("Via1", x + 0.5, vin.y)
+    vin.reach(x + 0.5)
+    x = place("source", "pmos", 0.5, x + 2.2, y, [("pbias", 8)], ["vb", "vin"], upper, ["pbias"], 1)
+    drawing.box("NWell", well_left, y - 0.6, x + 0.6, y + 1.6)
+
+    # sense is the gain stage's high-impedance node, and a few femtofarads of wiring on it fire
+    # the dump after the spike instead of before it, so it is one metal1 strap just above the
+    # diffusion, from the gain device's drain over the attack device's gate to the load's drain
+    strap = y + 1.0 + 0.19
+    load_drain = rows["load"].strip_x[0]
+    drawing.box("Metal1", rows["gain"].strip_x[-1] - 0.13, strap, load_drain + 0.08, strap + 0.3)
+    drawing.box("Metal1", load_drain - 0.08, y + 0.9, load_drain + 0.08, strap + 0.3)
+
+    for row in rows.values():
+        for track in [*row.above.values(), *row.below.values()]:
+            if track.net in risers:
+                drawing.link(track, risers[track.net])
+
+    # coupling and hold capacitors over the bands, top aligned; each plate reaches its riser on
+    # metal4 from a stack on the side that faces the risers
+    cap_top = top - 0.6
+    coupling_x = band_x + 2.1
+    hold_x = coupling_x + 24.0
+    drawing.device("cmim", coupling_x, cap_top - 20.0, w="20u", l="20u")
+    drawing.device("cmim", hold_x, cap_top - 13.0, w="13u", l="13u")
+    plates = [("kick", "Metal5", coupling_x, bottom + 8.0), ("vout", "TopMetal1", coupling_x, bottom + 20.0),
+              ("gnd", "Metal5", hold_x, bottom + 14.0), ("fire", "TopMetal1", hold_x, bottom + 23.5)]
+    for net, layer, plate_x, y in plates:
+        x = plate_x - 1.6
+        if layer == "Metal5":
+            drawing.device("via_stack", x, y, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
+            drawing.box("Metal5", x - 0.35, y - 0.6, plate_x, y + 0.6)
+        else:
+            drawing.device("via_stack", x, y, b_layer="Metal4", t_layer="TopMetal1",
+                           vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
+            drawing.box("TopMetal1", x - 1.05, y - 1.05, plate_x + 1.5, y + 1.05)
+        drawing.link(drawing.track(net, y, x, "Metal4"), risers[net])
+    assert hold_x + 13.6 < right and max(row.top_edge for row in rows.values()) < top
+
+
+BLOCKS = {"ea_bias": draw_ea_and_bias, "miller": draw_miller, "limiter": draw_limiter}
 
 
 def main():

@@ -73,11 +73,12 @@ class Drawing:
         text = db.DText(net, db.DTrans(snap(x), snap(y)))
         self.top.shapes(self.layout.layer(*LABELS[layer])).insert(text)
 
-    def device(self, name, x, y, **params):
+    # turn is in quarter turns counterclockwise
+    def device(self, name, x, y, turn=0, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
-        placement = db.DTrans(snap(x), snap(y))
+        placement = db.DTrans(turn, False, snap(x), snap(y))
         self.top.insert(db.DCellInstArray(self.variants[key].cell_index(), placement))
 
     def stack(self, x, y, top="Metal4"):
@@ -120,9 +121,11 @@ class Drawing:
             self.box("Metal3", bus.x - WIRE / 2, low, bus.x + WIRE / 2, high)
 
 
-# ng=1 pcells chained in one diffusion, gates to metal2 tracks above and strips to tracks below
+# ng=1 pcells chained in one diffusion, gates to metal2 tracks above and strips to tracks below;
+# nets in unrouted get their contacts and no track, for the caller to strap
 class Row:
-    def __init__(self, drawing, kind, width, x, y, fingers, strips, above=None, below=None, ceiling=None, local=()):
+    def __init__(self, drawing, kind, width, x, y, fingers, strips, above=None, below=None, ceiling=None, local=(),
+                 unrouted=()):
         assert len(strips) == len(fingers) + 1
         self.strip_x = [x + 0.15]
         for _, length in fingers:
@@ -135,9 +138,9 @@ class Row:
         if len(fingers) > 1:
             joined |= {0} if fingers[0][0] == strips[0] else set()
             joined |= {len(fingers) - 1} if fingers[-1][0] == strips[-1] else set()
-        gates = [gate for index, (gate, _) in enumerate(fingers) if index not in joined]
+        gates = [gate for index, (gate, _) in enumerate(fingers) if index not in joined and gate not in unrouted]
         above = above or list(dict.fromkeys(gates))
-        below = below or list(dict.fromkeys(strips))
+        below = below or list(dict.fromkeys(net for net in strips if net not in unrouted))
         base = y + (ceiling or width)
         self.above = {net: drawing.track(net, base + 0.95 + TRACK * index, x) for index, net in enumerate(above) if net}
         self.below = {net: drawing.track(net, y - 0.7 - TRACK * index, x) for index, net in enumerate(below) if net}
@@ -162,12 +165,17 @@ class Row:
                 drawing.box("Metal1", edge, top + 0.19, centre, top + 0.49)
                 drawing.box("Metal1", centre - 0.14, top + 0.19, centre + 0.14, top + 0.49)
                 continue
+            if gate in unrouted:
+                drawing.box("Metal1", centre - 0.14, top + 0.19, centre + 0.14, top + 0.49)
+                continue
             track = self.above[gate]
             drawing.box("Metal1", centre - 0.14, top + 0.19, centre + 0.14, track.y + 0.15)
             drawing.via("Via1", centre, track.y)
             track.reach(centre)
 
         for strip, net in zip(self.strip_x, strips):
+            if net in unrouted:
+                continue
             track = self.below[net]
             drawing.box("Metal1", strip - 0.13, track.y - 0.15, strip + 0.13, y + 0.1)
             drawing.via("Via1", strip, track.y)

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import BUSES, BUS_X, PORT_Y, draw_ea_and_bias, draw_miller  # noqa: E402
+from core import BUSES, BUS_X, PORT_Y, draw_ea_and_bias, draw_limiter, draw_miller  # noqa: E402
 from drawing import Drawing, LABELS, LAYERS, db, save  # noqa: E402
 
 LAYERS.update({"TopVia2": (133, 0), "TopMetal2": (134, 0)})
@@ -224,6 +224,7 @@ def draw(drawing):
     scratch = Drawing("core", bus_x=BUS_X, bus_order=BUSES, port_y=PORT_Y)
     draw_ea_and_bias(scratch)
     draw_miller(scratch)
+    draw_limiter(scratch)
 
     # pass is a python keyword, so its script is loaded by name
     replica = importlib.import_module("pass").draw(Drawing("pass"))
