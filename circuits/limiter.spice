@@ -23,7 +23,7 @@ xlgain sense kick armed gnd sg13_lv_nmos w=2u l=4u
 * the gain stage can pull sense down only while the replica says the pass device carries a few ma.
 * a 0.1 ma step at no load then cannot fire the dump, whose release rang there. half this width let
 * the release at slow pass 140 mv, twice it fired on the no-load step
-xlarm armed mirror gnd gnd sg13_lv_nmos w=6u l=1u      ; one and a half times the replica diode
+xlarm armed mirror gnd gnd sg13_lv_nmos w=6u l=0.5u    ; half the gate area of a 1 um length, which slowed the adaptive tail
 
 * driver
 xlattack fire sense vin vin sg13_lv_pmos w=1u l=0.13u   ; charges the hold in about 3 ns

@@ -324,7 +324,7 @@ def draw_limiter(drawing):
 
     # lower band: arm, bias diode with the hold's decay copy, dump
     y = drawing.entries["vout"].y + 0.7 + TRACK * lower.index("vout")
-    x = place("arm", "nmos", 6, band_x, y, [("mirror", 1)], ["armed", "gnd"], lower, [None, "mirror"], 6) + 2.0
+    x = place("arm", "nmos", 6, band_x, y, [("mirror", 0.5)], ["armed", "gnd"], lower, [None, "mirror"], 6) + 2.0
     x = place("diode_decay", "nmos", 2, x, y, [("vb", 4), ("vb", 4)], ["vb", "gnd", "fire"], lower, ["vb"], 6) + 2.0
     x = place("dump", "nmos", 3, x, y, [("fire", 0.13)], ["vout", "gnd"], lower, [None, None, "fire"], 6)
     tap_band(drawing, "ptap1", "gnd", band_x, x, min(row.bottom_edge for row in rows.values()) - 0.8,
