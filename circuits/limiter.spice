@@ -7,9 +7,13 @@
 * catches up. a dump that followed vout directly rang against the output's few pf.
 
 * bias
-xlsource vb pbias vin vin sg13_lv_pmos w=0.5u l=8u     ; 0.15 uA, a sixteenth of the cascode bias diode
+* the stacked diode holds the gain device's drain at the diode's vds through the cascode; with its
+* drain at vin the gain device carried 1.5 times the diode's current, and the trip fell to 7 mv at
+* fast, where a 3.5 sigma offset would have held the dump on and, through the arm, latched it
+xlsource vb2 pbias vin vin sg13_lv_pmos w=0.5u l=8u    ; 0.15 uA, a sixteenth of the cascode bias diode
 xldiode vb vb gnd gnd sg13_lv_nmos w=2u l=4u           ; same geometry as the gain device, 8 um2 for 2 mv of offset
-xlload sense pbias vin vin sg13_lv_pmos w=1u l=8u      ; twice the diode current, so kick trips about 40 mv above vb
+xlstack vb2 vb2 vb gnd sg13_lv_nmos w=2u l=4u          ; same as the cascode
+xlload sense pbias vin vin sg13_lv_pmos w=0.7u l=8u    ; 1.4 times the diode current, a trip of 12 mv at every corner
 
 * coupling
 * 0.6 us with the capacitor; a longer one held the dump on through start-up
@@ -17,7 +21,8 @@ xlres vb kick gnd rhigh w=0.5u l=300u                  ; about 1 mohm
 xlcap vout kick cap_cmim w=20u l=20u                   ; 0.6 pf, ten times the gain device's gate
 
 * gain stage
-xlgain sense kick armed gnd sg13_lv_nmos w=2u l=4u
+xlgain mid kick armed gnd sg13_lv_nmos w=2u l=4u
+xlcascode sense vb2 mid gnd sg13_lv_nmos w=2u l=4u
 
 * arm
 * the gain stage can pull sense down only while the replica says the pass device carries a few ma.

@@ -298,7 +298,7 @@ def draw_limiter(drawing):
 
     # risers on metal3 right of the resistor; vout comes first, since its track arrives from the miller
     riser_x = segments[-1] + 1.5
-    nets = ["vout", "vin", "gnd", "pbias", "mirror", "vb", "kick", "fire", "armed"]
+    nets = ["vout", "vin", "gnd", "pbias", "mirror", "vb", "kick", "fire", "armed", "vb2"]
     risers = {net: Bus(net, riser_x + TRACK * index) for index, net in enumerate(nets)}
     drawing.risers += risers.values()
     for net, y in LIMITER_ENTRIES.items():
@@ -312,36 +312,37 @@ def draw_limiter(drawing):
     # each band gives every net one track height; the lower band is placed so that its vout
     # track continues the miller's
     band_x = riser_x + TRACK * len(nets) + 0.5
-    lower = ["gnd", "vout", "armed", "fire", "vb"]
-    upper = ["vin", "fire", "vb", "armed"]
+    lower = ["gnd", "vout", "armed", "fire", "vb", "vb2"]
+    upper = ["vin", "fire", "vb2", "armed"]
     rows = {}
 
     def place(name, kind, width, x, y, fingers, strips, band, above, ceiling):
         below = [net if net in strips else None for net in band]
         rows[name] = Row(drawing, kind, width, x, y, fingers, strips, above=above, below=below, ceiling=ceiling,
-                         local=nets, unrouted=("sense",))
+                         local=nets, unrouted=("sense", "mid"))
         return rows[name].right
 
-    # lower band: arm, bias diode with the hold's decay copy, dump
+    # lower band: arm, bias diode with the hold's decay copy, the stacked diode, dump
     y = drawing.entries["vout"].y + 0.7 + TRACK * lower.index("vout")
     x = place("arm", "nmos", 6, band_x, y, [("mirror", 0.5)], ["armed", "gnd"], lower, [None, "mirror"], 6) + 2.0
     x = place("diode_decay", "nmos", 2, x, y, [("vb", 4), ("vb", 4)], ["vb", "gnd", "fire"], lower, ["vb"], 6) + 2.0
+    x = place("stack", "nmos", 2, x, y, [("vb2", 4)], ["vb2", "vb"], lower, [None, None, None, "vb2"], 6) + 2.0
     x = place("dump", "nmos", 3, x, y, [("fire", 0.13)], ["vout", "gnd"], lower, [None, None, "fire"], 6)
     tap_band(drawing, "ptap1", "gnd", band_x, x, min(row.bottom_edge for row in rows.values()) - 0.8,
              bus=risers["gnd"])
 
-    # upper band: the gain device, then attack, load and source in one well
+    # upper band: the gain device and its cascode, then attack, load and source in one well
     y = max(row.top_edge for row in rows.values()) + 0.4 + depth(len(upper))
-    x = place("gain", "nmos", 2, band_x, y, [("kick", 4)], ["armed", "sense"], upper, ["kick"], 2) + 2.0
+    x = place("gain", "nmos", 2, band_x, y, [("kick", 4), ("vb2", 4)], ["armed", "mid", "sense"], upper, ["kick", "vb2"], 2) + 2.0
     well_left = x - 0.6
     x = place("attack", "pmos", 1, x, y, [("sense", 0.13)], ["fire", "vin"], upper, None, 1) + 1.0
-    x = place("load", "pmos", 1, x, y, [("pbias", 8)], ["sense", "vin"], upper, ["pbias"], 1) + 1.2
+    x = place("load", "pmos", 0.7, x, y, [("pbias", 8)], ["sense", "vin"], upper, ["pbias"], 1) + 1.2
     drawing.device("ntap1", x, y, w="1u", l="1u")
     vin = rows["load"].below["vin"]
     drawing.box("Metal1", x + 0.36, vin.y - 0.15, x + 0.64, y + 0.5)
     drawing.via("Via1", x + 0.5, vin.y)
     vin.reach(x + 0.5)
-    x = place("source", "pmos", 0.5, x + 2.2, y, [("pbias", 8)], ["vb", "vin"], upper, ["pbias"], 1)
+    x = place("source", "pmos", 0.5, x + 2.2, y, [("pbias", 8)], ["vb2", "vin"], upper, ["pbias"], 1)
     drawing.box("NWell", well_left, y - 0.6, x + 0.6, y + 1.6)
 
     # sense is the gain stage's high-impedance node, and a few femtofarads of wiring on it fire
@@ -350,7 +351,7 @@ def draw_limiter(drawing):
     strap = y + 1.0 + 0.19
     load_drain = rows["load"].strip_x[0]
     drawing.box("Metal1", rows["gain"].strip_x[-1] - 0.13, strap, load_drain + 0.08, strap + 0.3)
-    drawing.box("Metal1", load_drain - 0.08, y + 0.9, load_drain + 0.08, strap + 0.3)
+    drawing.box("Metal1", load_drain - 0.08, y + 0.6, load_drain + 0.08, strap + 0.3)
 
     for row in rows.values():
         for track in [*row.above.values(), *row.below.values()]:

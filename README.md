@@ -1,6 +1,6 @@
 # Gaynor
 
-Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C. A PMOS pass device is driven by an NMOS-input error amplifier and stabilised by Miller compensation with a continuous adaptive zero-nulling PMOS, whose gate tracks the pass device so that the nulling resistor follows the pass device's 1/gm from 0.1 to 20 mA. A resistor beside it holds the zero at no load, and the amplifier's tail follows the load, so the loop is stable from no load to 20 mA. A production test mode, entered by a pin key, steps internal 1, 4 and 15 mA sinks, checks the output with a window comparator through a SystemVerilog sequencer, and ends with a check phase in which both comparators must assert.
+Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C. A PMOS pass device is driven by an NMOS-input error amplifier and stabilised by Miller compensation with a continuous adaptive zero-nulling PMOS, whose gate tracks the pass device so that the nulling resistor follows the pass device's 1/gm from 0.1 to 20 mA. A resistor beside it holds the zero at no load, and the amplifier's tail follows the load, so the loop is stable from no load to 20 mA. An overshoot limiter on vout holds a release to no load, and the test sinks ramp off by themselves when the test is aborted. A production test mode, entered by a pin key, steps internal 1, 4 and 15 mA sinks, checks the output with a window comparator through a SystemVerilog sequencer, and ends with a check phase in which both comparators must assert.
 
 ```
           vin ──────┬──────────────────────────────┬──────────────────────┐
@@ -13,41 +13,46 @@ Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the alw
        │ │  ┌──────┴───────┐       rzg = vout - |VGS,pass|    │      ▲ refs, enables
  iref ─┼─┼─►│ bias         ├── test-mode references ──────────┼──────┘
        │ │  └──────────────┘                                  │
+       │ │                   limiter: dump on vout, fired ────┤
+       │ │                   by a gain stage ac-coupled to it │
        │ └── fb ── divider (rppd): vout, uv_tap, fb, ov_tap ──┘
        └───► window: uv = uv_tap < vref, ov = ov_tap > vref ──► sequencer ◄── clk, rst_n, test_key
 ```
 
 ## Results
 
-The figures below are from `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef on a clean clone with an empty HOME, which took 24 minutes on 8 cores. The Source column says what each figure was simulated on. "Extracted" means every block of the regulator (error amplifier, Miller network and bias, pass device, divider, window comparator and sinks) from its extracted layout, with only the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly, and the sequencer as RTL or standard cells. signoff's table labels these rows "on the schematic" because the standard cells that stand in for the sequencer's input cells come from SPICE, and its log names them. Each figure is the worst over typ, slow and fast unless a corner is named.
+The figures below are from `signoff run signoff/gaynor.toml` in the CI run of d7508d7 on a clean clone with an empty HOME, which took 24.0 minutes on 8 cores. The Source column says what each figure was simulated on. "Extracted" means every block of the regulator (error amplifier, Miller network, limiter and bias, pass device, divider, window comparator and sinks) from its extracted layout, with only the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly, and the sequencer as RTL or standard cells. signoff's table labels these rows "on the schematic" because the standard cells that stand in for the sequencer's input cells come from SPICE, and its log names them. Each figure is the worst over typ, slow and fast unless a corner is named.
 
 | Row | Specification | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.56 mV | slow | extracted |
-| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.0 deg | fast, 0.1 mA, 100 pF | extracted |
-| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 95.0 mV | fast, 100 pF | extracted |
-| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 111.3 mV | fast, 0 pF | extracted |
-| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.023 mV/mA | fast, 1.2 V | extracted |
-| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | seed 6 | extracted |
+| output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.69 mV | slow | extracted |
+| phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.9 deg | fast, 0.1 mA, 100 pF | extracted |
+| load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 96.1 mV | fast, 100 pF | extracted |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 74.3 mV | slow, 0 pF | extracted |
+| load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.030 mV/mA | fast, 1.2 V | extracted |
+| output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.38% | seed 23 | extracted |
 | start-up time to 1% | under 20 us | 9.4 us | slow | extracted |
-| start-up peak | under 1.0 V | 0.900 V | typ | extracted |
-| quiescent current, typ, 1.2 V, no load | under 60 uA | 28.4 uA | typ | extracted |
-| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 35.4 dB, met | slow | extracted |
-| quiescent current (stretch) | under 30 uA | 28.4 uA, met | typ | extracted |
+| start-up peak | under 1.0 V | 0.909 V | fast | extracted |
+| quiescent current, typ, 1.2 V, no load | under 60 uA | 28.7 uA | typ | extracted |
+| supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 35.8 dB, met | slow | extracted |
+| quiescent current (stretch) | under 30 uA | 28.7 uA, met | typ | extracted |
 | self-test of the whole circuit, no external load | passes | passes | every corner | extracted |
+| release from 20 mA to no load, 1 us and 300 ns edges (project row) | under 150 mV | 74.7 mV | slow, 1 us, 0 pF | extracted |
+| load step with 300 ns edges, undershoot (project row) | under 150 mV | 148.7 mV | fast, 100 pF | extracted |
+| load step with 300 ns edges, overshoot (project row) | under 150 mV | 67.2 mV | slow, 0 pF | extracted |
+| test abort, every enable, the bleed and test falling from 20 mA of sinks (project row) | under 150 mV | 30.2 mV | slow, 100 pF | extracted |
+| sink current's fall in that abort (project row) | at least 2 us | 2.69 us | fast | extracted |
+| start-up peak, vin ramps of 3, 7 and 30 us (project row) | under 1.0 V | 0.957 V | fast, 7 us | extracted |
 | line step 1.1 to 1.32 V, 1 us edges (project row) | within 72 mV | 30.0 mV | slow | extracted |
-| phase margin, 0.1 mA, 100 pF, iref 0.8 and 1.2 uA (project rows) | at least 45 deg | 72.7 deg | fast, 1.2 uA | extracted |
-| load step with 300 ns edges, undershoot (project row) | under 150 mV | 145.2 mV | fast, 100 pF | extracted |
-| load step with 300 ns edges, overshoot (project row) | under 150 mV | 151.8 mV, missed | fast, 0 pF | extracted |
-| no-load step 0 to 0.1 mA and back, 100 ns edges (project row) | under 150 mV | 81.5 mV | typ | extracted |
-| ringing 2 to 5 us after each no-load edge (project row) | under 2 mV | 1.06 mV | typ | extracted |
+| phase margin, 0.1 mA, 100 pF, iref 0.8 and 1.2 uA (project rows) | at least 45 deg | 73.7 deg | fast, 1.2 uA | extracted |
+| no-load step 0 to 0.1 mA and back, 100 ns edges (project row) | under 150 mV | 81.6 mV | typ | extracted |
+| ringing 2 to 5 us after each no-load edge (project row) | under 2 mV | 1.29 mV | typ | extracted |
 | no-load ripple, divider only, 0 and 100 pF (project row) | at most 2 mV | under 0.001 mV | every corner | extracted |
-| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 81.8 deg | seed 20 | extracted |
+| phase margin, 0.1 mA, 100 pF, 20 seeds, slow (project row) | at least 45 deg | 81.7 deg | seed 14 | extracted |
 | window trip points, 40 seeds, slow (project rows) | -9 to -7% and 7 to 9% | -8.21 to -7.84% and 8.09 to 8.56% | slow | extracted |
 | enables with rst_n open (project row) | under 10% of vin | 0.017% | typ | extracted |
-| test abort, every enable, the bleed and test falling from 20 mA of sinks, 0 and 100 pF (project row) | under 150 mV | 30.2 mV | slow, 100 pF | extracted |
 
-The overshoot with 300 ns edges is the only row missed, after three recorded attempts (design failures, "Load step with 300 ns edges beyond 150 mV"). It stands in `signoff/pending`, so `signoff run signoff/gaynor.toml` ends SIGNOFF OPEN. The undershoot with 300 ns edges, pending before the blocks were drawn at 151.1 mV, now meets its row with 145.2 mV. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Five planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd (netlist and layout) fail the phase-margin row, the well of Mz and MD strapped to the wrong track fails LVS of the core, the replica's fingers drawn 20 nm short fail LVS of the pass cell, and a sample window one count short in the sequencer fails its bench. The abort row and a sixth fault came after that run, and their figures are from `signoff sim` on the extracted blocks. The fault wires each sink's park switch across its gate with its sense on the reference (netlist and layout), which drops the sinks in under 0.1 us, and the abort then overshoots by 174.0 to 227.1 mV at 0 pF, against 150 mV.
+Every row is met, and `signoff/pending` lists nothing, so every configuration ends SIGNOFF PASS. The undershoot with 300 ns edges meets its row by 1.3 mV. The sequencer's bench around the model (18 cases) gives no failure, and its Icarus reset test no unknown output. Six planted faults are caught. The nulling PMOS stuck off (netlist and layout) and the feed-forward capacitor wired to gnd (netlist and layout) fail the phase-margin row, the well of Mz and MD strapped to the wrong track fails LVS of the core, the replica's fingers drawn 20 nm short fail LVS of the pass cell, and a sample window one count short in the sequencer fails its bench. Each sink's park switch wired across its gate (netlist and layout) drops the sinks in 72 to 103 ns in an abort and fails the row of the sinks' fall. The limiter holds that fault's overshoot under 150 mV, so the abort's overshoot row cannot see it (characterisation notes, Test abort).
 
 Each drawn block has its own configuration, which ends SIGNOFF PASS with DRC, LVS and one row on the block alone (extracted, worst of the three corners, same CI run):
 
@@ -57,14 +62,14 @@ Each drawn block has its own configuration, which ends SIGNOFF PASS with DRC, LV
 | pass | pass-to-replica current ratio against 440, 0.1 to 20 mA, drains equal | within 1% | under 0.001% |
 | divider | taps against their unit counts, with wire resistance | within 0.3% | 0.104% |
 | window | trip points against vref | within 2 mV | 0.37 mV |
-| sinks | 1, 4 and 15 mA legs, each alone, 10 uA references | within 10% | 4.56% (4.46% in that run, before the replica fall path) |
-| regulator | phase margin of the whole extracted regulator, six load and capacitance cases | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) |
+| sinks | 1, 4 and 15 mA legs, each alone, 10 uA references | within 10% | 4.56% |
+| regulator | phase margin of the whole extracted regulator, six load and capacitance cases | at least 45 deg | 74.7 deg (fast) |
 
-The regulator configuration also checks the assembly's abstract (build/lef/ldo.lef). The real-number model (model/regulator.sv) takes its parameters from block runs at each corner on the extracted blocks. In the same CI run its load-step undershoot differed from the transistors' by 4.6% (typ), 4.3% (slow) and 14.7% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The whole IP measures about 0.109 mm2, the drawn assembly 93,226 um2 and the sequencer's die 15,568 um2 (datasheet, Area). What the drawing costs against the schematics is in the characterisation notes (Drawing cost).
+The regulator configuration also checks the assembly's abstract (build/lef/ldo.lef). The real-number model (model/regulator.sv) takes its parameters from block runs at each corner on the extracted blocks. In the same CI run its load-step undershoot differed from the transistors' by 2.5% (typ), 1.9% (slow) and 13.3% (fast), and the sequencer's OpenROAD flow gave 9.70 ns setup slack, 0.122 ns hold slack and no route violation. The model leaves out the limiter, which acts on overshoots only. The whole IP measures about 0.109 mm2, the drawn assembly 93,226 um2 and the sequencer's die 15,568 um2 (datasheet, Area). What the drawing costs against the schematics is in the characterisation notes (Drawing cost).
 
 ![Drawn regulator](doc/regulator_layout.png)
 
-Every block of the regulator is drawn, and the picture shows the assembly (build/gds/regulator.gds, 388.8 um by 239.8 um, `make layout-png`). The core is at the upper left, with the two plates of Cc and the soft-start capacitor, and the sinks at the upper right. Below the channel of signal tracks are the pass array, under the Miller network so that its replica is 70.5 um from MD, the divider with its feed-forward capacitor and the window comparator. The output buses run along the bottom, vout on TopMetal1 and gnd on TopMetal2. Each block has a configuration of its own with DRC, LVS and one row on the block alone, and the assembly's configuration adds the abstract and the phase margin of the whole extracted regulator.
+Every block of the regulator is drawn, and the picture shows the assembly (build/gds/regulator.gds, 388.8 um by 239.8 um, `make layout-png`). The core is at the upper left, with the two plates of Cc, the soft-start capacitor and, below Cc, the limiter, and the sinks are at the upper right. Below the channel of signal tracks are the pass array, under the Miller network so that its replica is 70.5 um from MD, the divider with its feed-forward capacitor and the window comparator. The output buses run along the bottom, vout on TopMetal1 and gnd on TopMetal2. Each block has a configuration of its own with DRC, LVS and one row on the block alone, and the assembly's configuration adds the abstract and the phase margin of the whole extracted regulator.
 
 ## Datasheet
 
@@ -98,6 +103,7 @@ The ports, their levels, the test mode and its timing, the tester's procedure, t
 | `make seq-flow` | the sequencer through the kit's OpenROAD flow, about 90 s |
 | `make seq-bench` | the sequencer's bench around the model and its reset test, about 90 s on two cores |
 | `make start-up` | the start-up bench at typ, slow and fast, for the datasheet's curve |
+| `make startup-ramps` | the start-up peak and settling for vin ramps from 50 ns to 300 us at typ, slow and fast, about 19 minutes on three cores |
 | `make drawing-cost` | phase margin, load regulation and the load steps at typ, slow and fast with every block as schematic, to set against signoff's extracted run |
 | `make plots` | the datasheet's curves from the model records, the model bench at typ and the start-up runs |
 

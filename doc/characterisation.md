@@ -34,7 +34,7 @@ Every sink is within 3.5% of its value, and every edge is within 2.1 to 2.8 us. 
 
 ### Test abort
 
-The project's row abort_overshoot runs the regulator with the 1, 4 and 15 mA sinks, the bleed and test on, and then drops every enable, the bleed and test within 1 ns (benches/abort.sp). The pins are driven as the sequencer drives them, from sources through 1 kOhm and a kit buffer each, and nothing but the divider is left on vout after the edge. The sink current is read as the drop on the sinks' vout strap, and its fall is taken from 90% to 10% of the level before the edge. Before the replica fall path, the sinks dropped in 12 ns (schematic) and the same bench gave the figures in the last column.
+The project's rows abort_overshoot and abort_sink_fall run the regulator with the 1, 4 and 15 mA sinks, the bleed and test on, and then drops every enable, the bleed and test within 1 ns (benches/abort.sp). The pins are driven as the sequencer drives them, from sources through 1 kOhm and a kit buffer each, and nothing but the divider is left on vout after the edge. The sink current is read as the drop on the sinks' vout strap, and its fall is taken from 90% to 10% of the level before the edge. Before the replica fall path, the sinks dropped in 12 ns (schematic) and the same bench gave the figures in the last column.
 
 | Corner | Schematic, 0 and 100 pF (mV) | Extracted, 0 and 100 pF (mV) | Earlier sinks, extracted, 0 and 100 pF (mV) |
 | --- | --- | --- | --- |
@@ -57,7 +57,9 @@ The bench's parameter lag delays the fall of test after the enables', or leads i
 
 The overshoot stays within 37.9 mV in every order (schematic, slow, test 3 us first). The extracted edges are slower than the schematic's because of the gate wiring, which slows the rise as much. The 15 mA sink's rise on the extracted cell, with the references as ideal 10 uA sources (benches/sinks_time.sp at vout = 0.9 V, outside the make targets), is 2.93 us at typ, 3.06 us at slow and 3.24 us at ff with wcs passives, and it was the same before this fall path. Its fall now follows it at 2.81, 2.96 and 3.21 us, against 2.95, 3.27 and 3.11 us with the fall generators.
 
-The planted fault sink_park_on_gate wires each park switch across its gate with its sense on the reference, as before the replica fall path. On a patched copy (extracted, `signoff sim`) the sinks then drop in 72 to 103 ns, and the abort overshoots by 227.1 and 167.9 mV at typ, 174.0 and 139.2 mV at slow and 225.3 and 179.9 mV at fast, at 0 and 100 pF.
+These figures were taken before the overshoot limiter was added, and the CI run of d7508d7, with the limiter, gives the same within 0.1 mV (24.4 and 24.6 mV at typ, 29.8 and 30.2 mV at slow, 13.0 mV at fast), because the limiter does not fire in this abort.
+
+The planted fault sink_park_on_gate wires each park switch across its gate with its sense on the reference, as before the replica fall path. The sinks then drop in 72 to 103 ns. Without the limiter the abort overshot by 227.1 and 167.9 mV at typ, 174.0 and 139.2 mV at slow and 225.3 and 179.9 mV at fast, at 0 and 100 pF (extracted, `signoff sim` on a patched copy). With the limiter, in the faults check of the CI run of d7508d7, it overshoots by 68.3 to 71.5 mV, so the overshoot row cannot see a failed ramp. The fault is caught by the row abort_sink_fall, which holds the sinks' fall in the abort to at least 2 us (2.69 to 2.93 us in the same run).
 
 ## Window comparator
 
@@ -156,6 +158,42 @@ Every fixed value fails one of the two goals. The values up to 3.19 kOhm hold th
 The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. On the extracted core (`make fixed-rz`, Mz extracted) the excursion is 83.3 mV at most (typ, 0 pF), the ringing 1.01 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The output sits 0.4 to 0.8 mV above 0.9 V at typ and slow and 0.4 mV below it at fast. The no-load margin is 49.8 degrees or more at 100 pF and 78.3 degrees or more at 0 pF, with Rz set by rz1 (loop gain above).
 
 The supply-rejection stretch row (30 dB at 100 kHz and 20 mA) gives 39.8 dB at typ on the extracted core (`signoff sim signoff/gaynor.toml psr --corner typ`), and the quiescent stretch row (30 uA) 28.4 uA (quiescent bench at typ). The figures at every corner are those of the CI run in the README.
+
+## Release and the overshoot limiter
+
+The project's row release_overshoot runs the loadstep bench from no load up to 20 mA and back to no load, the divider alone, with 1 us and 300 ns edges at 0 and 100 pF (`light = 0`). The figures are from the CI run of d7508d7, every block extracted, in mV.
+
+| Corner | 1 us, 0 pF | 1 us, 100 pF | 300 ns, 0 pF | 300 ns, 100 pF |
+| --- | --- | --- | --- | --- |
+| typ | 49.9 | 49.3 | 49.1 | 49.4 |
+| slow | 74.7 | 65.1 | 67.3 | 62.9 |
+| fast | 34.8 | 35.7 | 33.8 | 34.1 |
+
+Before the limiter the same release overshot 172.8 mV at typ and 0 pF with 1 us edges and 205.0 mV with 300 ns edges (extracted, the review of ee83144), and 181.9 and 215.6 mV on the schematic. The 0.1 to 20 mA step with 300 ns edges now overshoots 67.2 mV at worst (slow, 0 pF), against 151.8 mV at fast before. The same runs print the undershoot of the step from no load to 20 mA that precedes each release, 187.6 to 250.3 mV with 1 us edges and 272.6 to 347.7 mV with 300 ns edges, which no row holds (datasheet, known limits).
+
+The attempts behind the limiter's sizes are in the design failures ("Release to no load overshot 182 mV"). Its trip, measured as a DC sweep of an offset in series with the 1 MOhm resistor on the limiter alone (schematic, mirror node at 0.5 V so that the arm is on), is 15 to 17 mV at typ and fast and 12 to 15 mV at slow at the gain device's gate. The dump stayed off at 20 mA over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, extracted), in a copy of the dropout bench patched to save the limiter's nodes: the gain stage's output stayed at 1.139 V or more and the hold at 80 mV or less.
+
+## Start-up against the vin ramp
+
+`make startup-ramps` runs the start-up bench at 0 pF with vin ramps from 50 ns to 300 us at the three corners, every block extracted (sources of d7508d7, build/char/startup_ramps.txt). Settling is timed from the start of the ramp, so the ramps above 10 us settle after the ramp ends, and the start-up row (20 us) holds the 1 us ramp only.
+
+| Ramp | Peak, typ (V) | Peak, slow (V) | Peak, fast (V) | Settling, slow (us) |
+| --- | --- | --- | --- | --- |
+| 50 ns | 0.908 | 0.900 | 0.934 | 9.1 |
+| 300 ns | 0.908 | 0.900 | 0.909 | 9.2 |
+| 1 us | 0.908 | 0.900 | 0.909 | 9.4 |
+| 3 us | 0.908 | 0.900 | 0.909 | 10.0 |
+| 5 us | 0.908 | 0.900 | 0.934 | 10.5 |
+| 7 us | 0.909 | 0.900 | 0.957 | 10.1 |
+| 10 us | 0.928 | 0.900 | 0.957 | 10.9 |
+| 14 us | 0.929 | 0.916 | 0.953 | 14.1 |
+| 20 us | 0.928 | 0.919 | 0.947 | 20.0 |
+| 30 us | 0.926 | 0.918 | 0.942 | 27.0 |
+| 50 us | 0.921 | 0.913 | 0.941 | 42.6 |
+| 100 us | 0.914 | 0.906 | 0.935 | 81.1 |
+| 300 us | 0.907 | 0.901 | 0.930 | 243.4 |
+
+From about 5 us the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The review of ee83144 found 1.0010 V there with a 7 us ramp. The replica bound brings it to 0.957 V, and the peak falls again for slower ramps, where the amplifier has more time. Before the bound, with the limiter in place, the schematic gave 0.992 V (fast, 7 us).
 
 ## Without iref
 

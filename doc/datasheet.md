@@ -1,6 +1,6 @@
 # Gaynor datasheet
 
-Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers up to 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C, and needs no external capacitor. A PMOS pass device is driven by a cascoded NMOS-input error amplifier. The loop is stabilised by Miller compensation through a PMOS in triode beside a fixed resistor. The PMOS's gate tracks the pass device, so the nulling resistance follows the pass device's 1/gm from 0.1 to 20 mA, and the resistor holds it at no load. A production test mode, entered by a serial key, steps internal sinks of 1, 4 and 15 mA and checks vout with a window comparator at -8% and +8%, through an on-chip sequencer.
+Gaynor is a capacitor-less 0.9 V low-dropout regulator in IHP SG13G2 for the always-on digital core of a power-management chip. It delivers up to 20 mA from a 1.1 to 1.32 V input into a 100 pF on-chip load, from -20 to 85 C, and needs no external capacitor. A PMOS pass device is driven by a cascoded NMOS-input error amplifier. The loop is stabilised by Miller compensation through a PMOS in triode beside a fixed resistor. The PMOS's gate tracks the pass device, so the nulling resistance follows the pass device's 1/gm from 0.1 to 20 mA, and the resistor holds it at no load. An overshoot limiter discharges vout for about a microsecond when a release to no load outruns the loop. A production test mode, entered by a serial key, steps internal sinks of 1, 4 and 15 mA and checks vout with a window comparator at -8% and +8%, through an on-chip sequencer.
 
 ## Operating conditions
 
@@ -38,43 +38,47 @@ The tester launches test_key and rst_n on the falling edge of clk. test_key is s
 
 ## Performance
 
-Each figure gives its source. "Extracted" means every block of the regulator (error amplifier, Miller network and bias, pass device, divider, window comparator and sinks) from its extracted layout, folded for simulation, with the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly. "Extracted core" marks older runs in which only the core was drawn. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
+Each figure gives its source. "Extracted" means every block of the regulator (error amplifier, Miller network, limiter and bias, pass device, divider, window comparator and sinks) from its extracted layout, folded for simulation, with the wiring between the blocks given as the capacitance and strap resistance of the drawn assembly. "Extracted core" marks older runs in which only the core was drawn. "Schematic" means every block from its SPICE netlist. "Model" means the real-number model (model/regulator.sv) with parameters extracted from block runs at the same corner. Runs marked signoff are benches of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 on a clean clone, whose rows hold each figure at typ, slow and fast, and the figure is the worst of the three unless a corner is named. Make targets are characterisation runs outside CI.
 
 | Parameter | Condition | Limit | Result | Source | Run |
 | --- | --- | --- | --- | --- | --- |
-| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.56 mV (slow) | extracted | signoff, dropout |
-| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.0 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
-| phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 72.7 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
-| unity-gain frequency | 0.1 mA and 20 mA, 0 and 100 pF | | 1.20 to 1.30 MHz and 10.6 to 11.9 MHz | extracted | signoff, loopgain |
-| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 95.0 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot | the same step back | under 150 mV | 111.3 mV (fast, 0 pF) | extracted | signoff, loadstep |
-| load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 145.2 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 151.8 mV (fast, 0 pF), missed | extracted | signoff, loadstep |
-| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.023 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
-| output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.37% | extracted | signoff, accuracy |
+| output shift, 0.1 to 20 mA | vin 1.1 V | within 25 mV | -0.69 mV (slow) | extracted | signoff, dropout |
+| phase margin | 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.9 deg (fast, 0.1 mA, 100 pF) | extracted | signoff, loopgain |
+| phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 73.7 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
+| unity-gain frequency | 0.1 mA and 20 mA, 0 and 100 pF | | 1.16 to 1.30 MHz and 10.4 to 11.4 MHz | extracted | signoff, loopgain |
+| load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 96.1 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 74.3 mV (slow, 0 pF) | extracted | signoff, loadstep |
+| load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 148.7 mV (fast, 100 pF) | extracted | signoff, loadstep |
+| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 67.2 mV (slow, 0 pF) | extracted | signoff, loadstep |
+| release to no load | 20 mA to the divider alone, 1 us and 300 ns edges, 0 and 100 pF | under 150 mV (project row) | 74.7 mV (slow, 1 us, 0 pF) | extracted | signoff, loadstep |
+| load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.030 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
+| output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.38% | extracted | signoff, accuracy |
 | start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.4 us (slow) | extracted | signoff, startup |
-| start-up peak | the same | under 1.0 V | 0.900 V (typ) | extracted | signoff, startup |
-| quiescent current | typ, 1.2 V, no load | under 60 uA | 28.4 uA | extracted | signoff, quiescent |
-| quiescent current (stretch) | the same | under 30 uA | 28.4 uA | extracted | signoff, quiescent |
-| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 35.4 dB (slow), 40.0 dB (typ), 41.0 dB (fast) | extracted | signoff, psr |
+| start-up peak | the same | under 1.0 V | 0.909 V (fast) | extracted | signoff, startup |
+| start-up peak, slower ramps | vin ramps of 3, 7 and 30 us, 0 pF | under 1.0 V (project row) | 0.957 V (fast, 7 us) | extracted | signoff, startup |
+| start-up peak, any ramp | vin ramps from 50 ns to 300 us, 0 pF | | 0.957 V (fast, 10 us) | extracted | `make startup-ramps` at d7508d7 |
+| quiescent current | typ, 1.2 V, no load | under 60 uA | 28.7 uA | extracted | signoff, quiescent |
+| quiescent current (stretch) | the same | under 30 uA | 28.7 uA | extracted | signoff, quiescent |
+| supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 35.8 dB (slow), 40.0 dB (typ), 40.8 dB (fast) | extracted | signoff, psr |
 | line step | 1.1 to 1.32 V, 1 us edges, 0.1 and 20 mA | within 72 mV | 30.0 mV (slow) | extracted | signoff, linestep |
-| no-load step | 0 to 0.1 mA and back, 100 ns edges, 0 and 100 pF | under 150 mV (project row) | 81.5 mV (typ) | extracted | signoff, noload |
-| no-load ringing | 2 to 5 us after each edge | under 2 mV (project row) | 1.06 mV (typ) | extracted | signoff, noload |
-| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 81.8 deg | extracted | signoff, loopgain |
+| no-load step | 0 to 0.1 mA and back, 100 ns edges, 0 and 100 pF | under 150 mV (project row) | 81.6 mV (typ) | extracted | signoff, noload |
+| no-load ringing | 2 to 5 us after each edge | under 2 mV (project row) | 1.29 mV (typ) | extracted | signoff, noload |
+| phase margin with mismatch | 0.1 mA, 100 pF, 20 seeds, slow | at least 45 deg | 81.7 deg | extracted | signoff, loopgain |
 | window trip points | 40 seeds, slow | -9 to -7% and 7 to 9% | -8.21 to -7.84% and 8.09 to 8.56% | extracted | signoff, window_trip |
 | pass device drive | VSG 0.65 V, VSD 0.2 V, ss, -20 C | at least 25 mA (plan) | 27.8 mA | schematic | `make pass-corners` |
 | pass device leakage | VSG 30 mV, VSD 0.42 V, ff, 85 C | under 50 uA (plan) | 9.0 uA | schematic | `make pass-corners` |
 | test sink currents | vout 0.8 to 1.0 V | within 10% | within 3.5% at every corner and crossing | schematic | `make sink-currents` |
-| test abort | every sink enable, the bleed and test fall within 1 ns from 20 mA of sinks, no load left, 0 and 100 pF | under 150 mV (project row) | 30.2 mV (slow, 100 pF) | extracted | abort bench, `signoff sim` |
-| self-test of the whole circuit | no external load | passes | passes, every step within 6.5% of its sinks (fast) | extracted | signoff, system |
+| test abort | every sink enable, the bleed and test fall within 1 ns from 20 mA of sinks, no load left, 0 and 100 pF | under 150 mV (project row) | 30.2 mV (slow, 100 pF) | extracted | signoff, abort |
+| sink fall in the abort | the same, 90 to 10% of the sink current | at least 2 us (project row) | 2.69 us (fast) | extracted | signoff, abort |
+| self-test of the whole circuit | no external load | passes | passes, every step within 6.6% of its sinks (fast) | extracted | signoff, system |
 | Rz at 0.1 mA over Rz at 20 mA | core alone | at least 3 | 42.3 (fast) | extracted | `signoff run signoff/core.toml` |
-| phase margin of the whole regulator | 0.1 to 20 mA, 0 and 100 pF, Tian probe at the amplifier input | at least 45 deg | 73.8 deg (fast, 0.1 mA, 100 pF) | extracted assembly | `signoff run signoff/regulator.toml` |
-| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | 4.6% (typ), 4.3% (slow), 14.7% (fast) | model and extracted | signoff, model |
+| phase margin of the whole regulator | 0.1 to 20 mA, 0 and 100 pF, Tian probe at the amplifier input | at least 45 deg | 74.7 deg (fast) | extracted assembly | `signoff run signoff/regulator.toml` |
+| model against transistors, undershoot | 0.1 to 20 mA, 1 us edges, 100 pF | within 20% | 2.5% (typ), 1.9% (slow), 13.3% (fast) | model and extracted | signoff, model |
 | sequencer's bench around the model | 18 cases | no failure | 0 failures, 0 unknown outputs after reset | model and RTL | signoff, seq_bench |
 | sequencer timing | slow and fast Liberty corners, 5% derate | no negative slack | setup 9.70 ns, hold 0.122 ns | routed layout | signoff, seq_flow |
 | sequencer routing | | no violation | 0 | routed layout | signoff, seq_flow |
 
-The 300 ns rows are the project's own. The overshoot stays in signoff/pending after three recorded attempts (see known limits), and the undershoot is met since every block was drawn. Every row of the specification is met.
+The 300 ns, release, slower-ramp and abort rows are the project's own. Every row of the specification and every row of the project's own is met. The undershoot with 300 ns edges is met by 1.3 mV (known limits).
 
 ## Curves
 
@@ -106,24 +110,32 @@ The whole regulator from build/gds/regulator.gds (`make layout-png`), described 
 
 vout is 0.9 V set by the 0.7 V reference and a divider of rppd units (fb at 0.7778 of vout), which draws 11 uA. The amplifier drives the pass gate between about 0.24 V and vin. The Miller capacitor Cc (10 pF) from the pass gate to vout places the dominant pole at the gate. In series with Cc the nulling resistance is a PMOS Mz (30 fingers) in parallel with a 53 kOhm rhigh resistor rz1, the split R_C = R_VAR in parallel with R_C1 of the book on internally compensated LDO regulators (Sect. 3.4). Mz's gate is held at vout minus the pass device's gate-source voltage by a tracking diode MD, which carries the replica current of the pass device and nothing else: 0.6 uA at 0.1 mA and 54 uA at 20 mA, about 1/185 and 1/370 of the pass current (operating point of the loop-gain bench at typ, extracted core, CI run of 91afff1).
 
-What sets Rz depends on the load. The loaded rows are the rz_ohm figure of signoff's loopgain bench with every block extracted (CI run of 6fc9eef); the no-load row comes from `make loop-margins` with the core alone drawn (extracted core, sources of f1b3646, characterisation notes):
+What sets Rz depends on the load. The loaded rows are the rz_ohm figure of signoff's loopgain bench with every block extracted (CI run of d7508d7); the no-load row comes from `make loop-margins`, also with every block extracted, on the same sources (characterisation notes):
 
 | Load | Rz, typ | Rz, slow | Rz, fast | Set by |
 | --- | --- | --- | --- | --- |
-| none | 19.8 kOhm | 26.5 kOhm | 7.8 kOhm | rz1, with Mz in weak inversion beside it |
-| 0.1 mA | 3.91 kOhm | 4.29 kOhm | 3.13 kOhm | Mz, rz1 carries under 8% |
-| 1 mA | 750 Ohm | 785 Ohm | 718 Ohm | Mz |
-| 20 mA | 110 Ohm | 112 Ohm | 108 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
+| none | 20.1 kOhm | 27.0 kOhm | 7.8 kOhm | rz1, with Mz in weak inversion beside it |
+| 0.1 mA | 3.92 kOhm | 4.30 kOhm | 3.13 kOhm | Mz, rz1 carries under 8% |
+| 1 mA | 755 Ohm | 792 Ohm | 721 Ohm | Mz |
+| 20 mA | 118 Ohm | 123 Ohm | 113 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
 
-The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz` on the sources of f1b3646, schematic) finds every value either ringing 8.9 to 17.2 mV at no load or losing the margin to 44.5 deg or less at 1 or 20 mA. The unity-gain frequency rises with the load, from 0.6 to 3.6 MHz at no load (extracted core, `make loop-margins`) and 1.2 to 1.3 MHz at 0.1 mA to 10.6 to 11.9 MHz at 20 mA (signoff, loopgain), because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward` on the sources of f1b3646).
+The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz` on the sources of d7508d7, schematic) finds every value from 0.5 to 5.92 kOhm ringing 8.5 to 16.6 mV at no load and every value from 11 kOhm up losing the margin to 40.6 deg or less at 0.1 to 20 mA. The unity-gain frequency rises with the load, from 0.6 to 3.4 MHz at no load (extracted, `make loop-margins`) and 1.2 to 1.3 MHz at 0.1 mA to 10.4 to 11.4 MHz at 20 mA (signoff, loopgain), because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward` on the sources of f1b3646).
+
+## Overshoot limiter
+
+When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 to 17 mV at the gain device's gate (DC, armed, over the three corners) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The limiter rests at 0.25 uA at typ (0.15 uA in its bias diode and 0.10 uA in the gain stage, operating point of the schematic at no load), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
+
+With the limiter a release from 20 mA to no load overshoots 74.7 mV at worst with 1 us edges and 67.3 mV with 300 ns edges (slow, 0 pF), and 0.1 to 20 mA and back with 1 us edges overshoots 74.3 mV, against 172.8 mV, 205.0 mV and 111.3 mV before it (signoff, loadstep). Sinks that dropped 20 mA at once in a test abort, as the planted fault makes them, would still be held to 68 to 72 mV (extracted, faults check of the same CI run). The limiter also fires while vout rises at power-up, where the pass device is fully on, and draws its milliamperes from vin there.
 
 ## Error amplifier
 
-The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.018 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 220 uA at 20 mA (operating point of the loop-gain bench at typ and slow, extracted core, in the run folders of the CI run of 91afff1). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout.
+The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMOS mirror load to vin and an NMOS tail, and a cascode on each input transistor. The cascodes were added because the kit's lv NMOS has an Early voltage of 4 to 7 V at the lengths that fit. A plain five-transistor stage gave a gain of about 30 and a load regulation of 1.2 mV/mA at ff, above the specification's 0.5 mV/mA. The cascoded stage gives 0.018 mV/mA at worst. The tail has two parts: eight bias units, about 7 uA, and a copy of four times the replica current, so it rises to about 220 uA at 20 mA (operating point of the loop-gain bench at typ and slow, extracted core, in the run folders of the CI run of 91afff1). The amplifier's gm and the loop's unity-gain frequency rise with the load, which the load step and supply rejection at 20 mA need, while the quiescent current at no load stays low. The stage's output floor of about 0.24 V is the pass device's largest gate drive and sets its dropout. A 3.9 kOhm rppd between the replica's drain and its mirror diode drops 0.2 V at 20 mA and bounds the replica near 90 uA in dropout, where it would otherwise carry about 1 mA and take the input pair out of saturation while vin is still low.
 
 ## Power-up
 
-vin ramps in 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 3.9 to 9.4 us, the longest at slow, and the peak equals the settled output (0.900 V at most, extracted, `make start-up`).
+The specification's vin ramp takes 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 5.4 to 9.4 us, the longest at slow, and peaks at 0.909 V (signoff, startup).
+
+With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.929 V at typ and 0.919 V at slow (extracted, `make startup-ramps` at d7508d7, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner.
 
 At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
 
@@ -175,15 +187,15 @@ The first failure sets the code, so a part that fails a step and the check phase
 
 In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off while test and the bleed stay on, so its ramp is over before the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
 
-The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of 6fc9eef at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
+The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
 
 | Corner | Supply current, mean (mA) | Supply current, peak (mA) | vout peak in the phase (V) | vout peak after it (V) | uv and ov high after check rises (ns) |
 | --- | --- | --- | --- | --- | --- |
-| typ | 0.641 | 1.52 | 0.905 | 0.960 | 66.6 and 61.5 |
-| slow | 0.692 | 1.34 | 0.905 | 0.956 | 71.1 and 71.2 |
-| fast | 0.619 | 2.22 | 0.901 | 0.943 | 64.1 and 61.9 |
+| typ | 0.515 | 1.54 | 0.905 | 0.938 | 66.6 and 61.5 |
+| slow | 0.530 | 1.35 | 0.905 | 0.927 | 71.1 and 71.2 |
+| fast | 0.529 | 2.24 | 0.902 | 0.931 | 64.2 and 61.9 |
 
-The system bench (benches/system.sp) runs the whole test on transistors at every corner with nothing forced on vout, from power-up through the key, settle, the four steps and the check phase to the result. It reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 6.5% of its sinks, the most at fast). It requires uv and ov to read high inside the part from 0.7 us after check rises until check falls, and test_pass = 1 and fail_step = 0 at the result. A comparator stuck low has not been simulated on transistors, nor has the check phase with mismatch in the comparators or at the four crossings. The sequencer's bench around the model holds uv or ov low between the model and the sequencer and gets fail_step 5 and 6. It also gives 5 for a uv flag that reaches the sequencer one clock too late for the first sample of the phase and a pass for one a clock earlier, 6 for an ov flag that drops for the last sample alone, and 3 for a part that fails step 3 with uv stuck low. The same bench checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop gives fail_step 2. Neither bench forces vout below the window in settle, which reaches fail_step 7 through the same gate. With Mz stuck off, the system bench passed with every step within 2% of its sinks in a run made before the check phase was added. The check phase does not depend on Mz, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
+The system bench (benches/system.sp) runs the whole test on transistors at every corner with nothing forced on vout, from power-up through the key, settle, the four steps and the check phase to the result. It reads the supply current as in step 3, with its baseline in the last 1.5 us of the settle phase (every step within 6.6% of its sinks, the most at fast). It requires uv and ov to read high inside the part from 0.7 us after check rises until check falls, and test_pass = 1 and fail_step = 0 at the result. A comparator stuck low has not been simulated on transistors, nor has the check phase with mismatch in the comparators or at the four crossings. The sequencer's bench around the model holds uv or ov low between the model and the sequencer and gets fail_step 5 and 6. It also gives 5 for a uv flag that reaches the sequencer one clock too late for the first sample of the phase and a pass for one a clock earlier, 6 for an ov flag that drops for the last sample alone, and 3 for a part that fails step 3 with uv stuck low. The same bench checks that vout pushed above the window gives fail_step 7 in settle and 1 to 4 in the steps, and that a supply droop gives fail_step 2. Neither bench forces vout below the window in settle, which reaches fail_step 7 through the same gate. With Mz stuck off, the system bench passed with every step within 2% of its sinks in a run made before the check phase was added. The check phase does not depend on Mz, so the test cannot see the loss of the adaptive zero. The phase-margin row holds it.
 
 ## Area
 
@@ -217,8 +229,11 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 
 ## Known limits
 
-- A 0.1 to 20 mA load step with 300 ns edges overshoots by 151.8 mV at fast and 0 pF, against 150 mV, and undershoots by 145.2 mV at fast and 100 pF (signoff, loadstep). With 1 us edges, as the specification asks, the step stays within 111.3 mV.
-- The line step with 100 ns edges, Rz and the unity-gain frequency at no load, the fixed-resistor sweep and the run without Cff come from runs with the core alone drawn (sources of f1b3646 and 91afff1), and were not run again with every block drawn.
+- A 0.1 to 20 mA load step with 300 ns edges undershoots by 148.7 mV at fast and 100 pF, 1.3 mV inside its row (signoff, loadstep). The limiter's arm on the replica mirror adds about 2 mV there, and the extracted core 4.6 mV more than its schematic.
+- A step from no load to 20 mA, a wake from sleep, undershoots by 187.6 to 250.3 mV with 1 us edges and by 272.6 to 347.7 mV with 300 ns edges (extracted, the loadstep runs of the release row in the CI run of d7508d7, which print the undershoot of the step that precedes the release). No row holds it. At no load the tail is its eight bias units, and the gate must slew 0.3 to 0.4 V before the pass device takes the load. A boost of the tail fired by a falling vout (schematic) moved the 0 pF case by under 1 mV and raised the no-load step to 147 mV, and was not kept. The specification's load range starts at 0.1 mA, where the same step undershoots by 96.1 mV.
+- The limiter's gain stage drives a node of about 1 fF. With 14 fF of wiring on it, in a first drawing, the limiter fired after the release's spike instead of before it, and the release overshot 178 mV (typ, 300 ns, 0 pF). Its drawing keeps that node as one short Metal1 strap.
+- The limiter fires during power-up while vout rises, and dumps 2 to 4 mA for about a microsecond, which vin supplies.
+- The line step with 100 ns edges and the run without Cff come from runs with the core alone drawn (sources of f1b3646 and 91afff1), and were not run again with every block drawn.
 - The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
 - The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance. A run of the sinks' configuration with wire resistance at 54123ff, at typ only and outside CI, lowered each leg by about 2% (0.73% worst error against 1.63%). The slow corner with wire resistance did not finish in 30 minutes and was not run again.
 - The window's row holds the comparators' offset without mismatch. Twenty mismatch seeds of the extracted window at typ, in a run outside CI, gave a sigma of 0.74 mV (uv) and 0.40 mV (ov) and one seed at 2.09 mV, beyond the row's 2 mV; the window trip rows with 40 seeds hold the thresholds (-8.21 to -7.84% and 8.09 to 8.56%).
@@ -226,5 +241,6 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 - Not drawn: a shield line beside fb in the divider, end dummies on the window's bias-unit row and on the sinks' resistor rows. The window's thin PMOS sit in a second well of their own, tied to vin.
 - A line step with 100 ns edges moves vout by up to 151 mV at 0.1 mA, where the unity-gain frequency is 1.2 MHz, and by up to 30 mV at 20 mA (extracted core, `make line-fast-edges` on the sources of 91afff1). The line-step row holds 1 us edges.
 - The real-number model's phase margins run 10 to 15 deg above the transistors' at 20 mA, and it does not show the pole that a large fixed Rz forms with the pass gate. It stands in for the load step (model row) but not for the loop gain.
-- The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C.
+- The model leaves out the disabled sinks' leakage, about 22 uA at fast and 85 C, and the limiter, which acts on overshoots only.
+- Inside the sinks' subcircuit the port gnd is ngspice's global ground, so the 0.36 Ohm of the sinks' gnd strap in the top-level deck carries no current, and its drop is not simulated.
 - Noise is not characterised.
