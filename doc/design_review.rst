@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. The first landing on transistors was then reviewed from its netlists, benches and sign-off run, with short benches on copies of the circuit (findings F1 to F9), and the signed-off landing likewise (findings G1 to G6). Where a later finding replaced a fix, the earlier row says so. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
+The plan was reviewed against the specification before the circuits were built, and again by a second reading of the plan and the specification. The first landing on transistors was then reviewed from its netlists, benches and sign-off run, with short benches on copies of the circuit (findings F1 to F9), and the signed-off landing likewise (findings G1 to G6). The drawn regulator was reviewed in the same way (findings H1 to H6), and so was the plan for the transitions and the test screen that follow it (findings J1 to J5). Rows marked open are left for the work that follows. Where a later finding replaced a fix, the earlier row says so. Each finding is listed with the case that fails, its severity, the fix that the design carries and the run that covers it. Runs named as rows are part of ``signoff run signoff/gaynor.toml``; make targets are characterisation runs outside CI, and their results are recorded in the characterisation notes.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The plan was reviewed against the specification before the circuits were built, 
      - a 0.1 to 20 mA step with 300 ns edges overshot by 197 mV
      - moderate
      - the faster loop of G1
-     - the project's rows load_step_fast_undershoot and load_step_fast_overshoot at every corner, 0 and 100 pF; missed after three recorded attempts with the core alone drawn (151.1 mV under at fast and 100 pF, 159.7 mV over at fast and 0 pF, CI run of 91afff1); with every block drawn and extracted the undershoot meets its row (145.2 mV) and the overshoot misses it (151.8 mV at fast and 0 pF, CI run of 6fc9eef) and is listed in signoff/pending
+     - the project's rows load_step_fast_undershoot and load_step_fast_overshoot at every corner, 0 and 100 pF; missed after three recorded attempts with the core alone drawn (151.1 mV under at fast and 100 pF, 159.7 mV over at fast and 0 pF, CI run of 91afff1); with every block drawn and extracted the undershoot met its row (145.2 mV) and the overshoot missed it (151.8 mV at fast and 0 pF, CI run of 6fc9eef); with the limiter of H1 both are met, 148.7 mV under and 87.3 mV over (CI run of 543cd61)
    * - G3
      - at no load the loop was stable but rang (9 degrees at 100 pF), and the noload bench applied no stimulus, so its row could not fail
      - serious
@@ -162,3 +162,58 @@ The plan was reviewed against the specification before the circuits were built, 
      - minor
      - the target depends on the layout and the sequencer library
      - ``make typical`` run on a fresh clone of f68fca7 with an empty HOME: the self-test passes at typ in 7.0 minutes, layout included
+   * - H1
+     - a release from 20 mA to no load overshoots 172.8 mV at typ and 0 pF with 1 us edges and 205.0 mV with 300 ns edges, because the adaptive tail follows the load and collapses while the gate is still short
+     - serious
+     - an overshoot limiter in the core: a 3 um discharge NMOS on vout, fired by a gain stage ac-coupled to vout (0.6 pF, 1 MOhm), held on for about 1.5 us by a 0.25 pF hold, and armed through a copy of the replica so that it cannot fire below a few mA; the gain device is cascoded so that its trip is 12 mV at every corner; it rests at 0.25 uA
+     - the project's rows release_overshoot (1 us and 300 ns edges, 0 and 100 pF) and load_step_fast_overshoot at every corner: 87.2 mV and 87.3 mV at worst (slow, 300 ns, 0 pF, CI run of 543cd61); 43 to 138 mV over 20 mismatch seeds at each of slow and typ (300 ns, 0 pF, outside CI); the attempts in the design failures
+   * - H2
+     - a 1 Ohm short draws 302 to 491 mA, and its release lifts vout to 1.08 to 1.32 V
+     - serious
+     - open: a current limit with foldback and a power-good output
+     - open
+   * - H3
+     - a test abort drops 20 mA of sinks in about 20 ns, and vout rises 191 to 251 mV
+     - serious
+     - each sink's gate discharges on disable through its rise resistor and a 72 kOhm fall resistor into an unfed copy of its reference finger, so it ramps off in 2.3 to 2.9 us whether its enable or test falls first
+     - the project's rows abort_overshoot and abort_sink_fall at every corner, 0 and 100 pF (abort bench); planted fault sink_park_on_gate, which drops the sinks in 72 to 103 ns and fails abort_sink_fall; the limiter holds that fault's overshoot under 150 mV, so the overshoot row cannot see it
+   * - H4
+     - the production test fails good parts once iref moves by 5%, because the sinks copy iref
+     - serious
+     - open: a procedure that holds over iref's tolerance
+     - open
+   * - H5
+     - start-up from a 7 us vin ramp peaks at 1.001 V at fast
+     - serious
+     - a 3.9 kOhm bound between the replica's drain and its mirror diode, so the adaptive tail no longer starves the input pair in dropout while vin is low
+     - the project's row startup_ramp_peak (3, 7 and 30 us) at every corner; ``make startup-ramps`` from 50 ns to 300 us (characterisation notes)
+   * - H6
+     - the test mode cannot see the loss of the adaptive zero
+     - moderate
+     - open: a screen phase in the test mode
+     - open
+   * - J1
+     - a current limit that follows iref, or folds back to a few mA, breaks the dropout row or latches into the test sinks and current-source loads
+     - serious
+     - open: the onset and the foldback are bounded as the finding states
+     - open
+   * - J2
+     - the screen cannot reach the loads where the faults harm
+     - serious
+     - open
+     - open
+   * - J3
+     - twenty seeds at typ cannot show that no good part fails a narrow window
+     - moderate
+     - open
+     - open
+   * - J4
+     - the new rows and a longer test would take CI past 30 minutes
+     - moderate
+     - the new rows run on short benches (release on the loadstep bench, abort on a 20 us bench, ramps on the start-up bench); the characterisation notes keep a table of each bench's runs and core-minutes
+     - CI run of d7508d7 on an otherwise idle machine: 24.0 minutes on 8 cores
+   * - J5
+     - the quiescent slack of 1.6 uA was shared with no allocation, and a discharge device coupled straight from vout cannot swing far enough
+     - moderate
+     - the limiter has a gain stage, a cascoded NMOS biased at 0.15 uA with a 0.21 uA load, and rests at 0.25 uA; the replica bound and the sinks' fall path draw nothing outside test mode
+     - row quiescent_stretch: 28.7 uA at typ (CI run of 543cd61), 1.3 uA under 30 uA

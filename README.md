@@ -28,7 +28,7 @@ The figures below are from `signoff run signoff/gaynor.toml` in the CI run of d7
 | output shift 0.1 to 20 mA at vin 1.1 V | within 25 mV | -0.69 mV | slow | extracted |
 | phase margin, 0.1 to 20 mA, 0 and 100 pF | at least 45 deg | 74.9 deg | fast, 0.1 mA, 100 pF | extracted |
 | load-step undershoot, 1 us edges, 0 and 100 pF | under 150 mV | 96.1 mV | fast, 100 pF | extracted |
-| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 74.3 mV | slow, 0 pF | extracted |
+| load-step overshoot, 1 us edges, 0 and 100 pF | under 150 mV | 70.4 mV | slow, 0 pF | extracted |
 | load regulation, vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.030 mV/mA | fast, 1.2 V | extracted |
 | output error, 40 seeds, slow, 1.1 V, 0 C | within 3% | -0.38% | seed 23 | extracted |
 | start-up time to 1% | under 20 us | 9.4 us | slow | extracted |
@@ -37,9 +37,9 @@ The figures below are from `signoff run signoff/gaynor.toml` in the CI run of d7
 | supply rejection at 100 kHz, 20 mA (stretch) | at least 30 dB | 35.8 dB, met | slow | extracted |
 | quiescent current (stretch) | under 30 uA | 28.7 uA, met | typ | extracted |
 | self-test of the whole circuit, no external load | passes | passes | every corner | extracted |
-| release from 20 mA to no load, 1 us and 300 ns edges (project row) | under 150 mV | 74.7 mV | slow, 1 us, 0 pF | extracted |
+| release from 20 mA to no load, 1 us and 300 ns edges (project row) | under 150 mV | 87.2 mV | slow, 300 ns, 0 pF | extracted |
 | load step with 300 ns edges, undershoot (project row) | under 150 mV | 148.7 mV | fast, 100 pF | extracted |
-| load step with 300 ns edges, overshoot (project row) | under 150 mV | 67.2 mV | slow, 0 pF | extracted |
+| load step with 300 ns edges, overshoot (project row) | under 150 mV | 87.3 mV | slow, 0 pF | extracted |
 | test abort, every enable, the bleed and test falling from 20 mA of sinks (project row) | under 150 mV | 30.2 mV | slow, 100 pF | extracted |
 | sink current's fall in that abort (project row) | at least 2 us | 2.69 us | fast | extracted |
 | start-up peak, vin ramps of 3, 7 and 30 us (project row) | under 1.0 V | 0.957 V | fast, 7 us | extracted |

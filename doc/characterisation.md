@@ -1,6 +1,6 @@
 # Characterisation
 
-These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device figures are from `make pass-corners` on the schematic of an earlier revision, whose pass device is unchanged, and the sink figures from `make sink-currents sink-leakage` on the schematic of the revision whose sinks' fall path is described below. The loop-gain, fixed-resistor, feed-forward and no-load figures are from `make loop-margins fixed-rz no-feedforward` on the sources of f1b3646, whose loop is the present one, before the window comparator gained its check switches, which add under 10 fF to the divider's taps and nothing at fb. The window comparator, line-step and no-iref figures are from `make window-response line-fast-edges no-iref` on the sources of 91afff1, when only the core was drawn. The crossing figures are from `make crossings` on the sources of 0d303af, with every block drawn and extracted. The sinks are disabled in all of those benches except the self-test. Where the core takes part, each says whether it is the extracted layout or the schematic; "the extracted core" means the core alone drawn, with the other blocks as schematic.
+These runs lie outside the signoff rows. They are make targets, and each writes its figures to build/char/. The pass device figures are from `make pass-corners` on the schematic of an earlier revision, whose pass device is unchanged, and the sink figures from `make sink-currents sink-leakage` on the schematic of the revision whose sinks' fall path is described below. The loop-gain, fixed-resistor and no-load figures are from `make loop-margins fixed-rz` on the sources of d7508d7, with every block drawn and extracted, and the figures without the feed-forward capacitor from `make no-feedforward` on the sources of 543cd61. Between the two the limiter's gain stage gained its cascode, which changes neither the loop nor the no-load bench, where the limiter stays idle. The start-up ramps and the crossings are from `make startup-ramps crossings` on the sources of 543cd61. The window comparator, line-step and no-iref figures are from `make window-response line-fast-edges no-iref` on the sources of 91afff1, when only the core was drawn. The sinks are disabled in all of those benches except the self-test and the abort. Where the core takes part, each says whether it is the extracted layout or the schematic; "the extracted core" means the core alone drawn, with the other blocks as schematic.
 
 ## Pass device
 
@@ -98,98 +98,98 @@ At 20 mA the loop's 11 to 12 MHz follows the edge and the output stays inside th
 
 ## Loop gain
 
-`make loop-margins` runs the Tian probe bench at the three corners with no load added to the specification's 0.1, 1 and 20 mA, at 0 and 100 pF, once with the extracted core (build/char/loop_margins.txt) and once with its schematic (loop_margins_schematic.txt). `make no-feedforward` removes the 2 pF capacitor from vout to fb on a patched copy and runs the schematic. The fixed-resistor columns are two of the values of `make fixed-rz` (next section), also on the schematic. Rz is the drop across the nulling network (Mz in parallel with the 53 kOhm rz1) for a test current into cx.
+`make loop-margins` runs the Tian probe bench at the three corners with no load added to the specification's 0.1, 1 and 20 mA, at 0 and 100 pF, once with every block extracted (build/char/loop_margins.txt) and once on the schematics (loop_margins_schematic.txt). `make no-feedforward` removes the 2 pF capacitor from vout to fb on a patched copy and runs the schematic. The fixed-resistor columns are two of the values of `make fixed-rz` (next section), also on the schematic. Rz is the drop across the nulling network (Mz in parallel with the 53 kOhm rz1) for a test current into cx. The Mz and fixed-resistor columns are from the sources of d7508d7 and the feed-forward column from those of 543cd61, whose loop is the same.
 
 | Corner | Load | Cload | Rz (kOhm) | Unity gain (MHz) | Mz, extracted | Mz, schematic | Fixed 1.72 kOhm | Fixed 20.4 kOhm | No feed-forward |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | none | 0 pF | 19.8 | 1.9 | 105.2 | 106.1 | 72.3 | 104.6 | 101.1 |
-| typ | 0.1 mA | 0 pF | 3.90 | 1.3 | 96.3 | 97.1 | 89.0 | 102.4 | 93.4 |
-| typ | 1 mA | 0 pF | 0.75 | 2.7 | 87.9 | 88.8 | 96.8 | 80.2 | 80.9 |
-| typ | 20 mA | 0 pF | 0.11 | 12.2 | 82.8 | 83.3 | 107.9 | 61.8 | 50.1 |
-| typ | none | 100 pF | 19.8 | 0.6 | 49.8 | 50.8 | 29.5 | 51.4 | 49.0 |
-| typ | 0.1 mA | 100 pF | 3.90 | 1.2 | 79.8 | 80.6 | 73.4 | 57.0 | 77.0 |
-| typ | 1 mA | 100 pF | 0.75 | 2.7 | 83.9 | 84.8 | 92.6 | 33.1 | 76.9 |
-| typ | 20 mA | 100 pF | 0.11 | 12.3 | 81.0 | 81.5 | 92.1 | 35.2 | 48.8 |
-| slow | none | 0 pF | 26.5 | 3.6 | 78.3 | 78.4 | 73.4 | 95.3 | 70.2 |
-| slow | 0.1 mA | 0 pF | 4.29 | 1.3 | 100.4 | 101.3 | 90.6 | 98.7 | 96.7 |
-| slow | 1 mA | 0 pF | 0.79 | 2.8 | 89.9 | 90.8 | 99.6 | 77.9 | 81.1 |
-| slow | 20 mA | 0 pF | 0.11 | 10.9 | 84.8 | 85.3 | 108.2 | 61.3 | 50.3 |
-| slow | none | 100 pF | 26.5 | 0.8 | 55.3 | 56.5 | 30.9 | 55.4 | 53.8 |
-| slow | 0.1 mA | 100 pF | 4.29 | 1.3 | 86.3 | 87.1 | 77.4 | 51.9 | 82.7 |
-| slow | 1 mA | 100 pF | 0.79 | 2.8 | 86.5 | 87.3 | 96.0 | 32.5 | 77.8 |
-| slow | 20 mA | 100 pF | 0.11 | 11.0 | 83.4 | 83.8 | 95.4 | 40.8 | 49.2 |
-| fast | none | 0 pF | 7.79 | 1.0 | 96.7 | 97.6 | 82.4 | 115.5 | 95.2 |
-| fast | 0.1 mA | 0 pF | 3.13 | 1.3 | 91.4 | 92.2 | 87.4 | 105.6 | 89.1 |
-| fast | 1 mA | 0 pF | 0.72 | 2.6 | 85.7 | 86.6 | 93.7 | 82.5 | 80.0 |
-| fast | 20 mA | 0 pF | 0.11 | 11.9 | 80.9 | 81.5 | 112.5 | 62.9 | 51.4 |
-| fast | none | 100 pF | 7.79 | 0.7 | 60.9 | 61.6 | 52.1 | 72.3 | 59.8 |
-| fast | 0.1 mA | 100 pF | 3.13 | 1.2 | 74.7 | 75.4 | 71.2 | 61.3 | 72.5 |
-| fast | 1 mA | 100 pF | 0.72 | 2.6 | 81.1 | 81.9 | 88.9 | 33.9 | 75.4 |
-| fast | 20 mA | 100 pF | 0.11 | 11.9 | 79.1 | 79.7 | 103.0 | 34.5 | 49.9 |
+| typ | none | 0 pF | 20.1 | 1.9 | 99.5 | 107.0 | 72.4 | 105.9 | 102.1 |
+| typ | 0.1 mA | 0 pF | 3.92 | 1.3 | 95.2 | 97.0 | 88.9 | 103.0 | 93.3 |
+| typ | 1 mA | 0 pF | 0.755 | 2.7 | 86.6 | 88.7 | 96.6 | 81.3 | 80.8 |
+| typ | 20 mA | 0 pF | 0.118 | 11 | 83.2 | 84.2 | 110.6 | 63.6 | 52.8 |
+| typ | none | 100 pF | 20.1 | 0.63 | 50.5 | 51.3 | 29.8 | 51.9 | 49.4 |
+| typ | 0.1 mA | 100 pF | 3.92 | 1.2 | 79.1 | 80.6 | 73.4 | 57.5 | 77.0 |
+| typ | 1 mA | 100 pF | 0.755 | 2.7 | 82.7 | 84.7 | 92.4 | 34.1 | 76.8 |
+| typ | 20 mA | 100 pF | 0.118 | 11 | 81.5 | 82.2 | 96.4 | 37.9 | 51.3 |
+| slow | none | 0 pF | 27 | 3.4 | 70.5 | 79.4 | 73.4 | 96.4 | 71.2 |
+| slow | 0.1 mA | 0 pF | 4.3 | 1.3 | 99.5 | 101.2 | 90.5 | 99.7 | 96.6 |
+| slow | 1 mA | 0 pF | 0.792 | 2.7 | 88.7 | 90.8 | 99.4 | 79.6 | 81.1 |
+| slow | 20 mA | 0 pF | 0.123 | 10 | 86.1 | 86.8 | 110.1 | 63.3 | 54.8 |
+| slow | none | 100 pF | 27 | 0.78 | 55.7 | 56.7 | 31.0 | 55.6 | 54.0 |
+| slow | 0.1 mA | 100 pF | 4.3 | 1.3 | 85.6 | 87.1 | 77.4 | 52.6 | 82.6 |
+| slow | 1 mA | 100 pF | 0.792 | 2.7 | 85.5 | 87.3 | 95.8 | 34.0 | 77.7 |
+| slow | 20 mA | 100 pF | 0.123 | 10 | 84.6 | 85.1 | 97.6 | 43.5 | 53.6 |
+| fast | none | 0 pF | 7.8 | 0.84 | 93.8 | 95.3 | 82.4 | 117.8 | 93.3 |
+| fast | 0.1 mA | 0 pF | 3.13 | 1.2 | 89.9 | 91.6 | 87.1 | 108.1 | 88.6 |
+| fast | 1 mA | 0 pF | 0.721 | 2.6 | 84.3 | 86.4 | 93.4 | 83.4 | 79.9 |
+| fast | 20 mA | 0 pF | 0.113 | 11 | 80.7 | 82.0 | 114.3 | 64.4 | 53.0 |
+| fast | none | 100 pF | 7.8 | 0.68 | 65.8 | 65.9 | 57.0 | 78.2 | 64.3 |
+| fast | 0.1 mA | 100 pF | 3.13 | 1.2 | 74.9 | 76.1 | 72.0 | 65.9 | 73.3 |
+| fast | 1 mA | 100 pF | 0.721 | 2.6 | 79.9 | 81.8 | 88.7 | 35.4 | 75.3 |
+| fast | 20 mA | 100 pF | 0.113 | 11 | 78.9 | 80.0 | 106.2 | 36.9 | 51.3 |
 
-Margins are in degrees. Over the specification's cases Mz holds 74.7 degrees at worst on the extracted core (fast, 0.1 mA, 100 pF), and 49.8 degrees at no load (typ, 100 pF). The unity-gain frequency rises from 1.2 MHz at 0.1 mA to 11 to 12 MHz at 20 mA, because the amplifier's tail copies four times the replica current. Extraction of the core costs 0.1 to 1.1 degrees and 1 to 5% of the unity-gain frequency. In the CI run of 91afff1 signoff notes that some operating points converged only through ngspice's transient fallback: one loop-gain run (slow, 0.1 mA, 100 pF, iref 0.8 uA) and the four load-step runs at slow. The loop-gain bench requires the operating point to regulate (vout was 0.8997 V there), and the load-step figures are read against a settled window before each edge, so both were kept. That fallback was not investigated further.
+Margins are in degrees. Over the specification's cases Mz holds 74.9 degrees at worst with every block extracted (fast, 0.1 mA, 100 pF), and 50.5 degrees at no load (typ, 100 pF). The unity-gain frequency rises from 1.2 MHz at 0.1 mA to 10 to 11 MHz at 20 mA, because the amplifier's tail copies four times the replica current. Extraction costs 0.5 to 2.1 degrees in the specification's cases, and at no load and 0 pF 7.5 (typ) and 8.9 degrees (slow), where the margin stays at 70 degrees or more. Rz at 20 mA is 113 to 123 Ohm, against 108 to 112 Ohm before the replica bound, whose drop lowers the replica's drain voltage and with it MD's current.
 
-What sets Rz follows from the table. At no load MD carries only the replica of the divider's 11 uA, some tens of nA, so Mz is in weak inversion and shares the current with rz1. Rz is then 19.8 kOhm (typ), 26.5 kOhm (slow) and 7.8 kOhm (fast, 85 C), and rz1 holds it near the output pole. From 0.1 mA up MD carries the replica current alone and Mz sets Rz, 3.1 to 4.3 kOhm at 0.1 mA, about 0.75 kOhm at 1 mA and 108 to 112 Ohm at 20 mA. rz1 then carries under 8% of the current at 0.1 mA and 0.2% at 20 mA.
+What sets Rz follows from the table. At no load MD carries only the replica of the divider's 11 uA, some tens of nA, so Mz is in weak inversion and shares the current with rz1. Rz is then 20.1 kOhm (typ), 27.0 kOhm (slow) and 7.8 kOhm (fast, 85 C), and rz1 holds it near the output pole. From 0.1 mA up MD carries the replica current alone and Mz sets Rz, 3.1 to 4.3 kOhm at 0.1 mA, about 0.75 kOhm at 1 mA and 113 to 123 Ohm at 20 mA. rz1 then carries under 8% of the current at 0.1 mA and 0.2% at 20 mA.
 
-Without the feed-forward capacitor the worst margin is 48.8 degrees (typ, 20 mA, 100 pF) against 79.1 degrees with it, so at 20 mA the capacitor adds about 30 degrees. The unity-gain frequency of 11 to 12 MHz there lies above the pole of the divider's source impedance at fb against the amplifier's input, and Cff cancels that pole. Below 1 mA the loop is slow enough that the capacitor adds under 4 degrees.
+Without the feed-forward capacitor the worst margin over the specification's cases is 51.3 degrees (fast and typ, 20 mA, 100 pF) against 78.9 degrees with it, so at 20 mA the capacitor adds about 30 degrees. The unity-gain frequency of 10 to 11 MHz there lies above the pole of the divider's source impedance at fb against the amplifier's input, and Cff cancels that pole. Below 1 mA the loop is slow enough that the capacitor adds at most 3 degrees.
 
 ## Fixed nulling resistor
 
-`make fixed-rz` replaces the whole nulling network (Mz and rz1) by one rhigh resistor on patched copies, for nine values log-spaced from 0.5 to 70 kOhm, and runs each value and Mz through the loop-gain bench (the 24 cases above at each corner) and the no-load bench (next section) at typ, slow and fast (build/char/fixed_rz.txt). The resistors run on the schematic, and Mz on the schematic and on the extracted core. The worst margin is over the specification's 18 cases. The no-load margins are the least over the corners at 0 and 100 pF, and the no-load figures are the largest excursion after either edge and the ringing from 2 to 5 us after it.
+`make fixed-rz` replaces the whole nulling network (Mz and rz1) by one rhigh resistor on patched copies, for nine values log-spaced from 0.5 to 70 kOhm, and runs each value and Mz through the loop-gain bench (the 24 cases above at each corner) and the no-load bench (next section) at typ, slow and fast (build/char/fixed_rz.txt). The figures are from the sources of d7508d7, with the limiter in the core. The resistors run on the schematic, and Mz on the schematic and with every block extracted. The worst margin is over the specification's 18 cases. The no-load margins are the least over the corners at 0 and 100 pF, and the no-load figures are the largest excursion after either edge and the ringing from 2 to 5 us after it.
 
 | Nulling | Worst margin (deg) | Where | No load, 0 pF (deg) | No load, 100 pF (deg) | No-load excursion (mV) | No-load ringing (mV) | Fails |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Mz, extracted | 74.7 | fast, 0.1 mA, 100 pF | 78.3 (slow) | 49.8 (typ) | 83.3 | 1.01 | none |
-| Mz, schematic | 75.4 | fast, 0.1 mA, 100 pF | 78.4 (slow) | 50.8 (typ) | 78.0 | 0.97 | none |
-| 0.5 kOhm | 67.5 | fast, 0.1 mA, 100 pF | 68.7 (typ) | 27.6 (typ) | 84.4 | 17.15 | no-load ringing |
-| 0.927 kOhm | 68.8 | fast, 0.1 mA, 100 pF | 69.9 (typ) | 28.3 (typ) | 83.4 | 16.29 | no-load ringing |
-| 1.72 kOhm | 71.2 | fast, 0.1 mA, 100 pF | 72.3 (typ) | 29.5 (typ) | 81.9 | 14.81 | no-load ringing |
-| 3.19 kOhm | 57.9 | typ, 20 mA, 100 pF | 76.5 (typ) | 31.7 (typ) | 79.9 | 12.40 | no-load ringing |
-| 5.92 kOhm | 44.5 | typ, 20 mA, 100 pF | 84.1 (typ) | 35.6 (typ) | 78.3 | 8.89 | phase margin, no-load ringing |
-| 11 kOhm | 38.0 | fast, 20 mA, 100 pF | 97.5 (typ) | 42.3 (typ) | 77.2 | 4.67 | phase margin, no-load ringing |
-| 20.4 kOhm | 32.5 | slow, 1 mA, 100 pF | 95.3 (slow) | 51.4 (typ) | 78.7 | 1.16 | phase margin |
-| 37.7 kOhm | 25.3 | fast, 1 mA, 100 pF | 56.5 (slow) | 50.4 (slow) | 84.3 | 0.50 | phase margin |
-| 70 kOhm | 21.1 | typ, 0.1 mA, 100 pF | 41.7 (slow) | 31.1 (slow) | 88.4 | 1.43 | phase margin |
+| Mz, extracted | 74.9 | fast, 0.1 mA, 100 pF | 70.5 (slow) | 50.5 (typ) | 81.6 | 1.29 | none |
+| Mz, schematic | 76.1 | fast, 0.1 mA, 100 pF | 79.4 (slow) | 51.3 (typ) | 76.9 | 0.87 | none |
+| 0.5 kOhm | 68.4 | fast, 0.1 mA, 100 pF | 68.8 (typ) | 28.0 (typ) | 83.1 | 16.55 | no-load ringing |
+| 0.927 kOhm | 69.7 | fast, 0.1 mA, 100 pF | 70.1 (typ) | 28.6 (typ) | 82.2 | 15.72 | no-load ringing |
+| 1.72 kOhm | 72.0 | fast, 0.1 mA, 100 pF | 72.4 (typ) | 29.8 (typ) | 80.7 | 14.29 | no-load ringing |
+| 3.19 kOhm | 61.6 | typ, 20 mA, 100 pF | 76.5 (typ) | 32.0 (typ) | 78.8 | 11.95 | no-load ringing |
+| 5.92 kOhm | 47.6 | typ, 20 mA, 100 pF | 84.1 (typ) | 35.9 (typ) | 77.3 | 8.54 | no-load ringing |
+| 11 kOhm | 40.6 | fast, 20 mA, 100 pF | 97.3 (typ) | 42.7 (typ) | 75.9 | 4.45 | phase margin, no-load ringing |
+| 20.4 kOhm | 34.0 | slow, 1 mA, 100 pF | 96.4 (slow) | 51.9 (typ) | 77.6 | 1.07 | phase margin |
+| 37.7 kOhm | 26.6 | fast, 1 mA, 100 pF | 57.6 (slow) | 50.6 (slow) | 83.2 | 0.50 | phase margin |
+| 70 kOhm | 21.3 | typ, 0.1 mA, 100 pF | 42.7 (slow) | 31.2 (slow) | 87.1 | 1.41 | phase margin |
 
-Every fixed value fails one of the two goals. The values up to 3.19 kOhm hold the margin (71.2 degrees at best, at 1.72 kOhm) but leave the output ringing 12 to 17 mV at no load, against the project's 2 mV row, because the zero then lies far above the output pole there. From 5.92 kOhm up the zero comes down to the output pole at no load, but at 1 and 20 mA a large Rz forms a pole with the pass gate's capacitance near the unity-gain frequency, and the margin falls to 44.5 degrees or less. The values that meet the ringing row (20.4 and 37.7 kOhm) give 32.5 and 25.3 degrees at best. Mz meets both with 74.7 degrees and 1.01 mV on the extracted core. The excursion row (150 mV) is met by every value, so the ringing and the margin decide.
+Every fixed value fails one of the two goals. The values up to 5.92 kOhm hold the margin (72.0 degrees at best, at 1.72 kOhm) but leave the output ringing 8.5 to 16.6 mV at no load, against the project's 2 mV row, because the zero then lies far above the output pole there. From 11 kOhm up the zero comes down to the output pole at no load, but at 1 and 20 mA a large Rz forms a pole with the pass gate's capacitance near the unity-gain frequency, and the margin falls to 40.6 degrees or less. The values that meet the ringing row (20.4 and 37.7 kOhm) give 34.0 and 26.6 degrees at best. Mz meets both with 74.9 degrees and 1.29 mV with every block extracted. The excursion row (150 mV) is met by every value, so the ringing and the margin decide. The limiter stays idle in both benches, since the arm holds it off at no load and the loop-gain bench has no transient.
 
 ## No load
 
-The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. On the extracted core (`make fixed-rz`, Mz extracted) the excursion is 83.3 mV at most (typ, 0 pF), the ringing 1.01 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The output sits 0.4 to 0.8 mV above 0.9 V at typ and slow and 0.4 mV below it at fast. The no-load margin is 49.8 degrees or more at 100 pF and 78.3 degrees or more at 0 pF, with Rz set by rz1 (loop gain above).
+The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. With every block extracted (`make fixed-rz`, Mz extracted, sources of d7508d7) the excursion is 81.6 mV at most (typ, 0 pF), the ringing 1.29 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The no-load margin is 50.5 degrees or more at 100 pF and 70.5 degrees or more at 0 pF, with Rz set by rz1 (loop gain above). The limiter stays idle here, because its arm needs a few mA in the pass device.
 
-The supply-rejection stretch row (30 dB at 100 kHz and 20 mA) gives 39.8 dB at typ on the extracted core (`signoff sim signoff/gaynor.toml psr --corner typ`), and the quiescent stretch row (30 uA) 28.4 uA (quiescent bench at typ). The figures at every corner are those of the CI run in the README.
+The supply-rejection stretch row (30 dB at 100 kHz and 20 mA) and the quiescent stretch row (30 uA) are met at every corner in the CI run in the README.
 
 ## Release and the overshoot limiter
 
-The project's row release_overshoot runs the loadstep bench from no load up to 20 mA and back to no load, the divider alone, with 1 us and 300 ns edges at 0 and 100 pF (`light = 0`). The figures are from the CI run of d7508d7, every block extracted, in mV.
+The project's row release_overshoot runs the loadstep bench from no load up to 20 mA and back to no load, the divider alone, with 1 us and 300 ns edges at 0 and 100 pF (`light = 0`). The figures are from the sources of 543cd61, every block extracted, in mV (the same as the CI run in the README).
 
 | Corner | 1 us, 0 pF | 1 us, 100 pF | 300 ns, 0 pF | 300 ns, 100 pF |
 | --- | --- | --- | --- | --- |
-| typ | 49.9 | 49.3 | 49.1 | 49.4 |
-| slow | 74.7 | 65.1 | 67.3 | 62.9 |
-| fast | 34.8 | 35.7 | 33.8 | 34.1 |
+| typ | 59.6 | 55.6 | 67.7 | 64.0 |
+| slow | 70.7 | 61.0 | 87.2 | 72.5 |
+| fast | 53.0 | 52.5 | 56.9 | 56.8 |
 
-Before the limiter the same release overshot 172.8 mV at typ and 0 pF with 1 us edges and 205.0 mV with 300 ns edges (extracted, the review of ee83144), and 181.9 and 215.6 mV on the schematic. The 0.1 to 20 mA step with 300 ns edges now overshoots 67.2 mV at worst (slow, 0 pF), against 151.8 mV at fast before. The same runs print the undershoot of the step from no load to 20 mA that precedes each release, 187.6 to 250.3 mV with 1 us edges and 272.6 to 347.7 mV with 300 ns edges, which no row holds (datasheet, known limits).
+Before the limiter the same release overshot 172.8 mV at typ and 0 pF with 1 us edges and 205.0 mV with 300 ns edges (extracted, the review of ee83144), and 181.9 and 215.6 mV on the schematic. The 0.1 to 20 mA step with 300 ns edges now overshoots 87.3 mV at worst (slow, 0 pF), against 151.8 mV at fast before. The same runs print the undershoot of the step from no load to 20 mA that precedes each release, 187.6 to 250.3 mV with 1 us edges and 272.6 to 347.7 mV with 300 ns edges, which no row holds (datasheet, known limits).
 
-The attempts behind the limiter's sizes are in the design failures ("Release to no load overshot 182 mV"). Its trip, measured as a DC sweep of an offset in series with the 1 MOhm resistor on the limiter alone (schematic, mirror node at 0.5 V so that the arm is on), is 15 to 17 mV at typ and fast and 12 to 15 mV at slow at the gain device's gate. The dump stayed off at 20 mA over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, extracted), in a copy of the dropout bench patched to save the limiter's nodes: the gain stage's output stayed at 1.139 V or more and the hold at 80 mV or less.
+The attempts behind the limiter's sizes are in the design failures ("Release to no load overshot 182 mV" and "Limiter trip of 7 mV at fast"). Its trip was measured on the limiter alone (schematic, mirror node at 0.5 V so that the arm is on) as a DC sweep of an offset in series with its 1 MOhm resistor, which moves the gain device's gate against its diode. It is 12 mV at every corner (11.5, 11.8 and 12.6 mV at fast, slow and typ) with a sigma of 2.1 mV over 24 mismatch seeds at each corner. The release depends on the trip, since the limiter must fire on the slow rise before the spike. Over 20 mismatch seeds at each of slow and typ (300 ns, 0 pF, every block extracted, the release row with samples in a patched copy of the configuration) it overshoots 43 to 138 mV, with seven seeds above 100 mV.
 
 ## Start-up against the vin ramp
 
-`make startup-ramps` runs the start-up bench at 0 pF with vin ramps from 50 ns to 300 us at the three corners, every block extracted (sources of d7508d7, build/char/startup_ramps.txt). Settling is timed from the start of the ramp, so the ramps above 10 us settle after the ramp ends, and the start-up row (20 us) holds the 1 us ramp only.
+`make startup-ramps` runs the start-up bench at 0 pF with vin ramps from 50 ns to 300 us at the three corners, every block extracted (sources of 543cd61, build/char/startup_ramps.txt). Settling is timed from the start of the ramp, so the ramps above 10 us settle after the ramp ends, and the start-up row (20 us) holds the 1 us ramp only.
 
 | Ramp | Peak, typ (V) | Peak, slow (V) | Peak, fast (V) | Settling, slow (us) |
 | --- | --- | --- | --- | --- |
-| 50 ns | 0.908 | 0.900 | 0.934 | 9.1 |
-| 300 ns | 0.908 | 0.900 | 0.909 | 9.2 |
-| 1 us | 0.908 | 0.900 | 0.909 | 9.4 |
-| 3 us | 0.908 | 0.900 | 0.909 | 10.0 |
-| 5 us | 0.908 | 0.900 | 0.934 | 10.5 |
-| 7 us | 0.909 | 0.900 | 0.957 | 10.1 |
-| 10 us | 0.928 | 0.900 | 0.957 | 10.9 |
-| 14 us | 0.929 | 0.916 | 0.953 | 14.1 |
-| 20 us | 0.928 | 0.919 | 0.947 | 20.0 |
-| 30 us | 0.926 | 0.918 | 0.942 | 27.0 |
-| 50 us | 0.921 | 0.913 | 0.941 | 42.6 |
+| 50 ns | 0.910 | 0.904 | 0.934 | 9.1 |
+| 300 ns | 0.910 | 0.904 | 0.909 | 9.2 |
+| 1 us | 0.910 | 0.904 | 0.909 | 9.4 |
+| 3 us | 0.910 | 0.904 | 0.909 | 9.9 |
+| 5 us | 0.910 | 0.904 | 0.934 | 10.5 |
+| 7 us | 0.910 | 0.904 | 0.957 | 11.0 |
+| 10 us | 0.921 | 0.905 | 0.957 | 11.6 |
+| 14 us | 0.927 | 0.908 | 0.953 | 11.5 |
+| 20 us | 0.924 | 0.917 | 0.947 | 20.0 |
+| 30 us | 0.923 | 0.916 | 0.942 | 27.7 |
+| 50 us | 0.920 | 0.913 | 0.938 | 43.6 |
 | 100 us | 0.914 | 0.906 | 0.935 | 81.1 |
 | 300 us | 0.907 | 0.901 | 0.930 | 243.4 |
 
@@ -210,16 +210,16 @@ At fast the output still ends near 0.9 V and at typ near 0.48 V, each held by a 
 
 ## Crossings
 
-`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF, each with iref at 0.8, 1 and 1.2 uA), load step (1 us and 300 ns edges), start-up, no load and the self-test at four crossings, with every block of the regulator from its extraction as in signoff's rows (run at 0d303af, build/char/crossings_*.txt). Every row that these benches carry is met at each crossing except the overshoot with 300 ns edges at ff, 85 C, 1.32 V with wcs passives, the row that is also missed at the fast corner (signoff/pending).
+`make crossings` runs dropout, loop gain (0.1 mA with 100 pF, 20 mA with 0 pF, each with iref at 0.8, 1 and 1.2 uA), load step (1 us and 300 ns edges and the release to no load), start-up (with the slower ramps), no load and the self-test at four crossings, with every block of the regulator from its extraction as in signoff's rows (sources of 543cd61, build/char/crossings_*.txt). Every row that these benches carry is met at each crossing.
 
-| Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot, 1 us | Overshoot, 1 us | Undershoot, 300 ns | Overshoot, 300 ns | Start-up, settle and peak | No-load excursion and ringing | Self-test |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, 85 C, 1.1 V, bcs | -0.08 mV | 71.2 deg | 79.9 deg | 94.5 mV | 108.5 mV | 144.7 mV | 143.8 mV | 3.9 us, 0.897 V | 54.4 mV, 0.03 mV | passes |
-| ss, -20 C, 1.32 V, wcs | -0.56 mV | 86.0 deg | 85.6 deg | 63.5 mV | 79.3 mV | 101.8 mV | 108.1 mV | 9.4 us, 0.900 V | 69.3 mV, 0.90 mV | passes |
-| ff, 85 C, 1.32 V, wcs | -0.15 mV | 78.4 deg | 83.5 deg | 94.1 mV | 114.6 mV | 144.5 mV | 154.2 mV | 7.4 us, 0.894 V | 57.8 mV, 0.09 mV | passes |
-| ss, -20 C, 1.1 V, bcs | -0.56 mV | 78.3 deg | 82.3 deg | 64.4 mV | 78.6 mV | 104.2 mV | 108.5 mV | 4.9 us, 0.900 V | 60.1 mV, 0.27 mV | passes |
+| Crossing | Dropout | Margin, 0.1 mA, 100 pF | Margin, 20 mA, 0 pF | Undershoot, 1 us | Overshoot, 1 us | Undershoot, 300 ns | Overshoot, 300 ns | Release to no load | Start-up, settle and peak | Peak, slower ramps | No-load excursion and ringing | Self-test |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, 85 C, 1.1 V, bcs | -0.48 mV | 72.3 deg | 80.2 deg | 95.6 mV | 55.3 mV | 148.2 mV | 59.9 mV | 59.9 mV | 5.3 us, 0.908 V | 0.959 V | 47.8 mV, 0.02 mV | passes |
+| ss, -20 C, 1.32 V, wcs | -0.69 mV | 86.0 deg | 85.8 deg | 64.8 mV | 69.4 mV | 105.6 mV | 78.3 mV | 78.2 mV | 9.3 us, 0.906 V | 0.916 V | 69.6 mV, 1.25 mV | passes |
+| ff, 85 C, 1.32 V, wcs | -0.60 mV | 79.2 deg | 83.6 deg | 95.2 mV | 41.2 mV | 148.1 mV | 46.7 mV | 46.8 mV | 9.0 us, 0.904 V | 0.937 V | 50.0 mV, 0.08 mV | passes |
+| ss, -20 C, 1.1 V, bcs | -0.66 mV | 78.3 deg | 82.7 deg | 65.8 mV | 78.7 mV | 107.5 mV | 106.6 mV | 126.5 mV | 4.9 us, 0.907 V | 0.914 V | 60.2 mV, 0.23 mV | passes |
 
-Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step and no-load figures are the worse of 0 and 100 pF. The self-test's supply current of each step lies within 5.4% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.62 to 0.68 mA drawn on average and vout at most 0.957 V after the phase. Against the earlier crossing run with only the core drawn (sources of f1b3646), the drawn blocks lower the margin at 0.1 mA by 0.7 to 0.8 degrees at each crossing, and they move the 300 ns figures as at the sign-off corners (Drawing cost): the undershoot at ff, 85 C, 1.1 V falls from 150.6 to 144.7 mV and the overshoot at ff, 85 C, 1.32 V from 161.8 to 154.2 mV.
+Dropout is read at 1.1 V at every crossing, as its row asks. The margins are the least over the three iref values. The load-step, release and no-load figures are the worst of 0 and 100 pF and of both edges. The self-test's supply current of each step lies within 5.7% of its sinks at every crossing, the most at ff, 85 C, 1.1 V. Its check phase passes at every crossing, with 0.48 to 0.58 mA drawn on average and vout at most 0.943 V after the phase. The release's worst case, 126.5 mV at ss, -20 C, 1.1 V with bcs passives (300 ns, 0 pF), is the limiter's least margin of any run with the nominal devices. The earlier crossing run at 0d303af, before the limiter, missed the 300 ns overshoot at ff, 85 C, 1.32 V with wcs passives (154.2 mV), which is now 46.7 mV.
 
 The sinks alone are run at the four crossings by `make sink-currents` (see the sinks section), and every edge lies within 2 to 3 us.
 

@@ -47,16 +47,16 @@ Each figure gives its source. "Extracted" means every block of the regulator (er
 | phase margin at the ends of iref's range | 0.1 mA, 100 pF, iref 0.8 and 1.2 uA | at least 45 deg | 73.7 deg (fast, 1.2 uA) | extracted | signoff, loopgain |
 | unity-gain frequency | 0.1 mA and 20 mA, 0 and 100 pF | | 1.16 to 1.30 MHz and 10.4 to 11.4 MHz | extracted | signoff, loopgain |
 | load-step undershoot | 0.1 to 20 mA, 1 us edges, 0 and 100 pF | under 150 mV | 96.1 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot | the same step back | under 150 mV | 74.3 mV (slow, 0 pF) | extracted | signoff, loadstep |
+| load-step overshoot | the same step back | under 150 mV | 70.4 mV (slow, 0 pF) | extracted | signoff, loadstep |
 | load-step undershoot, 300 ns edges | 0.1 to 20 mA, 0 and 100 pF | under 150 mV (project row) | 148.7 mV (fast, 100 pF) | extracted | signoff, loadstep |
-| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 67.2 mV (slow, 0 pF) | extracted | signoff, loadstep |
-| release to no load | 20 mA to the divider alone, 1 us and 300 ns edges, 0 and 100 pF | under 150 mV (project row) | 74.7 mV (slow, 1 us, 0 pF) | extracted | signoff, loadstep |
+| load-step overshoot, 300 ns edges | the same step back | under 150 mV (project row) | 87.3 mV (slow, 0 pF) | extracted | signoff, loadstep |
+| release to no load | 20 mA to the divider alone, 1 us and 300 ns edges, 0 and 100 pF | under 150 mV (project row) | 87.2 mV (slow, 300 ns, 0 pF) | extracted | signoff, loadstep |
 | load regulation | vin 1.2 to 1.32 V | under 0.5 mV/mA | 0.030 mV/mA (fast, 1.2 V) | extracted | signoff, loadreg |
 | output error before trim | 40 mismatch seeds, slow, 1.1 V, 0 C | within 3% | -0.38% | extracted | signoff, accuracy |
 | start-up to within 1% | 1 us vin ramp, 0 and 100 pF | under 20 us | 9.4 us (slow) | extracted | signoff, startup |
 | start-up peak | the same | under 1.0 V | 0.909 V (fast) | extracted | signoff, startup |
 | start-up peak, slower ramps | vin ramps of 3, 7 and 30 us, 0 pF | under 1.0 V (project row) | 0.957 V (fast, 7 us) | extracted | signoff, startup |
-| start-up peak, any ramp | vin ramps from 50 ns to 300 us, 0 pF | | 0.957 V (fast, 10 us) | extracted | `make startup-ramps` at d7508d7 |
+| start-up peak, any ramp | vin ramps from 50 ns to 300 us, 0 pF | | 0.957 V (fast, 10 us) | extracted | `make startup-ramps` at 543cd61 |
 | quiescent current | typ, 1.2 V, no load | under 60 uA | 28.7 uA | extracted | signoff, quiescent |
 | quiescent current (stretch) | the same | under 30 uA | 28.7 uA | extracted | signoff, quiescent |
 | supply rejection at 100 kHz (stretch) | 20 mA | at least 30 dB | 35.8 dB (slow), 40.0 dB (typ), 40.8 dB (fast) | extracted | signoff, psr |
@@ -100,7 +100,7 @@ Supply rejection at 20 mA and 100 pF from the model (`make model-records`). The 
 
 ![Drawn core](core_layout.png)
 
-The drawn core from build/gds/core.gds (`make layout-png`): the amplifier, bias and replica rows on the left under the 5 pF soft-start capacitor, and the Miller network on the right, with the two plates of Cc above Mz, MD and rz1.
+The drawn core from build/gds/core.gds (`make layout-png`): the amplifier, bias and replica rows on the left under the 5 pF soft-start capacitor, and the Miller network on the right, with the two plates of Cc above Mz, MD and rz1, and the limiter with its two capacitors and its resistor under Cc at the right.
 
 ![Drawn regulator](regulator_layout.png)
 
@@ -119,13 +119,13 @@ What sets Rz depends on the load. The loaded rows are the rz_ohm figure of signo
 | 1 mA | 755 Ohm | 792 Ohm | 721 Ohm | Mz |
 | 20 mA | 118 Ohm | 123 Ohm | 113 Ohm | Mz, clear of the pole that Rz forms with the pass gate |
 
-The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz` on the sources of d7508d7, schematic) finds every value from 0.5 to 5.92 kOhm ringing 8.5 to 16.6 mV at no load and every value from 11 kOhm up losing the margin to 40.6 deg or less at 0.1 to 20 mA. The unity-gain frequency rises with the load, from 0.6 to 3.4 MHz at no load (extracted, `make loop-margins`) and 1.2 to 1.3 MHz at 0.1 mA to 10.4 to 11.4 MHz at 20 mA (signoff, loopgain), because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 49 deg (schematic, `make no-feedforward` on the sources of f1b3646).
+The zero therefore sits near the output pole at no load and light load, and at 20 mA it stays far from the pole of Rz with the gate capacitance. No fixed resistor does both: a sweep of nine values from 0.5 to 70 kOhm (`make fixed-rz` on the sources of d7508d7, schematic) finds every value from 0.5 to 5.92 kOhm ringing 8.5 to 16.6 mV at no load and every value from 11 kOhm up losing the margin to 40.6 deg or less at 0.1 to 20 mA. The unity-gain frequency rises with the load, from 0.6 to 3.4 MHz at no load (extracted, `make loop-margins`) and 1.2 to 1.3 MHz at 0.1 mA to 10.4 to 11.4 MHz at 20 mA (signoff, loopgain), because the amplifier's tail follows the replica current. The 2 pF MIM capacitor from vout to fb (Cff) is part of the compensation. It cancels the pole of the divider's source impedance at fb against the amplifier's input, and without it the margin at 20 mA falls from 79 to 51 deg (schematic, `make no-feedforward` on the sources of 543cd61).
 
 ## Overshoot limiter
 
-When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 to 17 mV at the gain device's gate (DC, armed, over the three corners) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The limiter rests at 0.25 uA at typ (0.15 uA in its bias diode and 0.10 uA in the gain stage, operating point of the schematic at no load), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
+When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 mV at the gain device's gate (DC, armed, at every corner, with a sigma of 2.1 mV over mismatch) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The gain device is cascoded from a diode stacked on its own bias diode, so that both sit at the same drain voltage and the trip does not move with DIBL. The limiter rests at 0.25 uA at typ (0.15 uA in its bias diodes and 0.10 uA in the gain stage, operating point of the schematic at no load), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
 
-With the limiter a release from 20 mA to no load overshoots 74.7 mV at worst with 1 us edges and 67.3 mV with 300 ns edges (slow, 0 pF), and 0.1 to 20 mA and back with 1 us edges overshoots 74.3 mV, against 172.8 mV, 205.0 mV and 111.3 mV before it (signoff, loadstep). Sinks that dropped 20 mA at once in a test abort, as the planted fault makes them, would still be held to 68 to 72 mV (extracted, faults check of the same CI run). The limiter also fires while vout rises at power-up, where the pass device is fully on, and draws its milliamperes from vin there.
+With the limiter a release from 20 mA to no load overshoots 70.7 mV at worst with 1 us edges and 87.2 mV with 300 ns edges (slow, 0 pF), and 0.1 to 20 mA and back with 1 us edges overshoots 70.4 mV, against 172.8 mV, 205.0 mV and 111.3 mV before it (signoff, loadstep). Over mismatch the release with 300 ns edges spreads from 43 to 138 mV (characterisation notes). Sinks that dropped 20 mA at once in a test abort, as the planted fault makes them, would still be held to 68 to 72 mV (extracted, faults check of the same CI run). The limiter also fires while vout rises at power-up, where the pass device is fully on, and draws its milliamperes from vin there.
 
 ## Error amplifier
 
@@ -135,7 +135,7 @@ The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMO
 
 The specification's vin ramp takes 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 5.4 to 9.4 us, the longest at slow, and peaks at 0.909 V (signoff, startup).
 
-With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.929 V at typ and 0.919 V at slow (extracted, `make startup-ramps` at d7508d7, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner.
+With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.927 V at typ and 0.917 V at slow (extracted, `make startup-ramps` on the sources of 543cd61, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner.
 
 At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
 
@@ -203,7 +203,7 @@ Every block of the regulator is drawn, and layout/regulator.py places them aroun
 
 | Block | Size (um) | Area (um2) |
 | --- | --- | --- |
-| core: amplifier, Miller network, bias | 199.9 by 91.4 | 18,256 |
+| core: amplifier, Miller network, limiter, bias | 199.9 by 91.4 | 18,256 |
 | pass device, replica and gate pull-up | 63.1 by 71.2 | 4,491 |
 | divider with the 2 pF feed-forward capacitor | 81.9 by 38.3 | 3,133 |
 | window comparator with its check switches | 91.3 by 56.9 | 5,198 |
@@ -233,7 +233,7 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 - A step from no load to 20 mA, a wake from sleep, undershoots by 187.6 to 250.3 mV with 1 us edges and by 272.6 to 347.7 mV with 300 ns edges (extracted, the loadstep runs of the release row in the CI run of d7508d7, which print the undershoot of the step that precedes the release). No row holds it. At no load the tail is its eight bias units, and the gate must slew 0.3 to 0.4 V before the pass device takes the load. A boost of the tail fired by a falling vout (schematic) moved the 0 pF case by under 1 mV and raised the no-load step to 147 mV, and was not kept. The specification's load range starts at 0.1 mA, where the same step undershoots by 96.1 mV.
 - The limiter's gain stage drives a node of about 1 fF. With 14 fF of wiring on it, in a first drawing, the limiter fired after the release's spike instead of before it, and the release overshot 178 mV (typ, 300 ns, 0 pF). Its drawing keeps that node as one short Metal1 strap.
 - The limiter fires during power-up while vout rises, and dumps 2 to 4 mA for about a microsecond, which vin supplies.
-- The line step with 100 ns edges and the run without Cff come from runs with the core alone drawn (sources of f1b3646 and 91afff1), and were not run again with every block drawn.
+- The line step with 100 ns edges comes from a run with the core alone drawn (sources of 91afff1), and was not run again with every block drawn.
 - The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
 - The sinks' row feeds ideal 10 uA references and leaves out the sinks' wire resistance. A run of the sinks' configuration with wire resistance at 54123ff, at typ only and outside CI, lowered each leg by about 2% (0.73% worst error against 1.63%). The slow corner with wire resistance did not finish in 30 minutes and was not run again.
 - The window's row holds the comparators' offset without mismatch. Twenty mismatch seeds of the extracted window at typ, in a run outside CI, gave a sigma of 0.74 mV (uv) and 0.40 mV (ov) and one seed at 2.09 mV, beyond the row's 2 mV; the window trip rows with 40 seeds hold the thresholds (-8.21 to -7.84% and 8.09 to 8.56%).

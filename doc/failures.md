@@ -60,6 +60,8 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 3. The overshoot limiter of the book on internally compensated LDO regulators (Sect. 5.3.1): a discharge NMOS on vout, driven through an inverter from a gain stage that is ac-coupled to vout. The overshoot fell to 134 mV at typ and 146 mV at fast (300 ns, 0 pF), but vout rang from 0.83 to 1.01 V with a period near 40 ns, because the dump followed vout within a few ns against a few pF.
 4. The present limiter. The inverter became a fast attack and a slow decay on a 0.25 pF hold, so a firing dumps 2 to 4 mA for about a microsecond while the loop catches up, and the gain stage trips at about 25 mV of kick. The release overshoots 39 to 58 mV (schematic). With this limiter a 0.1 mA step at no load fired the dump, and its release rang 24 mV (typ, 100 pF), against the no-load ringing row's 2 mV. A trip at 42 mV stopped the ringing but fired too late for the release (195 mV at fast, 300 ns). Fix: the gain stage is armed through a device that mirrors the replica, so it cannot fire while the pass device carries under a few mA. Arms of 3 to 12 um gave 149 to 45 mV at slow (1 us, 0 pF), and the 12 um arm fired on the no-load step, so the arm is 6 um.
 
+**Limiter trip of 7 mV at fast, and a latch behind it.** The limiter as first drawn tripped at 13 mV of kick at typ, 17 mV at slow and 7 mV at fast (a DC sweep of an offset at the gain device's gate, limiter alone, schematic), with a sigma of 2.1 mV over 60 mismatch seeds at each corner. Its gain device sat with its drain near vin and its diode at 0.2 V, and DIBL gave the gain device 1.5 times the diode's current, more at fast. A part with 7 mV of offset would hold the dump on, and the dump's own milliamperes, drawn through the pass device, would keep the arm on at no load too, so the part would latch at a few mA. Fix: a cascode on the gain device, biased from a second diode stacked on the first, which holds the gain device's drain at the diode's voltage, and a load of 1.4 times the diode current. The trip is 12 mV at every corner with the same sigma. A load of 1.5 times gave 14 to 16 mV, and the release then overshot 131 mV (slow, 300 ns, 0 pF, extracted), and twice the bias current raised the trip to 17 to 18 mV and the release to 147 mV (schematic), because the limiter must fire on the slow rise before the spike. With 1.4 times the release overshoots 87.2 mV at worst (extracted), and 43 to 138 mV over 20 mismatch seeds at each of slow and typ (300 ns, 0 pF), in one attempt after the two above.
+
 **Start-up peak of 0.992 V from a 7 us vin ramp at fast.** With a slower ramp the soft-start has finished before vin can support the output, so vout follows vin until the amplifier can lift the gate, which it can do only once vin is near 1.0 V at fast (schematic, 0.990 V with a 10 us ramp). In dropout the replica sees 0.6 V more drain voltage than the pass device and carries about 1 mA, and the adaptive tail copies it four times, so the input pair leaves saturation while vin is low. Fix: a 3.9 kOhm rppd between the replica's drain and its mirror diode. It drops 0.2 V at 20 mA, where it changes Rz by under 4%, and bounds the replica near 90 uA in dropout. The peak is now 0.961 V (fast, 7 us, schematic), in one attempt.
 
 ## Bias and test mode
