@@ -165,7 +165,7 @@ The plan was reviewed against the specification before the circuits were built, 
    * - H1
      - a release from 20 mA to no load overshoots 172.8 mV at typ and 0 pF with 1 us edges and 205.0 mV with 300 ns edges, because the adaptive tail follows the load and collapses while the gate is still short
      - serious
-     - an overshoot limiter in the core: a 3 um discharge NMOS on vout, fired by a gain stage ac-coupled to vout (0.6 pF, 1 MOhm), held on for about 1.5 us by a 0.25 pF hold, and armed through a copy of the replica so that it cannot fire below a few mA; the gain device is cascoded so that its trip is 12 mV at every corner; it rests at 0.25 uA
+     - an overshoot limiter in the core: a 3 um discharge NMOS on vout, fired by a gain stage ac-coupled to vout (0.6 pF, 1 MOhm), held on for about 1.5 us by a 0.25 pF hold, and armed through a copy of the replica so that it cannot fire below a few mA; the gain device is cascoded so that its trip is 12 mV at every corner; it rests at 0.22 uA at typ
      - the project's rows release_overshoot (1 us and 300 ns edges, 0 and 100 pF) and load_step_fast_overshoot at every corner: 87.2 mV and 87.3 mV at worst (slow, 300 ns, 0 pF, CI run of 543cd61); 43 to 138 mV over 20 mismatch seeds at each of slow and typ (300 ns, 0 pF, outside CI); the attempts in the design failures
    * - H2
      - a 1 Ohm short draws 302 to 491 mA, and its release lifts vout to 1.08 to 1.32 V
@@ -215,5 +215,5 @@ The plan was reviewed against the specification before the circuits were built, 
    * - J5
      - the quiescent slack of 1.6 uA was shared with no allocation, and a discharge device coupled straight from vout cannot swing far enough
      - moderate
-     - the limiter has a gain stage, a cascoded NMOS biased at 0.15 uA with a 0.21 uA load, and rests at 0.25 uA; the replica bound and the sinks' fall path draw nothing outside test mode
+     - the limiter has a gain stage, a cascoded NMOS biased at 0.15 uA with a 0.21 uA load, and rests at 0.22 uA at typ; the replica bound and the sinks' fall path draw nothing outside test mode
      - row quiescent_stretch: 28.7 uA at typ (CI run of 543cd61), 1.3 uA under 30 uA

@@ -1,13 +1,24 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[0:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
 import pya  # noqa: E402,F401
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# the kit's pcell library writes and deletes fixed file names in the temporary folder while it
+# loads, so two scripts that start together (signoff builds planted faults in parallel) remove
+# each other's files; each script therefore loads it in a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),

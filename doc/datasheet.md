@@ -123,7 +123,7 @@ The zero therefore sits near the output pole at no load and light load, and at 2
 
 ## Overshoot limiter
 
-When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 mV at the gain device's gate (DC, armed, at every corner, with a sigma of 2.1 mV over mismatch) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The gain device is cascoded from a diode stacked on its own bias diode, so that both sit at the same drain voltage and the trip does not move with DIBL. The limiter rests at 0.25 uA at typ (0.15 uA in its bias diodes and 0.10 uA in the gain stage, operating point of the schematic at no load), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
+When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 mV at the gain device's gate (DC, armed, at every corner, with a sigma of 2.1 mV over mismatch) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The gain device is cascoded from a diode stacked on its own bias diode, so that both sit at the same drain voltage and the trip does not move with DIBL. The limiter rests at 0.22 uA at typ and 0.30 uA at fast (0.15 uA in its bias diodes and 0.07 and 0.15 uA in the gain stage, operating point of the limiter alone on the schematic with its mirror node at the no-load 0.15 V), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
 
 With the limiter a release from 20 mA to no load overshoots 70.7 mV at worst with 1 us edges and 87.2 mV with 300 ns edges (slow, 0 pF), and 0.1 to 20 mA and back with 1 us edges overshoots 70.4 mV, against 172.8 mV, 205.0 mV and 111.3 mV before it (signoff, loadstep). Over mismatch the release with 300 ns edges spreads from 43 to 138 mV (characterisation notes). Sinks that dropped 20 mA at once in a test abort, as the planted fault makes them, would still be held to 68 to 72 mV (extracted, faults check of the same CI run). The limiter also fires while vout rises at power-up, where the pass device is fully on, and draws its milliamperes from vin there.
 

@@ -135,3 +135,5 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Planted circuit faults stopped working once their blocks were drawn.** In the first CI run with every block drawn, the feed-forward fault no longer applied to the regenerated divider netlist, and the stuck-off Mz fault gave no figures, because signoff found the folded core netlist no longer an extraction of the patched schematic. Fix: the feed-forward fault also wires the capacitor's plate to gnd in the drawn divider, and both faults rebuild their block's folded netlist. The phase-margin row catches them with 23.7 and 18.9 degrees.
 
 **Sink gate capacitors joined to gnd only through the substrate (LVS).** After compaction the capacitors' tap band had its riser on the right, and the borrowed tap-band helper, which assumes its bus on the left, stopped its Metal1 short of the via. Fix: a Metal1 box out to the riser.
+
+**Planted fault's layout build failed in CI.** In the CI run of 130fc12 the build of mz_stuck_off stopped in the kit's pcell library with 'No such file or directory: /tmp/via_stack_code_pre.py', and the faults check failed. signoff builds the planted faults in parallel, and the library writes and removes fixed file names in the temporary folder while it loads, so two layout scripts that start together remove each other's files. The run of d7508d7 passed only by its timing. Fix: layout/drawing.py loads the library with the temporary folder set to a folder of its own, and five layout scripts started together now all finish, each drawing the same cell as before.
