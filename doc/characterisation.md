@@ -155,7 +155,7 @@ Every fixed value fails one of the two goals. The values up to 5.92 kOhm hold th
 
 ## No load
 
-The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. With every block extracted (`make fixed-rz`, Mz extracted, sources of d7508d7) the excursion is 81.6 mV at most (typ, 0 pF), the ringing 1.29 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The no-load margin is 50.5 degrees or more at 100 pF and 70.5 degrees or more at 0 pF, with Rz set by rz1 (loop gain above). The limiter stays idle here, because its arm needs a few mA in the pass device.
+The noload bench puts only the divider on vout, steps a load of 0.1 mA on and off with 100 ns edges, and reads the largest excursion after each edge and the ringing from 2 to 5 us after it, as well as the settled ripple (the project's rows no_load_step, no_load_ringing and no_load_ripple). With no load the pass device carries the divider's 11 uA. With every block extracted (`make fixed-rz`, Mz extracted, sources of d7508d7) the excursion is 81.6 mV at most (typ, 0 pF), the ringing 1.29 mV at most (typ, 100 pF) and the ripple under 0.001 mV. The no-load margin is 50.5 degrees or more at 100 pF and 70.5 degrees or more at 0 pF, with Rz set by rz1 (loop gain above). The limiter stays idle in this bench.
 
 The supply-rejection stretch row (30 dB at 100 kHz and 20 mA) and the quiescent stretch row (30 uA) are met at every corner in the CI run in the README.
 

@@ -123,7 +123,7 @@ The zero therefore sits near the output pole at no load and light load, and at 2
 
 ## Overshoot limiter
 
-When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 mV at the gain device's gate (DC, armed, at every corner, with a sigma of 2.1 mV over mismatch) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so it can fire only while the pass device carries a few mA. A 0.1 mA step at no load then leaves it idle, and the no-load ringing stays as it was. The gain device is cascoded from a diode stacked on its own bias diode, so that both sit at the same drain voltage and the trip does not move with DIBL. The limiter rests at 0.22 uA at typ and 0.30 uA at fast (0.15 uA in its bias diodes and 0.07 and 0.15 uA in the gain stage, operating point of the limiter alone on the schematic with its mirror node at the no-load 0.15 V), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
+When the load falls to nothing, the last milliamperes leave the pass device in weak inversion, where the amplifier cannot lift the gate as fast as the load falls, and at 0 pF only a few pF hold vout. The limiter in the core (circuits/limiter.spice) sinks that excess from vout for about a microsecond while the loop catches up. A 0.6 pF capacitor couples vout to the gate of a gain device, biased through 1 MOhm at a copy of its own diode's voltage, so the stage answers only to a change of vout. A rise of 12 mV at the gain device's gate (DC, armed, at every corner, with a sigma of 2.1 mV over mismatch) pulls its output low, and a fast PMOS then charges a 0.25 pF hold, which turns on a 3 um discharge NMOS on vout (2 to 4 mA) and decays in about 1.5 us. The gain stage is armed through a device that mirrors the replica current, so a 0.1 mA step at no load leaves it idle. The fall of test at the end of the test mode fires it (Production test procedure). The gain device is cascoded from a diode stacked on its own bias diode, so that both sit at the same drain voltage and the trip does not move with DIBL. The limiter rests at 0.22 uA at typ and 0.30 uA at fast (0.15 uA in its bias diodes and 0.07 and 0.15 uA in the gain stage, operating point of the limiter alone on the schematic with its mirror node at the no-load 0.15 V), and its bias copies the amplifier's cascode bias. The trip is low so that the limiter fires on the slow rise before the spike. Over 40 mismatch seeds at each of the typ and fast processes (85 C, 1.32 V, every block extracted) the output of the gain stage stayed within 0.18 V of vin at 20 mA and the dump stayed off, in a run of the dropout bench patched to save those nodes, outside CI.
 
 With the limiter a release from 20 mA to no load overshoots 70.7 mV at worst with 1 us edges and 87.2 mV with 300 ns edges (slow, 0 pF), and 0.1 to 20 mA and back with 1 us edges overshoots 70.4 mV, against 172.8 mV, 205.0 mV and 111.3 mV before it (signoff, loadstep). Over mismatch the release with 300 ns edges spreads from 43 to 138 mV (characterisation notes). Sinks that dropped 20 mA at once in a test abort, as the planted fault makes them, would still be held to 68 to 72 mV (extracted, faults check of the same CI run). The limiter also fires while vout rises at power-up, where the pass device is fully on, and draws its milliamperes from vin there.
 
@@ -135,13 +135,13 @@ The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMO
 
 The specification's vin ramp takes 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 5.4 to 9.4 us, the longest at slow, and peaks at 0.909 V (signoff, startup).
 
-With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.927 V at typ and 0.917 V at slow (extracted, `make startup-ramps` on the sources of 543cd61, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner.
+With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.927 V at typ and 0.917 V at slow (extracted, `make startup-ramps` on the sources of 543cd61, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner. These peaks are for ramps from 0 V. After a dip of vin that does not reach 0 V the soft-start is not reset, and a return from a dip to 0.5 or 0.7 V peaks above 1.0 V at fast.
 
 At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
 
 ## No load
 
-With only the divider on vout the pass device carries the divider's 11 uA, Rz is held by rz1 (above), and the loop keeps 78 deg or more at 0 pF and 50 deg or more at 100 pF (extracted, `make loop-margins`). A load of 0.1 mA switched on and off with 100 ns edges moves vout by 83 mV at most, and 2 to 5 us after each edge the output rings by 1.0 mV peak to peak at most (extracted, `make fixed-rz`, and the project's rows no_load_step and no_load_ringing). The settled output sits within 1 mV of 0.9 V. The test mode keeps its 0.1 mA bleed sink, which holds the output inside the window while the test settles at the hot corner.
+With only the divider on vout the pass device carries the divider's 11 uA, Rz is held by rz1 (above), and the loop keeps 70 deg or more at 0 pF and 50 deg or more at 100 pF (extracted, `make loop-margins`). A load of 0.1 mA switched on and off with 100 ns edges moves vout by 83 mV at most, and 2 to 5 us after each edge the output rings by 1.0 mV peak to peak at most (extracted, `make fixed-rz`, and the project's rows no_load_step and no_load_ringing). The settled output sits within 1 mV of 0.9 V. The test mode keeps its 0.1 mA bleed sink, which holds the output inside the window while the test settles at the hot corner.
 
 ## Without iref
 
@@ -187,7 +187,7 @@ The first failure sets the code, so a part that fails a step and the check phase
 
 In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off while test and the bleed stay on, so its ramp is over before the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
 
-The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off, and vout returns to within 10 mV of its final value 0.6 to 1.7 us after check falls. It stays below the window's upper edge, and ov stays low.
+The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off. The fall of test steps the bias and fires the limiter, so vout first dips below the window's lower edge and then settles. The peak stays below the window's upper edge, and ov stays low.
 
 | Corner | Supply current, mean (mA) | Supply current, peak (mA) | vout peak in the phase (V) | vout peak after it (V) | uv and ov high after check rises (ns) |
 | --- | --- | --- | --- | --- | --- |
@@ -232,6 +232,7 @@ The load is meant to connect to vout beside the pass array, where the divider ta
 - A 0.1 to 20 mA load step with 300 ns edges undershoots by 148.7 mV at fast and 100 pF, 1.3 mV inside its row (signoff, loadstep). The limiter's arm on the replica mirror adds about 2 mV there, and the extracted core 4.6 mV more than its schematic.
 - A step from no load to 20 mA, a wake from sleep, undershoots by 187.6 to 250.3 mV with 1 us edges and by 272.6 to 347.7 mV with 300 ns edges (extracted, the loadstep runs of the release row in the CI run of d7508d7, which print the undershoot of the step that precedes the release). No row holds it. At no load the tail is its eight bias units, and the gate must slew 0.3 to 0.4 V before the pass device takes the load. A boost of the tail fired by a falling vout (schematic) moved the 0 pF case by under 1 mV and raised the no-load step to 147 mV, and was not kept. The specification's load range starts at 0.1 mA, where the same step undershoots by 96.1 mV.
 - The limiter's gain stage drives a node of about 1 fF. With 14 fF of wiring on it, in a first drawing, the limiter fired after the release's spike instead of before it, and the release overshot 178 mV (typ, 300 ns, 0 pF). Its drawing keeps that node as one short Metal1 strap.
+- At the end of the test mode the fall of test fires the limiter, and vout dips below the window's lower edge before it settles. Entering the test at no load also takes vout below that edge for some tens of nanoseconds, which the settle phase waits out. The always-on domain on vout sees both.
 - The limiter fires during power-up while vout rises, and dumps 2 to 4 mA for about a microsecond, which vin supplies.
 - The line step with 100 ns edges comes from a run with the core alone drawn (sources of 91afff1), and was not run again with every block drawn.
 - The regulator's rows take the divider's wiring as capacitance only. Its wire resistance moves the taps by up to 0.104% (divider row), and the 0.36 to 1.02 Ohm of the output straps is given in the top-level deck from the drawn widths, since extraction gives capacitance only.
