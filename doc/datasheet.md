@@ -135,13 +135,13 @@ The amplifier is a cascoded five-transistor stage: an NMOS input pair with a PMO
 
 The specification's vin ramp takes 1 us. The amplifier's reference rises through a soft-start RC (5 pF on the core), held at gnd by a reset powered from vref while vin is low, so the gate follows vin and the output rises without passing 1.0 V. Start-up reaches 1% in 5.4 to 9.4 us, the longest at slow, and peaks at 0.909 V (signoff, startup).
 
-With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.927 V at typ and 0.917 V at slow (extracted, `make startup-ramps` on the sources of 543cd61, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner. These peaks are for ramps from 0 V. After a dip of vin that does not reach 0 V the soft-start is not reset, and a return from a dip to 0.5 or 0.7 V peaks above 1.0 V at fast.
+With a slower ramp the soft-start has finished before vin can carry the output, so vout follows vin until the amplifier has the headroom to lift the gate, near vin = 1.0 V at fast. The replica bound keeps the adaptive tail from starving the input pair there. The peak for ramps from 50 ns to 300 us is 0.957 V at worst (fast, 10 us ramp), 0.927 V at typ and 0.917 V at slow (extracted, `make startup-ramps` on the sources of 543cd61, characterisation notes), and the project's row holds ramps of 3, 7 and 30 us under 1.0 V at every corner. These peaks are for ramps from 0 V. After a dip of vin that does not reach 0 V the soft-start is not reset, and a return from a dip to 0.5 or 0.7 V peaks above 1.0 V at fast (extracted, 0.1 mA, 0 pF, in a run outside CI).
 
 At power-up the sequencer's flip-flops are held by rst_n. The on-chip pull-down holds an open rst_n pin at 5.1 mV or less, and every sink enable stays below 0.003% of vin at the three corners on transistors (signoff, reset_open). The Icarus reset test starts with the flip-flops unknown and finds no unknown output with rst_n held low or left open (signoff, seq_bench).
 
 ## No load
 
-With only the divider on vout the pass device carries the divider's 11 uA, Rz is held by rz1 (above), and the loop keeps 70 deg or more at 0 pF and 50 deg or more at 100 pF (extracted, `make loop-margins`). A load of 0.1 mA switched on and off with 100 ns edges moves vout by 83 mV at most, and 2 to 5 us after each edge the output rings by 1.0 mV peak to peak at most (extracted, `make fixed-rz`, and the project's rows no_load_step and no_load_ringing). The settled output sits within 1 mV of 0.9 V. The test mode keeps its 0.1 mA bleed sink, which holds the output inside the window while the test settles at the hot corner.
+With only the divider on vout the pass device carries the divider's 11 uA, Rz is held by rz1 (above), and the loop keeps 70 deg or more at 0 pF and 50 deg or more at 100 pF (extracted, `make loop-margins` on the sources of d7508d7). A load of 0.1 mA switched on and off with 100 ns edges moves vout by 83 mV at most, and 2 to 5 us after each edge the output rings by 1.0 mV peak to peak at most (extracted, `make fixed-rz`, and the project's rows no_load_step and no_load_ringing). The settled output sits within 1 mV of 0.9 V. The test mode keeps its 0.1 mA bleed sink, which holds the output inside the window while the test settles at the hot corner.
 
 ## Without iref
 
@@ -187,7 +187,7 @@ The first failure sets the code, so a part that fails a step and the check phase
 
 In the check phase the sequencer raises its check output, and transmission gates in the window comparator swap the divider taps at the comparators' inputs. At 0.9 V the uv comparator then sees the lower tap, 53 mV below vref, and the ov comparator the upper tap, 60 mV above it, so both must assert. The 1 mA sink turns off as the phase starts and ramps off while test and the bleed stay on, so its ramp is over before the result. uv and ov are sampled on counts 8 to 31 of the phase behind the two synchronising flip-flops, so the samples cover the comparators' outputs from 0.7 us after check rises until 0.2 us before it falls.
 
-The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off. The fall of test steps the bias and fires the limiter, so vout first dips below the window's lower edge and then settles. The peak stays below the window's upper edge, and ov stays low.
+The figures below come from the system bench of `signoff run signoff/gaynor.toml` in the CI run of d7508d7 at typ, slow and fast, with every block extracted and the sequencer in co-simulation. The supply current is all of vin's current, averaged from 0.1 us after check rises to 0.1 us before it falls, and it includes the 1 mA sink's ramp, the bleed and the regulator's own current. Its peak is taken over the whole phase. It is a spike of a few nanoseconds where the sequencer's outputs switch at an edge of check. Away from the edges the current starts at its step 4 level and falls as the sink ramps off. The peak after the phase is taken from the fall of check to the end of the record 8 us later. It follows the fall of test, when the bleed and the test references turn off. The fall of test steps the bias and fires the limiter, so vout first dips below the window's lower edge and then settles (extracted, in runs outside CI; the system bench records only the peak). The peak stays below the window's upper edge, and ov stays low.
 
 | Corner | Supply current, mean (mA) | Supply current, peak (mA) | vout peak in the phase (V) | vout peak after it (V) | uv and ov high after check rises (ns) |
 | --- | --- | --- | --- | --- | --- |
