@@ -24,8 +24,9 @@ MILLER = (80.0, 0.0, 201.0, 91.0)
 MILLER_ENTRIES = {"gate": 1.8, "gnd": 1.2, "rzg": 0.6}
 
 # the limiter's corner under cc, right of the soft-start resistor, and its entries on metal2 below
-# the stack; gnd and vin keep pbias off mirror, which swings with the load
-LIMITER = (121.5, 0.0, 200.2, 25.5)
+# the stack; gnd and vin keep pbias off mirror, which swings with the load. Its top is 0.6 um below
+# cc's bottom plate, the kit's least space beside metal5 wider than 10 um, as its plates are
+LIMITER = (121.5, 0.0, 200.2, 25.3)
 LIMITER_ENTRIES = {"mirror": 0.6, "gnd": 1.2, "vin": 1.8, "pbias": 2.4}
 
 
@@ -358,7 +359,8 @@ def draw_limiter(drawing):
             if track.net in risers:
                 drawing.link(track, risers[track.net])
 
-    # coupling and hold capacitors over the bands, top aligned; each plate reaches its riser on
+    # coupling and hold capacitors over the bands, top aligned with their metal5 plates at the
+    # region's top; each plate reaches its riser on
     # metal4 from a stack on the side that faces the risers
     cap_top = top - 0.6
     coupling_x = band_x + 2.1

@@ -137,3 +137,5 @@ The overshoot at 0 pF is set by how fast the amplifier can lift the gate once th
 **Sink gate capacitors joined to gnd only through the substrate (LVS).** After compaction the capacitors' tap band had its riser on the right, and the borrowed tap-band helper, which assumes its bus on the left, stopped its Metal1 short of the via. Fix: a Metal1 box out to the riser.
 
 **Planted fault's layout build failed in CI.** In the CI run of 130fc12 the build of mz_stuck_off stopped in the kit's pcell library with 'No such file or directory: /tmp/via_stack_code_pre.py', and the faults check failed. signoff builds the planted faults in parallel, and the library writes and removes fixed file names in the temporary folder while it loads, so two layout scripts that start together remove each other's files. The run of d7508d7 passed only by its timing. Fix: layout/drawing.py loads the library with the temporary folder set to a folder of its own, and five layout scripts started together now all finish, each drawing the same cell as before.
+
+**Limiter's capacitor plates too close to Cc (M5.f).** The Metal5 plates of the limiter's two capacitors, 21.2 and 14.2 um wide, ended 0.4 um below Cc's bottom plate over their whole width, where the kit's rules ask 0.6 um beside Metal5 wider than 10 um over a run of more than 10 um. signoff's DRC runs the kit's KLayout deck, whose M5.f gives no marker here: it measures the layer against its own wide part, a separation check that finds nothing between these plates, while a space check of the layer over runs of more than 10 um finds both (KLayout's Python module on the core's and the regulator's GDS, a run outside CI). No check in CI measures this rule for that reason. Fix: the limiter's region ends 0.6 um below Cc's bottom plate, so both capacitors sit 0.2 um lower.
