@@ -23,10 +23,14 @@ BUSES = ["mirror", "vin", "d1", "gate", "gnd", "fb", "vss", "vref", "reset", "ta
 MILLER = (80.0, 0.0, 201.0, 91.0)
 MILLER_ENTRIES = {"gate": 1.8, "gnd": 1.2, "rzg": 0.6}
 
+# the lower edge of cc's mim cells; the kit's cmim draws its metal5 plate this far past the mim
+CC_Y = MILLER[1] + 26.5
+MIM_PLATE = 0.6
+
 # the limiter's corner under cc, right of the soft-start resistor, and its entries on metal2 below
 # the stack; gnd and vin keep pbias off mirror, which swings with the load. Its top is 0.6 um below
 # cc's bottom plate, the kit's least space beside metal5 wider than 10 um, as its plates are
-LIMITER = (121.5, 0.0, 200.2, 25.3)
+LIMITER = (121.5, 0.0, 200.2, CC_Y - MIM_PLATE - 0.6)
 LIMITER_ENTRIES = {"mirror": 0.6, "gnd": 1.2, "vin": 1.8, "pbias": 2.4}
 
 
@@ -239,11 +243,11 @@ def draw_miller(drawing):
 
     # cc as two cells side by side above the devices, their bottom and top plates merged
     plate_x = left + 3.0
-    plate_y = bottom + 26.5
+    plate_y = CC_Y
     for index in range(2):
         drawing.device("cmim", plate_x + index * (plate + 1.2), plate_y, w=um(plate), l=um(plate))
     middle = plate_x + plate
-    drawing.box("Metal5", middle, plate_y - 0.6, middle + 1.2, plate_y + plate + 0.6)
+    drawing.box("Metal5", middle, plate_y - MIM_PLATE, middle + 1.2, plate_y + plate + MIM_PLATE)
     drawing.box("TopMetal1", middle - 0.5, plate_y - 0.02, middle + 1.7, plate_y + plate + 0.02)
 
     # gate up to the top plates at the lower left corner
@@ -362,7 +366,7 @@ def draw_limiter(drawing):
     # coupling and hold capacitors over the bands, top aligned with their metal5 plates at the
     # region's top; each plate reaches its riser on
     # metal4 from a stack on the side that faces the risers
-    cap_top = top - 0.6
+    cap_top = top - MIM_PLATE
     coupling_x = band_x + 2.1
     hold_x = coupling_x + 24.0
     drawing.device("cmim", coupling_x, cap_top - 20.0, w="20u", l="20u")
